@@ -1,0 +1,110 @@
+..  ====================================================================
+..  c2_1.rst    datasheet of the C-element c2_1
+..  ====================================================================
+
+==============================
+c2_1 C-element datasheet
+==============================
+
+1. Function
+===========
+
+c2_1 is a static two-input Muller C-element with weak feedback. A PMOS
+stack and an NMOS stack drive the state node X, an output inverter drives
+Y from X, and a weak inverter from Y keeps X. Y rises when A and B are
+both high, falls when both are low, and holds otherwise.
+
+The function is given in the table below. At power-up with A and B
+unequal the state is not defined, so a cell that must start at 0 is
+c2rn_1.
+
+=== === ==========
+A   B   Y next
+=== === ==========
+0   0   0
+1   1   1
+0   1   Y (holds)
+1   0   Y (holds)
+=== === ==========
+
+2. Pins
+=======
+
+The pins are listed in the order of the schematic's .subckt line.
+
+====== ========= ======= ==========================================
+pin    direction layer   place
+====== ========= ======= ==========================================
+A      input     li1     track 1 (x = 0.72 um), y 1.21 to 1.75 um
+B      input     li1     track 0 (x = 0.24 um), y 1.21 to 1.75 um
+Y      output    li1     track 8 (x = 4.08 um), y 0.27 to 3.075 um
+VPWR   power     met1    top rail, 0.48 um wide
+VGND   ground    met1    bottom rail, 0.48 um wide
+====== ========= ======= ==========================================
+
+3. Devices
+==========
+
+Every device has one finger. Each row is one diffusion strip in the
+order supply, B, A, X, keeper, supply, output inverter, Y, so X is an
+inner strip shared by the stack and the keeper, and Y is the right-hand
+edge strip, which has no second device on its net to share with. The
+PMOS keeper is short, so the P row is split after the stack and the
+keeper sits on a second strip beside the output inverter.
+
+The devices are listed in the table below, with the x extent of each
+gate.
+
+====== ===== ============ ================= ===============================================
+device type  W/L (um)     gate x (um), row  reason for its place
+====== ===== ============ ================= ===============================================
+MNB    nfet  0.74 / 0.15  0.40-0.55, N      next to the VGND contact at the left edge
+MNA    nfet  0.74 / 0.15  0.76-0.91, N      in series with MNB, drain on the shared X strip
+MNK    nfet  0.42 / 2.00  1.41-3.41, N      between X and the second VGND contact
+MNO    nfet  0.50 / 0.15  3.75-3.90, N      shares that VGND contact, drain on Y
+MPB    pfet  1.25 / 0.15  0.40-0.55, P      same poly as MNB
+MPA    pfet  1.25 / 0.15  0.76-0.91, P      same poly as MNA, drain on X
+MPK    pfet  0.42 / 0.20  3.00-3.20, P      its poly runs down to MNK's gate, both on Y
+MPO    pfet  1.25 / 0.15  3.75-3.90, P      same poly as MNO
+====== ===== ============ ================= ===============================================
+
+The output inverter has the sizes of inv_1, so c2_1 drives like inv_1.
+
+4. Keeper
+=========
+
+The keeper is provisional. It is sized by the notes' quarter rule (the
+notes, section 10), with strength taken as the drain current at the
+fight, the state node at VDD/2. The keeper study sets the final size.
+
+The two series PMOS devices of the stack are weak in this kit, so the
+NMOS keeper that fights them needs a length of 2 um at the least width
+of a model bin (0.42 um) to come near a quarter. The PMOS keeper is
+short.
+
+The ratios are given in the table below, from
+``benches/run.sh benches/c2_1_keeper_ratio.sp`` on the schematic netlist,
+at tt and, as a second run, at sf, -40 C, 1.60 V, where the PMOS stack
+is weakest against the NMOS keeper.
+
+================================== ========================= ==========================
+fight                              tt, 25 C, 1.80 V          sf, -40 C, 1.60 V
+================================== ========================= ==========================
+NMOS keeper against PMOS stack     25.5 / 89.9 uA = 0.284    26.8 / 42.7 uA = 0.629
+PMOS keeper against NMOS stack     46.5 / 187.0 uA = 0.249   19.5 / 179.9 uA = 0.109
+================================== ========================= ==========================
+
+The NMOS keeper is a little over a quarter at tt. In ``signoff run
+signoff/cells.toml``, the check logic drives c2_1's extracted netlist
+through 48 input steps at the six corners that have no Liberty, sf,
+-40 C, 1.60 V among them, and the cell follows its Verilog model at
+each. The three Liberty corners wait for the characteriser.
+
+5. Area
+=======
+
+The cell is nine sites, 4.32 um by 3.33 um (14.39 um2). The C-element
+that users build from the kit today is sky130hs's maj3_1, 12.79 um2, so
+c2_1 is 12% larger. The goal of six sites (9.59 um2) is not met, because
+the NMOS keeper alone takes 2 um of the row. The goal stands as an open
+row of the pending list until the keeper study has set the keeper.
