@@ -11,8 +11,8 @@ below were adopted after a second reading of the plan and of the
 specification. Each is entered in the review table (design_review.rst)
 with the test or run that covers it.
 
-1. Flip limit
-=============
+1. Flip limit and keeper mark
+=============================
 
 The plan set the keeper mark as the largest ratio that flips within the
 flip limit, and the flip limit as the flip delay of a keeper at the mark.
@@ -21,14 +21,35 @@ off.
 
 The flip limit is now fixed first and does not depend on the keeper. The
 figure is the flip slowdown, which is the input-to-Y delay of a flip
-against the keeper divided by the same delay with the keeper removed,
-at the same corner, input slew and load. It must be at most 1.5 at every
-corner. The keeper study then sets the ratio mark as the largest
-keeper-to-stack ratio whose slowdown meets 1.5 at the binding corner,
-less a stated guard. Until the study is written, the keeper ratio row
-holds the notes' quarter rule (the notes, section 10) as its limit. The
-shared-write row of lat_1 uses the same slowdown, with the latch's
-keeper removed.
+against the keeper divided by the same delay of a reference cell, at
+the same corner. The reference is the same cell with the keeper's drains
+lifted off the state node and its gates left on Y, so that the
+reference carries the keeper's gate load and differs only by the fight.
+The bench conditions are stated once, in the table below.
+
+================== =====================================================
+condition          value
+================== =====================================================
+switching input    a straight ramp of 60 ps from 20% to 80%
+side inputs        settled 1 ns before the switching input
+load on Y          5 fF
+edges              Y rising and Y falling, each measured
+figure             the larger slowdown of the two edges
+limit              at most 1.5 at every corner
+================== =====================================================
+
+The side-input lead is short because the reference cell has no keeper
+to hold its state node, which drifts by leakage at 125 C.
+
+The keeper ratio is judged per direction of the fight, each at its own
+binding corner. The NMOS keeper against the PMOS stack binds at
+sf_n40C_1v60, and the PMOS keeper against the NMOS stack binds at
+fs_125C_1v60 (item 8). The keeper study sets each direction's mark as
+the largest ratio whose slowdown meets 1.5 at that corner, less a stated
+guard. Until the study is written, each ratio row holds the notes'
+quarter rule (the notes, section 10) as its limit. The shared-write row
+of lat_1 uses the same slowdown, with the latch's keeper drains lifted
+in the reference.
 
 2. Capacity of the FIFO
 =======================
@@ -49,7 +70,10 @@ Ack_A and Ack_B are c2rn_1 cells on the pipeline's RN, not c2_1. A
 c2_1 with inputs 0 and 1 at power-up holds an arbitrary state, so a
 writer that holds its request high through reset could see its first
 word acknowledged before stage 0 has stored it. The token bench adds a
-case that powers up with one request already high.
+case that powers up with one request already high and Ack_A's state
+node set high by an initial condition, because a lone c2_1 settles low
+at most corners by itself and would pass the case without the fix. The
+same case on a c2_1 acknowledge is kept as a listed failing case.
 
 4. Bundling at the output pins
 ==============================
@@ -65,7 +89,10 @@ that meets the margin.
 The routed block places the FIFO's netlist freely, so its data and
 request wires are no longer matched. The bundling margin and token rows
 are run on the routed block's extracted netlist too, and the block's
-delay lines are sized from that result.
+delay lines are sized from that result. The block therefore has a
+schematic of its own, which the netlist comparison of the routed
+database uses, so that a block line longer than the macro's is no
+difference. The sizing is repeated at most three times after placement.
 
 6. Cell supply pins
 ===================
@@ -73,3 +100,26 @@ delay lines are sized from that result.
 Row cells have the supply pins VPWR and VGND only. Their N-well and
 substrate are tied by the tap cell, which is the only cell with well
 ties, so the cells carry no VPB or VNB pins.
+
+7. Acknowledge polarity in the pipeline
+=======================================
+
+The plan gives each stage an inverter on the acknowledge from the next
+stage, and takes that acknowledge from the far-end enable, which is
+already the inverse of the next stage's controller output. Read
+together, that is two inversions, and from reset no word ever enters.
+
+There is exactly one inversion between a stage's controller output C_i
+and the acknowledge input of the controller before it, and the far-end
+enable of stage i is that inversion. The acknowledge to the arbiter,
+Ack0, is C_0 with its true sense, taken by an inverter from the far-end
+enable of stage 0, so that it still rises only after every latch of the
+stage has closed.
+
+8. Corner fs_125C_1v60
+======================
+
+The PMOS keeper against the NMOS stack has its largest ratio at fs,
+125 C, 1.60 V, which is not among the nine corners. The corner
+fs_125C_1v60 is added to the library's configuration, without Liberty,
+and the keeper ratio of that direction is judged there.

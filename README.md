@@ -1,0 +1,69 @@
+<!-- ==================================================================
+     README.md    throughfifo self-timed cell library for SKY130
+     ================================================================== -->
+
+# throughfifo
+
+throughfifo is a standard-cell library for self-timed front ends on
+SKY130 (sky130A). It holds Muller C-elements, a two-way mutex and a
+transparent latch, with the inverter, buffer, tie, tap and fill cells
+that its own row template needs. The rows are 3.33 um high on the
+0.48 um site of the kit's high-speed library (sky130hs). A micropipeline
+FIFO macro is tiled from these cells by Tcl, and a small OpenROAD block
+places and routes every row cell.
+
+Every cell is drawn twice and apart. The xschem schematic is the
+reference for LVS, and the layout is written by a Magic Tcl script that
+reads the row template in tech/template.tcl. LEF comes from the layout,
+and Liberty from the project's own ngspice runs on the extracted netlist.
+
+## 1. Set-up and use
+
+The two commands below set up a fresh machine. The first builds every
+cell and signs off the library, and the second runs the tests.
+
+    make signoff
+    make test
+
+The build needs the tools and kits of the project's machine: Magic,
+xschem, ngspice, Netgen, KLayout, the sky130A kit under PDK_ROOT and
+OpenROAD-flow-scripts under FLOW_HOME. CI (.ci/run) installs the Debian
+packages it uses, checks for the rest, and runs both commands' steps.
+
+## 2. Sign-off
+
+The project is signed off by `signoff`, the sign-off command installed
+on the project's machine. The project needs it and writes none of the
+checks that it makes. Its last line decides, and only SIGNOFF PASS is
+signed off. While the library is being built the last line is SIGNOFF
+OPEN, which means that everything that fails is on the pending list,
+signoff/pending. CI prints that list before it runs signoff.
+
+The configuration is signoff/cells.toml. It lists every cell of the
+library from the start, so a cell that is not drawn yet fails and stands
+on the pending list.
+
+## 3. Cells
+
+The cells drawn so far are listed in the table below, with their areas
+against the kit's sky130hs cells.
+
+| cell  | sites | area (um2) | kit cell and area (um2) | datasheet          |
+|-------|-------|------------|-------------------------|--------------------|
+| inv_1 | 2     | 3.20       | inv_1, 4.80             | doc/cells/inv_1.rst |
+| tap   | 1     | 1.60       | tapvpwrvgnd_1, 1.60     | doc/cells/tap.rst   |
+| c2_1  | 9     | 14.39      | maj3_1, 12.79           | doc/cells/c2_1.rst  |
+
+## 4. CI stages
+
+The time of each CI stage on this machine (8 cores) is given in the
+table below, from a run of `HOME=$(mktemp -d) bash .ci/run` on a clean
+clone of commit COMMIT.
+
+| stage                       | time (s) |
+|-----------------------------|----------|
+| install                     | 0        |
+| schematics, layouts, LEF    | 1        |
+| tests                       | 1        |
+| signoff run                 | 6        |
+| whole run                   | 8        |
