@@ -62,8 +62,11 @@ fi
 status=0
 (cd "$run" && OMP_NUM_THREADS=1 ngspice -b "$target") > "$run/run.log" 2>&1 || status=$?
 
-if [[ $status -ne 0 ]] || grep -q -i -E '^error|error:|failed|not available|could not' "$run/run.log"; then
-    grep -i -E 'error|failed|not available|could not' "$run/run.log" >&2 || true
+# A line that ngspice drops only draws a warning, and the deck would
+# run without that device.
+problems='^error|error:|failed|not available|could not|line, ignored'
+if [[ $status -ne 0 ]] || grep -q -i -E "$problems" "$run/run.log"; then
+    grep -i -E "$problems" "$run/run.log" >&2 || true
     echo "run.sh: $name failed, log in $run/run.log" >&2
     exit 1
 fi
