@@ -247,6 +247,15 @@ test benches-3.4 {fall is faster than rise at Wn 0.74} -body {
     expr {[figure $ratio tphl_ps_wn0.74] < [figure $ratio tplh_ps_wn0.74]}
 } -result 1
 
+# The formula sheet's b' against the linear-region current ratio, which
+# is b' when both devices are at full gate drive. Mobility falls off
+# differently at that field, so the two agree only to some 15%.
+test benches-3.5 {starting ratio agrees with the linear current ratio} -body {
+    set linear [bench [file join $root tests cases pn_start_linear.sp]]
+    set second [expr {abs([figure $linear pn_ratio_linear])}]
+    near [figure $ratio pn_ratio_start] $second 0.2
+} -result ok
+
 # ----------------------------------------------------------------------
 # cleanup
 # ----------------------------------------------------------------------
