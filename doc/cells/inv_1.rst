@@ -70,7 +70,11 @@ drawn Wp/Wn                        2.50
 tpHL, tpLH at the drawn size       44.8 ps, 44.6 ps
 ================================== ==================
 
-The formula overstates the ratio by a factor of two, because the
+The starting ratio is checked by a second estimate, the ratio of the two
+devices' linear currents at full gate drive, which is b' itself in the
+long-channel model and gives 4.38 (``tests/cases/pn_start_linear.sp``,
+compared in the bench tests). The formula overstates the ratio by a
+factor of two, because the
 low-field mobility ratio does not hold for short devices in velocity
 saturation. The drawn size is the simulated one, rounded to 0.50 um.
 
