@@ -1,0 +1,466 @@
+..  ====================================================================
+..  design_review.rst    review findings with their fixes and tests
+..  ====================================================================
+
+===============
+Design review
+===============
+
+The plan of the library has been read for faults twice. The first design
+review worked concrete cases through the plan and reported eleven
+findings, R1 to R11, each of which was fixed in the plan. Issue 6 holds
+five cases from a second review. The changes that followed are entered
+in the Changes to the plan, whose numbered sections are cited here as
+changes 1 to 8. This document carries every finding and case with its
+fix and with the test or run that covers it.
+
+Most tests come with a later part of the plan's order of work (the
+architecture plan, section 15). The last column of each table gives the
+project's own key for the item in signoff/pending, which signoff leaves
+alone, until its test is written.
+
+1. Findings of the first review
+===============================
+
+The findings of the first review are listed below with their severity,
+fix and covering test. Part is the step of the order of work that brings
+the test.
+
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| Finding | Failing case                    | Severity | Fix, or reason for none         | Test or run                 | Part | Pending key       |
++=========+=================================+==========+=================================+=============================+======+===================+
+| R1      | A keeper that flipped at the    | high     | Corners sf_n40C_1v60,           | In force now: the ten       | 1, 4 | plan:study:keeper |
+|         | seven planned corners still     |          | fs_n40C_1v60, sf_125C_1v95 and  | corners of                  |      |                   |
+|         | held its state 20 ns after the  |          | fs_125C_1v95 are added, with sf | signoff/cells.toml, and     |      |                   |
+|         | inputs changed at sf, -40 C,    |          | and fs as the kit labels them.  | signoff's logic check on    |      |                   |
+|         | 1.60 V, where the NMOS is fast  |          | Change 8 adds fs_125C_1v60,     | c2_1 (section 1.1). Later:  |      |                   |
+|         | and the PMOS slow. The plan     |          | where the PMOS keeper's fight   | the keeper study.           |      |                   |
+|         | also had sf and fs swapped.     |          | binds. The keeper study sweeps  |                             |      |                   |
+|         |                                 |          | the five processes at -40 C and |                             |      |                   |
+|         |                                 |          | 125 C and at 1.60 V and 1.95 V, |                             |      |                   |
+|         |                                 |          | and names the binding corner of |                             |      |                   |
+|         |                                 |          | each fight.                     |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R2      | With Ack_A the AND of the grant | high     | Ack_A is a C-element of x_A     | Token bench with a          | 11   | plan:review:R2    |
+|         | and stage 0's acknowledge,      |          | (G_A and Ack0) and G_A, and R_A | zero-turnaround writer      |      |                   |
+|         | Ack_A fell while G_A was still  |          | is Req_A or x_A. Change 3 makes | while the other writer      |      |                   |
+|         | high. A writer that turns round |          | that C-element a c2rn_1.        | waits, at ff_n40C_1v95 and  |      |                   |
+|         | faster than the OR, the mutex   |          |                                 | ss_125C_1v60.               |      |                   |
+|         | and its filter raised Req_A     |          |                                 |                             |      |                   |
+|         | again, so G_A never fell and    |          |                                 |                             |      |                   |
+|         | stage 0 saw a runt request.     |          |                                 |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R3      | With plain inverters in place   | high     | The limit is 5% of VDD. A       | The filter fault, which     | 6    | plan:review:R3    |
+|         | of the mutex filter, both       |          | second row bounds every grant   | must fail mutual_exclusion. |      |                   |
+|         | grants reached only 0.03 to     |          | while the latch outputs are     |                             |      |                   |
+|         | 0.12 V at the balance point,    |          | within 0.5 V of each other. The |                             |      |                   |
+|         | under the old limit of 0.45 V,  |          | skew bisection has a fixed      |                             |      |                   |
+|         | and a double grant showed only  |          | count that reaches 0.01 fs.     |                             |      |                   |
+|         | at skews under 0.3 fs. The      |          | Both rows stand in              |                             |      |                   |
+|         | filter fault could pass.        |          | signoff/cells.toml.             |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R4      | lat_1 is transparent high and   | medium,  | Each stage has its own enable   | Latch hold row at           | 10   | plan:review:R4    |
+|         | must close as the controller    | high at  | driver, and the acknowledge is  | ff_n40C_1v95.               |      |                   |
+|         | output rises, but the plan had  | stage 0  | taken from the enable at the    |                             |      |                   |
+|         | no inverse of that output. The  |          | far end of the bank.            |                             |      |                   |
+|         | acknowledge also left before    |          |                                 |                             |      |                   |
+|         | the far latch of the bank had   |          |                                 |                             |      |                   |
+|         | closed, so a writer could       |          |                                 |                             |      |                   |
+|         | change data into an open latch. |          |                                 |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R5      | As a cell of the library        | high     | The macro is signed off in      | CI's budget, measured stage | 10   | plan:review:R5    |
+|         | configuration, the 4x8 macro    |          | signoff/fifo.toml, of kind      | by stage (.ci/run prints    |      |                   |
+|         | would go through Liberty, logic |          | analog, and is judged by its    | the time of each stage).    |      |                   |
+|         | and arcs, about 2,000           |          | benches.                        |                             |      |                   |
+|         | characterisation runs of 5 s at |          |                                 |                             |      |                   |
+|         | each corner, far beyond CI's    |          |                                 |                             |      |                   |
+|         | time limit.                     |          |                                 |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R6      | OpenROAD's timing-driven        | medium   | Every instance is dont_touch,   | The final database's        | 3    | plan:review:R6    |
+|         | placement removes buffers, its  |          | timing-driven placement is off, | instances and connections   |      |                   |
+|         | repair unbuffers and resizes,   |          | and repair and port buffering   | compared with the xschem    |      |                   |
+|         | and it buffers the ports, so    |          | are skipped.                    | netlist.                    |      |                   |
+|         | the routed block loses its      |          |                                 |                             |      |                   |
+|         | delay lines.                    |          |                                 |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R7      | Every input vector of signoff's | medium   | mutex_1 has vectors of its own  | signoff's logic check on    | 6    | plan:review:R7    |
+|         | logic check raises both mutex   |          | that never raise both requests  | mutex_1.                    |      |                   |
+|         | requests in one step. That is   |          | together. The balance point is  |                             |      |                   |
+|         | the balance point, where        |          | judged by the two mutex rows,   |                             |      |                   |
+|         | neither the statetable nor the  |          | and the datasheet says so.      |                             |      |                   |
+|         | model names the winner.         |          |                                 |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R8      | A keeper widened past the mark  | medium   | The keeper fault widens the     | Both entries of the keeper  | 4    | plan:review:R8    |
+|         | but short of the largest ratio  |          | keeper to twice the mark and    | fault.                      |      |                   |
+|         | that flips still flipped within |          | has two named entries, ratio    |                             |      |                   |
+|         | the limit, so only the ratio    |          | and flip. lat_1 has no ratio    |                             |      |                   |
+|         | row caught the fault. lat_1's   |          | row and has the shared-write    |                             |      |                   |
+|         | ratio row measured nothing,     |          | row instead. The flip limit is  |                             |      |                   |
+|         | because its keeper is cut while |          | now the slowdown of change 1,   |                             |      |                   |
+|         | the latch is written.           |          | not the delay of the mark's own |                             |      |                   |
+|         |                                 |          | keeper.                         |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R9      | Without a maximum step, ngspice | medium   | The hold rows run with a        | The keeper-opened case of   | 4    | plan:review:R9    |
+|         | stepped at TSTEP, so the hold   |          | maximum step of 10 ms. A listed | the hold bench.             |      |                   |
+|         | run of 1 s would take weeks and |          | case with the keeper opened     |                             |      |                   |
+|         | time out.                       |          | shows that the row can fail.    |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R10     | The first stage's delay line    | medium   | The first stage and the body    | The delay-line fault entry. | 10   | plan:review:R10   |
+|         | also covers the arbiter's       |          | stages have lines of their own, |                             |      |                   |
+|         | select path, so one arrayed     |          | each the shortest that meets    |                             |      |                   |
+|         | line leaves the body stages     |          | its margin. The fault is        |                             |      |                   |
+|         | about two spare elements, and   |          | planted in the binding line,    |                             |      |                   |
+|         | removing one there still        |          | and the other line is a listed  |                             |      |                   |
+|         | passes.                         |          | case.                           |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+| R11     | signoff requires that a pending | low      | Every planned cell is in        | The pending list that CI    | 1    | none, in force    |
+|         | row with nothing failing under  |          | signoff/cells.toml from the     | prints. signoff/pending     |      |                   |
+|         | it is removed, so a cell or     |          | start. Faults and studies not   | already holds rows for      |      |                   |
+|         | fault not yet in the            |          | yet built are listed under the  | every cell not yet drawn.   |      |                   |
+|         | configuration could not be      |          | project's own keys, plan:ITEM.  |                             |      |                   |
+|         | listed as open.                 |          |                                 |                             |      |                   |
++---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
+
+1.1 Runs in force for R1
+------------------------
+
+The ten corners of signoff/cells.toml are in force now, with sf as the
+section of fast NMOS and slow PMOS, as the kit labels it. signoff's
+logic check was run on c2_1's extracted netlist at every corner with
+``signoff run signoff/cells.toml --only logic`` on a copy of the work
+tree at the commit that added fs_125C_1v60. The results are these.
+
++----------------------------------------+----------------------------------------------+
+| Corners                                | c2_1, logic check                            |
++========================================+==============================================+
+| ss_n40C_1v60, ff_125C_1v95,            | pass, 48 steps agree with the Verilog model  |
+| sf_n40C_1v60, fs_n40C_1v60,            | at each corner                               |
+| sf_125C_1v95, fs_125C_1v95,            |                                              |
+| fs_125C_1v60                           |                                              |
++----------------------------------------+----------------------------------------------+
+| tt_025C_1v80, ss_125C_1v60,            | not simulated, because the corner's Liberty  |
+| ff_n40C_1v95                           | file is not written yet, and listed in       |
+|                                        | signoff/pending                              |
++----------------------------------------+----------------------------------------------+
+
+The keeper study, which names the binding corner of each fight, is not
+written yet.
+
+2. Cases of issue 6
+===================
+
+The five cases of issue 6 are listed below with the change each led to.
+Every case held against the plan as it then stood. Cases 2 and 4 held on
+reading the plan (sections 11 and 9.1), and cases 1, 3 and 5 also held
+in simulation.
+
++------+------------------------------------+----------+------------------------------------+--------------------------+--------------+
+| Case | The case                           | Held for | Change to the plan                 | Run                      | Test or      |
+|      |                                    | the plan |                                    |                          | pending key  |
++======+====================================+==========+====================================+==========================+==============+
+| 1    | The keeper mark was the largest    | yes      | Change 1. The flip limit is a      | case1_flip.sp at         | plan:case:1  |
+|      | ratio that flips within the flip   |          | slowdown of at most 1.5 against    | tt_025C_1v80 and         |              |
+|      | limit, and the flip limit was the  |          | the same cell with its keeper      | sf_n40C_1v60, and its    |              |
+|      | flip delay of a keeper at the      |          | drains lifted off the state node,  | ratios at fs_125C_1v60   |              |
+|      | mark. Each was defined by the      |          | at a stated slew and load. The     | (section 2.1)            |              |
+|      | other, so any keeper that flips    |          | keeper study derives each          |                          |              |
+|      | passed.                            |          | direction's mark from it at that   |                          |              |
+|      |                                    |          | direction's binding corner.        |                          |              |
++------+------------------------------------+----------+------------------------------------+--------------------------+--------------+
+| 2    | The routed block keeps the macro's | yes      | Change 5. The bundling margin and  | none, because the macro  | plan:case:2  |
+|      | delay lines but places its netlist |          | token rows also run on the routed  | and the block are not    |              |
+|      | freely, and its bundling is never  |          | block's extracted netlist, and the | built                    |              |
+|      | run.                               |          | block's delay lines are sized from |                          |              |
+|      |                                    |          | that run. The block has a          |                          |              |
+|      |                                    |          | schematic of its own for the       |                          |              |
+|      |                                    |          | netlist comparison.                |                          |              |
++------+------------------------------------+----------+------------------------------------+--------------------------+--------------+
+| 3    | The writers' acknowledge           | yes      | Change 3. Ack_A and Ack_B are      | case3_powerup.sp at      | plan:case:3  |
+|      | C-elements have no reset. A c2_1   |          | c2rn_1 cells on the pipeline's RN. | tt_025C_1v80 (section    |              |
+|      | with inputs 0 and 1 at power-up    |          | The token bench adds a case that   | 2.2)                     |              |
+|      | can hold either state, so a writer |          | powers up with one request high    |                          |              |
+|      | that holds its request through     |          | and Ack_A's state node set high,   |                          |              |
+|      | reset may see a first word         |          | and keeps the same case on a c2_1  |                          |              |
+|      | acknowledged that stage 0 never    |          | acknowledge as a listed failing    |                          |              |
+|      | stored.                            |          | case.                              |                          |              |
++------+------------------------------------+----------+------------------------------------+--------------------------+--------------+
+| 4    | Nothing times the output word      | yes      | Change 4. The bundling row also    | none, because the macro  | plan:case:4  |
+|      | against the output request at the  |          | holds at the output pins, with a   | is not built             |              |
+|      | macro's pins, because the bundling |          | stated maximum data load and       |                          |              |
+|      | row covers only the paths into     |          | minimum request load, and the      |                          |              |
+|      | each stage.                        |          | output request has a delay line of |                          |              |
+|      |                                    |          | its own.                           |                          |              |
++------+------------------------------------+----------+------------------------------------+--------------------------+--------------+
+| 5    | A four-phase pipeline of simple    | yes      | Change 2. The macro keeps four     | case5_capacity.sp at     | plan:case:5  |
+|      | C-element controllers holds a word |          | stages, and its datasheet states a | tt_025C_1v80 (section    |              |
+|      | in every second stage, so the      |          | capacity of two words. The token   | 2.3)                     |              |
+|      | four-stage FIFO takes only two     |          | bench adds a case that fills the   |                          |              |
+|      | words while the reader waits.      |          | FIFO with the reader stalled and   |                          |              |
+|      |                                    |          | expects exactly two. The case's    |                          |              |
+|      |                                    |          | other fix, eight stages, was not   |                          |              |
+|      |                                    |          | taken.                             |                          |              |
++------+------------------------------------+----------+------------------------------------+--------------------------+--------------+
+
+Cases 1, 3 and 5 were simulated at tt_025C_1v80, and case 1 also at
+sf_n40C_1v60 and fs_125C_1v60, on the schematic netlists in
+build/netlist/. The decks are in benches/cases/, and
+benches/cases/run.sh runs one of them at one corner, in one ngspice
+process with one thread, and prints its figures. Cases 2 and 4 need the
+FIFO macro, which is not built, so no simulation was run for them.
+
+2.1 Case 1, flip slowdown against keeper width
+----------------------------------------------
+
+The NMOS keeper of c2_1 is simulated as drawn (0.42/2.0), twice as wide
+and four times as wide. Each copy has two references beside it. The
+keeper-removed reference has both keepers deleted. The lifted reference,
+which change 1 now uses, keeps the same keepers with their drains moved
+to their sources, so that they load Y but do not fight the stacks. The
+inputs ramp in 60 ps from 20% to 80%, and Y is loaded with 5 fF. Every
+copy starts with Y low, and a flip that has not happened 20 ns after its
+edge counts as no flip. Slowdown is the input-to-Y delay over that of a
+reference, taken at the worse of the two edges. Ratio is the NMOS
+keeper's drain current over the PMOS stack's with the state node at
+VDD/2, on separate devices of the schematic's sizes.
+
+In the first stimulus, which this case asked for, A and B are one node
+and rise and fall together. One stack then always drives the state node,
+so the keeper-removed cell never floats during the measurement. The
+figures below come from these runs::
+
+    benches/cases/run.sh benches/cases/case1_flip.sp
+    benches/cases/run.sh benches/cases/case1_flip.sp sf -40 1.60
+
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| Corner       | Cell               | Ratio | Rise (ps) | Fall (ps) | Over      | Over      | Old rule | 1.5 over  | 1.5 over  |
+|              |                    |       |           |           | removed   | lifted    |          | removed   | lifted    |
++==============+====================+=======+===========+===========+===========+===========+==========+===========+===========+
+| tt_025C_1v80 | keeper removed     |       | 84.5      | 116.6     |           |           |          |           |           |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| tt_025C_1v80 | 0.42/2.0 lifted    |       | 107.0     | 149.9     |           |           |          |           |           |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| tt_025C_1v80 | 0.84/2.0 lifted    |       | 124.6     | 179.1     |           |           |          |           |           |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| tt_025C_1v80 | 1.68/2.0 lifted    |       | 162.4     | 236.4     |           |           |          |           |           |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| tt_025C_1v80 | 0.42/2.0, as drawn | 0.28  | 120.5     | 207.7     | 1.78      | 1.39      | accepts  | rejects   | accepts   |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| tt_025C_1v80 | 0.84/2.0           | 0.60  | 142.2     | 359.3     | 3.08      | 2.01      | accepts  | rejects   | rejects   |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| tt_025C_1v80 | 1.68/2.0           | 1.26  | 189.4     | no flip   |           |           | rejects  | rejects   | rejects   |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| sf_n40C_1v60 | keeper removed     |       | 103.5     | 152.4     |           |           |          |           |           |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| sf_n40C_1v60 | 0.42/2.0 lifted    |       | 138.2     | 184.3     |           |           |          |           |           |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| sf_n40C_1v60 | 0.84/2.0 lifted    |       | 164.9     | 211.5     |           |           |          |           |           |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| sf_n40C_1v60 | 1.68/2.0 lifted    |       | 222.5     | 264.1     |           |           |          |           |           |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| sf_n40C_1v60 | 0.42/2.0, as drawn | 0.63  | 148.7     | 375.2     | 2.46      | 2.04      | accepts  | rejects   | rejects   |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| sf_n40C_1v60 | 0.84/2.0           | 1.29  | 180.1     | no flip   |           |           | rejects  | rejects   | rejects   |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+| sf_n40C_1v60 | 1.68/2.0           | 2.69  | 248.3     | no flip   |           |           | rejects  | rejects   | rejects   |
++--------------+--------------------+-------+-----------+-----------+-----------+-----------+----------+-----------+-----------+
+
+In the second stimulus, which follows change 1, B settles 1 ns before A
+on both edges and the delay is taken from A. The state node of the
+references floats for that 1 ns only. The same two runs give these
+figures.
+
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| Corner       | Cell               | Rise (ps) | Fall (ps) | Over      | Over      | 1.5 over  |
+|              |                    |           |           | removed   | lifted    | lifted    |
++==============+====================+===========+===========+===========+===========+===========+
+| tt_025C_1v80 | keeper removed     | 82.7      | 112.1     |           |           |           |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| tt_025C_1v80 | 0.42/2.0 lifted    | 105.2     | 145.5     |           |           |           |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| tt_025C_1v80 | 0.84/2.0 lifted    | 122.9     | 174.7     |           |           |           |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| tt_025C_1v80 | 1.68/2.0 lifted    | 160.7     | 232.0     |           |           |           |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| tt_025C_1v80 | 0.42/2.0, as drawn | 115.5     | 198.4     | 1.77      | 1.36      | accepts   |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| tt_025C_1v80 | 0.84/2.0           | 137.2     | 349.1     | 3.11      | 2.00      | rejects   |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| tt_025C_1v80 | 1.68/2.0           | 184.2     | no flip   |           |           | rejects   |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| sf_n40C_1v60 | keeper removed     | 99.2      | 152.2     |           |           |           |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| sf_n40C_1v60 | 0.42/2.0 lifted    | 134.0     | 184.3     |           |           |           |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| sf_n40C_1v60 | 0.84/2.0 lifted    | 160.7     | 211.6     |           |           |           |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| sf_n40C_1v60 | 1.68/2.0 lifted    | 218.3     | 264.1     |           |           |           |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| sf_n40C_1v60 | 0.42/2.0, as drawn | 142.7     | 366.6     | 2.41      | 1.99      | rejects   |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| sf_n40C_1v60 | 0.84/2.0           | 174.2     | no flip   |           |           | rejects   |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+| sf_n40C_1v60 | 1.68/2.0           | 242.3     | no flip   |           |           | rejects   |
++--------------+--------------------+-----------+-----------+-----------+-----------+-----------+
+
+The ratios of both keepers at the corners that bind them are listed
+below. The third corner comes from::
+
+    benches/cases/run.sh benches/cases/case1_flip.sp fs 125 1.60
+
++----------------+----------------------------+----------------------------+
+| Corner         | NMOS keeper 0.42/2.0       | PMOS keeper 0.42/0.20      |
+|                | against the PMOS stack     | against the NMOS stack     |
++================+============================+============================+
+| tt_025C_1v80   | 0.28                       | 0.25                       |
++----------------+----------------------------+----------------------------+
+| sf_n40C_1v60   | 0.63                       | 0.11                       |
++----------------+----------------------------+----------------------------+
+| fs_125C_1v60   | 0.16                       | 0.45                       |
++----------------+----------------------------+----------------------------+
+
+Under the old rule a keeper taken as the mark sets the flip limit to its
+own delay, so the rule accepts every keeper that flips. It accepts the
+0.84/2.0 keeper at tt_025C_1v80 with a slowdown of 3.08 over the
+keeper-removed cell. The two wider keepers fail the old rule only where
+they no longer flip, which for 1.68/2.0 happens at tt_025C_1v80 already.
+A slowdown of at most 1.5 rejects both wider keepers at both corners,
+over either reference and in either stimulus.
+
+The keeper as drawn fails the same limit over the keeper-removed cell at
+both corners (1.78 and 2.46 in the first stimulus). Over its lifted
+reference it meets the limit at tt_025C_1v80 (1.39 in the first stimulus
+and 1.36 in the second) and fails it at sf_n40C_1v60 (2.04 and 1.99). On
+the schematic netlist, c2_1 as drawn would therefore fail flip_c2_1 at
+sf_n40C_1v60. Its ratios at the binding corners, 0.63 for the NMOS
+keeper at sf_n40C_1v60 and 0.45 for the PMOS keeper at fs_125C_1v60, are
+also above the 0.25 that keeper_ratio_n_c2_1 and keeper_ratio_p_c2_1
+hold until the keeper study sets the marks. The rows are judged on the
+extracted netlist, which these runs do not use.
+
+2.2 Case 3, held state with unequal inputs
+------------------------------------------
+
+Two copies of c2_1 have A at 0 and B at VDD, one started with Y low and
+one with Y high. The operating points start from node sets that are
+released once a solution is found, so both are DC solutions of the cell.
+A transient of 20 ns from initial conditions then shows each state held.
+A third copy, on a supply that ramps from 0 in 1 us with B tied to that
+supply, shows where the cell settles by itself at this corner. The
+figures come from::
+
+    benches/cases/run.sh benches/cases/case3_powerup.sp
+
++------------------------+--------------------------+--------------------------+----------------------------+
+| Copy                   | Y at the operating point | X at the operating point | Y at the end               |
++========================+==========================+==========================+============================+
+| started low            | 0.6 uV                   | 1.80 V                   | at most 0.6 uV over 20 ns  |
++------------------------+--------------------------+--------------------------+----------------------------+
+| started high           | 1.80 V                   | 2.6 uV                   | at least 1.80 V over 20 ns |
++------------------------+--------------------------+--------------------------+----------------------------+
+| supply ramped in 1 us  |                          |                          | 0.6 uV at 2 us             |
++------------------------+--------------------------+--------------------------+----------------------------+
+
+Both states hold, so the value that a c2_1 with unequal inputs takes at
+power-up is not set by its logic. On the ramped supply it settled low at
+tt_025C_1v80, as change 3 expects at most corners. Other corners and
+ramps were not simulated.
+
+2.3 Case 5, words taken with the reader stalled
+-----------------------------------------------
+
+Four c2_1 controllers form the pipeline. Each C-element takes the
+request from the left and, through inv_1, the acknowledge from the
+right. The last stage's inv_1 takes the reader's acknowledge, which is
+held low. The writer is a B-source that raises its request when c0 is
+low and lowers it when c0 is high, through 1 kOhm and 20 fF. It starts
+at 200 ps from a reset state with every controller output at 0 (set by
+``.ic``), and the run lasts 20 ns. The figures come from::
+
+    benches/cases/run.sh benches/cases/case5_capacity.sp
+
++----------------------------------------------+----------------------+
+| Figure                                       | Value                |
++==============================================+======================+
+| requests raised by the writer                | 3                    |
++----------------------------------------------+----------------------+
+| words acknowledged (rising edges of c0)      | 2                    |
++----------------------------------------------+----------------------+
+| last rise of the acknowledge                 | 978.5 ps             |
++----------------------------------------------+----------------------+
+| edges on c0 to c3 after 10 ns                | none                 |
++----------------------------------------------+----------------------+
+| c0, c1, c2, c3 at 20 ns                      | 0, 1.80, 0, 1.80 V   |
++----------------------------------------------+----------------------+
+| writer's request at 20 ns                    | 1.80 V               |
++----------------------------------------------+----------------------+
+
+The third request is not acknowledged within the run. The two words
+stand in stages 1 and 3, one in every second stage, as change 2 states.
+The run has bare controllers without latches or enable drivers, and c2_1
+in place of the macro's c2rn_1.
+
+3. Review of the plan changes
+=============================
+
+The findings of an independent review of the Changes to the plan are
+entered in the table below. The review read the plan, its first review,
+the changes and the configuration, and ran short ngspice decks on c2_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending key
+   * - C1
+     - The flip reference with the keeper removed also drops the keeper's gates from Y, so a keeper made weak by length loads Y more and fails the flip row harder. A quarter keeper of 0.42/5.2 um gave a slowdown of 2.51 (Y rise) and 3.67 (Y fall) at tt, 1 fF.
+     - high
+     - The reference keeps the keeper's gates on Y and lifts its drains off the state node (change 1).
+     - The keeper bench of the flip rows, with the keeper study (part 4).
+     - plan:review:C1
+   * - C2
+     - The provisional c2_1 keeper fails its own rows: ratio 0.63 at sf_n40C_1v60 and 0.45 at fs_125C_1v60 against 0.25, and a slowdown of about 2 at sf_n40C_1v60.
+     - high
+     - None now. The keeper is provisional and the keeper study sets it. The rows stand open.
+     - Spec rows keeper_ratio_n_c2_1, keeper_ratio_p_c2_1 and flip_c2_1 (part 4).
+     - plan:study:keeper
+   * - C3
+     - The slowdown was not defined in load, slew or edge. At fs_125C_1v95 the provisional keeper failed at 1 fF and passed at 20 fF, one edge passed where the other failed, and a 1 ns ramp made the reference delay negative.
+     - medium
+     - The bench conditions are stated once: a 60 ps ramp, 5 fF, side inputs 1 ns ahead, both edges, the larger slowdown (change 1).
+     - The keeper bench (part 4).
+     - plan:review:C3
+   * - C4
+     - A reference cell without a keeper cannot hold its state: at ff_125C_1v95 the state node drifted 0.33 V in 10 ns and Y flipped 58 ns after the side input.
+     - medium
+     - The side inputs lead by 1 ns only, so the drift stays in millivolts (change 1).
+     - The keeper bench (part 4).
+     - plan:review:C4
+   * - C5
+     - One limit at every corner against a single binding corner. The same keeper's ratio ran from 0.17 to 0.62 over the corners, and the PMOS keeper direction binds at fs, 125 C, 1.60 V, which was not a corner.
+     - medium
+     - Each direction's ratio is judged at its own binding corner, and fs_125C_1v60 is added (changes 1 and 8).
+     - In force now: the corner and the two ratio rows of each C-element in signoff/cells.toml; c2_1's logic check passes at fs_125C_1v60. The bench comes in part 4.
+     - cells:spec:keeper_ratio_p_c2_1
+   * - C6
+     - The new power-up case cannot fail on the c2_1 acknowledge it replaces, because a lone c2_1 with A low and B on the supply settled low at every corner tried but fs_125C_1v95 with a 10 us ramp.
+     - medium
+     - The case sets Ack_A's state node high by an initial condition, and the c2_1 version is kept as a listed failing case (change 3).
+     - The token bench (part 11).
+     - plan:case:ack_c2_1_powerup
+   * - C7
+     - Read literally, the plan inverts the acknowledge twice between stages, so from reset no word enters, and at stage 0 Ack_A would rise on the grant.
+     - low
+     - Exactly one inversion between stages, the far-end enable; Ack0 is C_0 re-inverted from it (change 7).
+     - The token bench of the macro (part 10).
+     - plan:review:C7
+   * - C8
+     - Sizing the block's delay lines from the routed result conflicts with comparing the routed database with the FIFO's own netlist, which fails on any extra element.
+     - low
+     - The block has a schematic of its own for that comparison, and the sizing repeats at most three times (change 5).
+     - The netlist comparison test of the block (part 3).
+     - plan:review:C8
