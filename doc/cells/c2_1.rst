@@ -96,7 +96,7 @@ PMOS keeper against NMOS stack     46.5 / 187.0 uA = 0.249   19.5 / 179.9 uA = 0
 
 The NMOS keeper is a little over a quarter at tt. In ``signoff run
 signoff/cells.toml``, the check logic drives c2_1's extracted netlist
-through 48 input steps at the six corners that have no Liberty, sf,
+through 48 input steps at the seven corners that have no Liberty, sf,
 -40 C, 1.60 V among them, and the cell follows its Verilog model at
 each. The three Liberty corners wait for the characteriser.
 
