@@ -58,12 +58,12 @@ against the kit's sky130hs cells.
 
 The time of each CI stage on this machine (8 cores) is given in the
 table below, from a run of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit COMMIT.
+clone of commit 6512cb1.
 
 | stage                       | time (s) |
 |-----------------------------|----------|
 | install                     | 0        |
 | schematics, layouts, LEF    | 1        |
-| tests                       | 1        |
-| signoff run                 | 6        |
-| whole run                   | 8        |
+| tests                       | 33       |
+| signoff run                 | 7        |
+| whole run                   | 41       |
