@@ -11,14 +11,7 @@ XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL   := set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}
 XSCHEM_FLAGS := -n -s -q -x -r --rcfile $(XSCHEMRC)
 
-# ----------------------------------------------------------------------
-# cells
-# ----------------------------------------------------------------------
-$(NETLIST_DIR)/inv_1.spice: cells/inv_1/inv_1.sch cells/inv_1/inv_1.sym
-$(NETLIST_DIR)/tap.spice:   cells/tap/tap.sch     cells/tap/tap.sym
-$(NETLIST_DIR)/c2_1.spice:  cells/c2_1/c2_1.sch   cells/c2_1/c2_1.sym
-
-NETLISTS := $(NETLIST_DIR)/inv_1.spice $(NETLIST_DIR)/tap.spice $(NETLIST_DIR)/c2_1.spice
+NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 .PHONY: netlists
 netlists: $(NETLISTS)
@@ -30,7 +23,7 @@ netlists: $(NETLISTS)
 # schematic, and exits 0 on a missing symbol, so the output is held to
 # the symbol's pins and searched for xschem's own complaints. cells/ is
 # on the symbol path, so a higher schematic places inv_1/inv_1.sym.
-$(NETLIST_DIR)/%.spice:
+$(NETLIST_DIR)/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@test -f $(XSCHEMRC) || { echo "$*: no xschemrc at $(XSCHEMRC)"; exit 1; }
 	@mkdir -p $(HOME)/.xschem $(NETLIST_DIR)
 	@rm -f $@ $(NETLIST_DIR)/$*.tmp.spice

@@ -40,7 +40,8 @@ namespace eval draw {
     # cell frame
     # ------------------------------------------------------------------
     # Implants default to NSDM under the lower half and PSDM under the
-    # upper; a cell with other needs gives its own {MASK boxes} dict.
+    # upper; a cell with other needs gives its own {MASK boxes} dict, or
+    # none.
     proc begin {name sites {implants ""}} {
         variable cell   $name
         variable width  [expr {$sites * [template::get site width]}]
@@ -54,7 +55,7 @@ namespace eval draw {
         well
         if {$implants eq ""} {
             implants
-        } else {
+        } elseif {$implants ne "none"} {
             dict for {mask boxes} $implants {
                 hint $mask $boxes
             }

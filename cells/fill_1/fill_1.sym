@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2
+* ======================================================================
+* fill_1.sym  filler, 1 site, symbol
+* ======================================================================
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -20 -20 20 -20 {}
+L 4 20 -20 20 20 {}
+L 4 -20 20 20 20 {}
+L 4 -20 -20 -20 20 {}
+L 4 0 -40 0 -20 {}
+L 4 0 20 0 40 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=VPWR dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=VGND dir=inout}
+T {VPWR} 5 -35 0 0 0.15 0.15 {}
+T {VGND} 5 23 0 0 0.15 0.15 {}
+T {@symname} 25 -15 0 0 0.2 0.2 {}
+T {@name} 25 0 0 0 0.2 0.2 {}

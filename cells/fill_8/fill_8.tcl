@@ -1,0 +1,10 @@
+# ======================================================================
+# fill_8.tcl    layout of fill_8, rails and N-well only
+# ======================================================================
+
+source [file join [file dirname [info script]] .. .. layout draw.tcl]
+
+draw::begin fill_8 8 none
+draw::order {VPWR VGND}
+draw::finish $::env(BUILD)
+quit -noprompt
