@@ -9,8 +9,11 @@ CELLS    := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl))))
 
 GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT   := layout/draw.tcl tech/template.tcl
+CORNERS  := tt_025C_1v80 ss_125C_1v60 ff_n40C_1v95
+LIBS     := $(CORNERS:%=$(BUILD)/lib/throughfifo__%.lib)
+CHAR     := $(wildcard char/*.tcl)
 
-.PHONY: all cells layouts lef test signoff clean
+.PHONY: all cells layouts lef extract char libs models views test signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -43,12 +46,44 @@ lef: layouts
 	@for cell in $(CELLS); do cp $(BUILD)/lef/$$cell.lef lef/$$cell.lef; done
 
 # ----------------------------------------------------------------------
+# extraction, characterisation, Liberty and timed Verilog
+# ----------------------------------------------------------------------
+extract: $(BUILD)/extracted/cells.done
+
+$(BUILD)/extracted/cells.done: $(GDS) $(NETLISTS) $(wildcard lef/*.lef)
+	signoff extract signoff/cells.toml $(CELLS)
+	@touch $@
+
+char: $(BUILD)/char/cells.done
+
+$(BUILD)/char/cells.done: $(BUILD)/extracted/cells.done $(CHAR)
+	tclsh char/run.tcl $(CORNERS)
+	@touch $@
+
+libs: $(LIBS)
+
+$(BUILD)/lib/throughfifo__%.lib: $(BUILD)/char/cells.done
+	tclsh char/liberty.tcl $*
+
+models: $(BUILD)/verilog/cells.done
+
+$(BUILD)/verilog/cells.done: $(BUILD)/lib/throughfifo__tt_025C_1v80.lib $(wildcard cells/*/*.v)
+	tclsh char/verilog.tcl
+	@touch $@
+
+# committed views, compared with the rebuilt ones by signoff
+views: lef libs models
+	@mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(BUILD)/verilog/*.v verilog/
+
+# ----------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------
 test:
 	tclsh tests/all.tcl
 
-signoff: cells
+signoff: cells libs models
 	signoff run signoff/cells.toml
 
 clean:

@@ -1,0 +1,132 @@
+# ======================================================================
+# cells.tcl    pins, functions, arcs and states of characterised cells
+# ======================================================================
+# Expressions use Liberty syntax (! & | and parentheses). An output's
+# name in an expression is its present state, so the function of a
+# state-holding cell gives its next state. Side states of each arc are
+# the reachable states that meet its when, start with the output at the
+# other level and end with it at edge; inputs that when leaves free are
+# swept and the slowest is kept. Leakage lists every reachable state
+# once. An empty when is always true. Senses and the statetable are what
+# the Liberty writer states; a cell with a statetable gets no function
+# in Liberty.
+
+namespace eval cells {
+
+    variable table {
+
+        inv_1 {
+            inputs    {A}
+            outputs   {Y}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {Y {!A}}
+            senses    {A negative_unate}
+            arcs {
+                {related A  pin Y  edge rise  when {}}
+                {related A  pin Y  edge fall  when {}}
+            }
+            leakage {
+                {!A}
+                {A}
+            }
+        }
+
+        c2_1 {
+            inputs    {A B}
+            outputs   {Y}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {Y {A&B | (A|B)&Y}}
+            senses    {A positive_unate B positive_unate}
+            statetable {
+                inputs {A B}
+                node   IQ
+                rows   {
+                    {L L : - : L}
+                    {H H : - : H}
+                    {L H : - : N}
+                    {H L : - : N}
+                }
+            }
+            state_function {Y IQ}
+            arcs {
+                {related A  pin Y  edge rise  when B}
+                {related A  pin Y  edge fall  when !B}
+                {related B  pin Y  edge rise  when A}
+                {related B  pin Y  edge fall  when !A}
+            }
+            leakage {
+                {!A&!B&!Y}
+                {!A&B&!Y}
+                {!A&B&Y}
+                {A&!B&!Y}
+                {A&!B&Y}
+                {A&B&Y}
+            }
+        }
+
+        tap {
+            inputs    {}
+            outputs   {}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {}
+            arcs      {}
+            leakage {
+                {}
+            }
+        }
+        fill_1 {
+            inputs    {}
+            outputs   {}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {}
+            arcs      {}
+            leakage {
+                {}
+            }
+        }
+        fill_2 {
+            inputs    {}
+            outputs   {}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {}
+            arcs      {}
+            leakage {
+                {}
+            }
+        }
+        fill_4 {
+            inputs    {}
+            outputs   {}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {}
+            arcs      {}
+            leakage {
+                {}
+            }
+        }
+        fill_8 {
+            inputs    {}
+            outputs   {}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {}
+            arcs      {}
+            leakage {
+                {}
+            }
+        }
+    }
+}

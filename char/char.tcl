@@ -1,0 +1,1056 @@
+#!/usr/bin/env tclsh
+# ======================================================================
+# char.tcl    characterise one cell at one corner in ngspice
+# ======================================================================
+
+namespace eval char {
+    variable here     [file dirname [file normalize [info script]]]
+    variable root     [file dirname $here]
+    variable ngspice  ngspice
+    variable models   sky130A/libs.tech/combined/sky130.lib.spice
+}
+source [file join $char::here grid.tcl]
+source [file join $char::here cells.tcl]
+
+namespace eval char {
+
+    # ------------------------------------------------------------------
+    # logic
+    # ------------------------------------------------------------------
+    proc logic {text levels} {
+        set script ""
+        foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $text] {
+            if {[regexp {^[A-Za-z_]} $token]} {
+                if {![dict exists $levels $token]} {
+                    error "the expression '$text' names $token, which is no pin of the cell"
+                }
+                append script [dict get $levels $token] " "
+                continue
+            }
+            switch -- $token {
+                !       {append script "! "}
+                &       {append script "&& "}
+                |       {append script "|| "}
+                ( - )   {append script "$token "}
+                default {error "cannot read '$token' in the expression '$text'"}
+            }
+        }
+        if {[string trim $script] eq ""} {
+            return 1
+        }
+        if {[catch {expr "!!($script)"} value]} {
+            error "cannot read the expression '$text'"
+        }
+        return $value
+    }
+
+    proc vectors {pins} {
+        set found [list {}]
+        foreach pin $pins {
+            set longer {}
+            foreach vector $found {
+                lappend longer [dict replace $vector $pin 0] [dict replace $vector $pin 1]
+            }
+            set found $longer
+        }
+        return $found
+    }
+
+    proc show {cell levels} {
+        set words {}
+        foreach pin [concat [dict get $cell inputs] [dict get $cell outputs]] {
+            lappend words $pin=[dict get $levels $pin]
+        }
+        return [join $words " "]
+    }
+
+    proc only {levels pins} {
+        set vector {}
+        foreach pin $pins {
+            dict set vector $pin [dict get $levels $pin]
+        }
+        return $vector
+    }
+
+    # ------------------------------------------------------------------
+    # cell table
+    # ------------------------------------------------------------------
+    proc cell {name} {
+        if {![dict exists $::cells::table $name]} {
+            error "$name is not in char/cells.tcl"
+        }
+        set cell [dict get $::cells::table $name]
+        foreach key {inputs outputs power ground legal function arcs leakage} {
+            if {![dict exists $cell $key]} {
+                error "$name in char/cells.tcl has no $key"
+            }
+        }
+        dict set cell name $name
+        set pins [concat [dict get $cell inputs] [dict get $cell outputs]]
+        if {[lsort [dict keys [dict get $cell function]]] ne [lsort [dict get $cell outputs]]} {
+            error "$name in char/cells.tcl needs one function for each output"
+        }
+        foreach arc [dict get $cell arcs] {
+            foreach key {related pin edge when} {
+                if {![dict exists $arc $key]} {
+                    error "$name in char/cells.tcl has an arc without $key: $arc"
+                }
+            }
+            if {[dict get $arc related] ni [dict get $cell inputs]
+                || [dict get $arc pin] ni [dict get $cell outputs]
+                || [dict get $arc edge] ni {rise fall}} {
+                error "$name in char/cells.tcl has an arc that names no input, output or edge: $arc"
+            }
+        }
+        return $cell
+    }
+
+    proc arc_name {arc} {
+        set name "[dict get $arc related]->[dict get $arc pin] [dict get $arc edge]"
+        if {[dict get $arc when] ne ""} {
+            append name " when [dict get $arc when]"
+        }
+        return $name
+    }
+
+    # ------------------------------------------------------------------
+    # reachable states
+    # ------------------------------------------------------------------
+    # A state is the inputs and the outputs' present levels. Its path is
+    # the shortest run of input vectors that reaches it from a vector
+    # whose outputs do not depend on what was stored before.
+    proc settle {cell levels} {
+        set rounds [expr {[llength [dict get $cell outputs]] + 4}]
+        for {set round 0} {$round < $rounds} {incr round} {
+            set next $levels
+            dict for {output text} [dict get $cell function] {
+                dict set next $output [logic $text $levels]
+            }
+            if {$next eq $levels} {
+                return $levels
+            }
+            set levels $next
+        }
+        error "[dict get $cell name]: its function does not settle from [show $cell $levels]"
+    }
+
+    proc explore {cell} {
+        set inputs [dict get $cell inputs]
+        set states {}
+        set queue {}
+        foreach vector [vectors $inputs] {
+            if {![logic [dict get $cell legal] $vector]} {
+                continue
+            }
+            set ends {}
+            foreach guess [vectors [dict get $cell outputs]] {
+                lappend ends [settle $cell [dict merge $vector $guess]]
+            }
+            if {[llength [lsort -unique $ends]] != 1} {
+                continue
+            }
+            set key [show $cell [lindex $ends 0]]
+            if {![dict exists $states $key]} {
+                dict set states $key [list levels [lindex $ends 0] path [list $vector]]
+                lappend queue $key
+            }
+        }
+        if {![llength $queue]} {
+            error "[dict get $cell name]: no legal input vector sets its outputs"
+        }
+
+        while {[llength $queue]} {
+            set queue [lassign $queue key]
+            set levels [dict get $states $key levels]
+            set path [dict get $states $key path]
+            foreach pin $inputs {
+                set moved [dict replace $levels $pin [expr {1 - [dict get $levels $pin]}]]
+                set vector [only $moved $inputs]
+                if {![logic [dict get $cell legal] $vector]} {
+                    continue
+                }
+                set after [settle $cell $moved]
+                set next [show $cell $after]
+                if {![dict exists $states $next]} {
+                    dict set states $next [list levels $after path [concat $path [list $vector]]]
+                    lappend queue $next
+                }
+            }
+        }
+        return $states
+    }
+
+    # Each move of one input from a reachable state, with the levels
+    # before and after it.
+    proc moves {cell states pin} {
+        set found {}
+        dict for {key state} $states {
+            set levels [dict get $state levels]
+            set moved [dict replace $levels $pin [expr {1 - [dict get $levels $pin]}]]
+            if {![logic [dict get $cell legal] [only $moved [dict get $cell inputs]]]} {
+                continue
+            }
+            lappend found [dict create pin $pin path [dict get $state path] \
+                               before $levels after [settle $cell $moved]]
+        }
+        return $found
+    }
+
+    proc sides {cell states arc} {
+        set pin [dict get $arc pin]
+        set level [expr {[dict get $arc edge] eq "rise"}]
+        set found {}
+        foreach move [moves $cell $states [dict get $arc related]] {
+            set before [dict get $move before]
+            if {[dict get $before $pin] == 1 - $level && [dict get $move after $pin] == $level
+                && [logic [dict get $arc when] $before]} {
+                lappend found $move
+            }
+        }
+        if {![llength $found]} {
+            error "[dict get $cell name]: no reachable state makes the arc [arc_name $arc]"
+        }
+        return $found
+    }
+
+    proc leakage_states {cell states} {
+        set found {}
+        set claimed {}
+        foreach when [dict get $cell leakage] {
+            set matches {}
+            dict for {key state} $states {
+                if {[logic $when [dict get $state levels]]} {
+                    lappend matches $key
+                }
+            }
+            if {[llength $matches] != 1} {
+                error "[dict get $cell name]: the leakage state '$when' matches [llength $matches] reachable states, not one"
+            }
+            set key [lindex $matches 0]
+            if {[dict exists $claimed $key]} {
+                error "[dict get $cell name]: the leakage states '[dict get $claimed $key]' and '$when' are one state"
+            }
+            dict set claimed $key $when
+            lappend found [dict create when $when path [dict get $states $key path] \
+                               before [dict get $states $key levels]]
+        }
+        dict for {key state} $states {
+            if {![dict exists $claimed $key]} {
+                error "[dict get $cell name]: the reachable state $key has no leakage entry"
+            }
+        }
+        return $found
+    }
+
+    # ------------------------------------------------------------------
+    # grid
+    # ------------------------------------------------------------------
+    proc check_axis {name values unit} {
+        if {![llength $values]} {
+            error "the grid has no $name"
+        }
+        set previous ""
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "the grid's $name hold '$value', which is no positive number of $unit"
+            }
+            if {$previous ne "" && $value <= $previous} {
+                error "the grid's $name do not rise: $values"
+            }
+            set previous $value
+        }
+    }
+
+    # Index of the lower point of the grid interval that holds value, or
+    # an error past either end.
+    proc bracket {name values value unit} {
+        set first [lindex $values 0]
+        set last [lindex $values end]
+        set slack [expr {1e-9 * $last}]
+        if {![string is double -strict $value] || $value < $first - $slack || $value > $last + $slack} {
+            error "$name $value $unit is outside the grid, $first to $last $unit"
+        }
+        set low 0
+        while {$low < [llength $values] - 2 && $value > [lindex $values $low+1]} {
+            incr low
+        }
+        return $low
+    }
+
+    # A table value at slew (ns) and load (pF), linear in each axis
+    # between grid points.
+    proc lookup {table slews loads slew load} {
+        set i [bracket slew $slews $slew ns]
+        set j [bracket load $loads $load pF]
+        if {[llength $slews] == 1} {
+            set u 0.0
+            set i1 $i
+        } else {
+            set i1 [expr {$i + 1}]
+            set u [expr {($slew - [lindex $slews $i]) / double([lindex $slews $i1] - [lindex $slews $i])}]
+        }
+        if {[llength $loads] == 1} {
+            set v 0.0
+            set j1 $j
+        } else {
+            set j1 [expr {$j + 1}]
+            set v [expr {($load - [lindex $loads $j]) / double([lindex $loads $j1] - [lindex $loads $j])}]
+        }
+        set a [lindex $table $i $j]
+        set b [lindex $table $i $j1]
+        set c [lindex $table $i1 $j]
+        set d [lindex $table $i1 $j1]
+        return [expr {(1 - $u) * ((1 - $v) * $a + $v * $b) + $u * ((1 - $v) * $c + $v * $d)}]
+    }
+
+    # ------------------------------------------------------------------
+    # deck
+    # ------------------------------------------------------------------
+    proc number {value} {
+        return [format %.9g $value]
+    }
+
+    proc ramp {slew} {
+        set shares $::grid::thresholds
+        return [expr {$slew * [dict get $shares derate]
+                      / ([dict get $shares slew_upper] - [dict get $shares slew_lower])}]
+    }
+
+    # Settling time (s) after an edge into load (F).
+    proc settle_time {load} {
+        set timing $::grid::timing
+        return [expr {1e-9 * [dict get $timing settle_ns] + 1e3 * [dict get $timing settle_ns_pf] * $load}]
+    }
+
+    # PWL points of each input along a path: the first vector from the
+    # operating point, then one quick edge every step.
+    proc path_points {cell path step vdd} {
+        set quick [ramp [expr {1e-9 * [dict get $::grid::timing quick]}]]
+        set points {}
+        foreach pin [dict get $cell inputs] {
+            set level [dict get [lindex $path 0] $pin]
+            set list [list 0 [expr {$level * $vdd}]]
+            for {set m 1} {$m < [llength $path]} {incr m} {
+                set next [dict get [lindex $path $m] $pin]
+                if {$next != $level} {
+                    set start [expr {$m * $step}]
+                    lappend list [number $start] [expr {$level * $vdd}] \
+                        [number [expr {$start + $quick}]] [expr {$next * $vdd}]
+                    set level $next
+                }
+            }
+            dict set points $pin $list
+        }
+        return $points
+    }
+
+    proc node {pin} {
+        return [string tolower $pin]
+    }
+
+    proc alter_sources {cell points} {
+        set lines {}
+        dict for {pin list} $points {
+            if {[llength $list] == 2} {
+                lappend list 1 [lindex $list 1]
+            }
+            lappend lines "alter @v[node $pin]\[pwl\] = \[ [join $list] \]"
+        }
+        return $lines
+    }
+
+    proc measure_lines {kind cell move vdd from last} {
+        set half [number [expr {[dict get $::grid::thresholds input] * $vdd}]]
+        set out_half [number [expr {[dict get $::grid::thresholds output] * $vdd}]]
+        set lower [number [expr {[dict get $::grid::thresholds slew_lower] * $vdd}]]
+        set upper [number [expr {[dict get $::grid::thresholds slew_upper] * $vdd}]]
+        set lines {}
+        if {$kind eq "arc"} {
+            set pin [dict get $move pin]
+            set in [expr {[dict get $move after $pin] ? "rise" : "fall"}]
+            set output [node [dict get $move output]]
+            set out [expr {[dict get $move after [dict get $move output]] ? "rise" : "fall"}]
+            set first [expr {$out eq "rise" ? $lower : $upper}]
+            set second [expr {$out eq "rise" ? $upper : $lower}]
+            lappend lines \
+                "meas tran delay trig v([node $pin]) val=$half td=$from $in=1 targ v($output) val=$out_half td=$from $out=1" \
+                "meas tran transition trig v($output) val=$first td=$from $out=1 targ v($output) val=$second td=$from $out=1"
+        } elseif {$kind eq "pin"} {
+            set pin [dict get $move pin]
+            lappend lines \
+                "meas tran input_charge integ i(v[node $pin]) from=$from to=$last" \
+                "meas tran input_standing find i(v[node $pin]) at=$last"
+        }
+        if {$kind ne "leak"} {
+            lappend lines \
+                "meas tran charge integ i(v[node [dict get $cell power]]) from=$from to=$last"
+        }
+        lappend lines "meas tran standing find i(v[node [dict get $cell power]]) at=$last"
+        foreach output [dict get $cell outputs] {
+            lappend lines "meas tran final_[node $output] find v([node $output]) at=$last"
+        }
+        return $lines
+    }
+
+    # The deck and its plan: one entry for each tag that the run must
+    # print, with the measures that must follow it.
+    proc deck {cell corner slews loads netlist ports} {
+        set setup [dict get $::grid::corners $corner]
+        set vdd [dict get $setup vdd]
+        set states [explore $cell]
+        set power [dict get $cell power]
+        set outputs [dict get $cell outputs]
+        set step [settle_time [expr {1e-12 * [lindex $loads end]}]]
+        set reference $::grid::reference
+        set reference_load [expr {1e-12 * [dict get $reference load]}]
+        bracket slew $slews [dict get $reference slew] ns
+        bracket load $loads [dict get $reference load] pF
+
+        set models [file join $::env(PDK_ROOT) $char::models]
+        set text {}
+        lappend text \
+            "[dict get $cell name] at $corner, characterisation deck generated by char/char.tcl" \
+            "* ======================================================================" \
+            "* [dict get $cell name].sp    generated by char/char.tcl, do not edit" \
+            "* ======================================================================" \
+            "" \
+            ".lib $models [dict get $setup process]" \
+            ".temp [dict get $setup temp]" \
+            ".include $netlist" \
+            "" \
+            "xdut [join [lmap port $ports {node $port}]] [dict get $cell name]" \
+            "v[node $power] [node $power] 0 $vdd" \
+            "v[node [dict get $cell ground]] [node [dict get $cell ground]] 0 0"
+        foreach pin [dict get $cell inputs] {
+            lappend text "v[node $pin] [node $pin] 0 pwl(0 0 1 0)"
+        }
+        foreach output $outputs {
+            lappend text "cload_[node $output] [node $output] 0 [number $reference_load]"
+        }
+        lappend text \
+            "" \
+            ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" \
+            "" \
+            ".control" \
+            "set noaskquit" \
+            "compose slews values [join [lmap value $slews {number [expr {1e-9 * $value}]}]]" \
+            "compose loads values [join [lmap value $loads {number [expr {1e-12 * $value}]}]]"
+
+        set plan {}
+        set slew_indices {}
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            lappend slew_indices $i
+        }
+        set load_indices {}
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            lappend load_indices $j
+        }
+        set scale [dict get $::grid::thresholds derate]
+        set span [expr {[dict get $::grid::thresholds slew_upper] - [dict get $::grid::thresholds slew_lower]}]
+
+        # arcs, each side state over the whole grid
+        set a 0
+        foreach arc [dict get $cell arcs] {
+            set s 0
+            foreach move [sides $cell $states $arc] {
+                set output [dict get $arc pin]
+                dict set move output $output
+                set path [dict get $move path]
+                set points [path_points $cell $path $step $vdd]
+                set related [dict get $arc related]
+                set start [dict get $move before $related]
+                set ton [number [expr {[llength $path] * $step}]]
+                set from [number [expr {$ton - 1e-11}]]
+                lappend text "" "* [arc_name $arc], from [show $cell [dict get $move before]]"
+                lappend text {*}[alter_sources $cell $points]
+                lappend text "let ton = $ton" "let tfrom = $from"
+                lappend text "foreach i [join $slew_indices]"
+                lappend text "  let toff = ton + slews\[\$i\] * [number $scale] / [number $span]"
+                set prefix [join [dict get $points $related]]
+                lappend text "  alter @v[node $related]\[pwl\] = \[ $prefix $ton [expr {$start * $vdd}] \$&toff [expr {(1 - $start) * $vdd}] \]"
+                lappend text "  foreach j [join $load_indices]"
+                lappend text \
+                    "    let load = loads\[\$j\]" \
+                    "    alter cload_[node $output] = \$&load" \
+                    "    let tend = toff + [number [expr {1e-9 * [dict get $::grid::timing settle_ns]}]] + [number [expr {1e3 * [dict get $::grid::timing settle_ns_pf]}]] * load" \
+                    "    let tmax = (tend - tfrom) / 20" \
+                    "    let tstep = tmax / 10" \
+                    "    let tlast = tend - tmax / 100" \
+                    "    let tstart = tfrom - tmax" \
+                    "    echo \"@arc $a $s \$i \$j\"" \
+                    "    tran \$&tstep \$&tend \$&tstart \$&tmax"
+                foreach line [measure_lines arc $cell $move $vdd {$&tfrom} {$&tlast}] {
+                    lappend text "    $line"
+                }
+                lappend text "    destroy all" "  end" "end"
+                lappend text "alter cload_[node $output] = [number $reference_load]"
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        dict set plan "arc $a $s $i $j" [dict create kind arc arc $a side $s i $i j $j \
+                            move $move names [measure_names arc $cell]]
+                    }
+                }
+                incr s
+            }
+            incr a
+        }
+
+        # input pins at the reference point, every move of each
+        set n 0
+        set slew [expr {1e-9 * [dict get $reference slew]}]
+        foreach pin [dict get $cell inputs] {
+            foreach move [moves $cell $states $pin] {
+                set path [dict get $move path]
+                set points [path_points $cell $path $step $vdd]
+                set ton [expr {[llength $path] * $step}]
+                set toff [expr {$ton + [ramp $slew]}]
+                set start [dict get $move before $pin]
+                dict lappend points $pin [number $ton] [expr {$start * $vdd}] [number $toff] [expr {(1 - $start) * $vdd}]
+                set from [expr {$ton - 1e-11}]
+                set tend [expr {$toff + [settle_time $reference_load]}]
+                set tmax [expr {($tend - $from) / 20}]
+                set last [expr {$tend - $tmax / 100}]
+                lappend text "" "* $pin [expr {$start ? "fall" : "rise"}] from [show $cell [dict get $move before]]"
+                lappend text {*}[alter_sources $cell $points]
+                lappend text "echo \"@pin $n\"" \
+                    "tran [number [expr {$tmax / 10}]] [number $tend] [number [expr {$from - $tmax}]] [number $tmax]"
+                lappend text {*}[measure_lines pin $cell $move $vdd [number $from] [number $last]]
+                lappend text "destroy all"
+                dict set plan "pin $n" [dict create kind pin move $move names [measure_names pin $cell] \
+                    from $from last $last]
+                incr n
+            }
+        }
+
+        # leakage, each state held to the end of a long hold
+        set n 0
+        set hold [dict get $::grid::timing hold_s]
+        foreach state [leakage_states $cell $states] {
+            set points [path_points $cell [dict get $state path] $step $vdd]
+            set last [expr {$hold * (1 - 1e-6)}]
+            lappend text "" "* leakage, [show $cell [dict get $state before]]"
+            lappend text {*}[alter_sources $cell $points]
+            lappend text "echo \"@leak $n\"" "tran [number [expr {$hold / 100}]] [number $hold] 0 [number [expr {$hold / 10}]]"
+            lappend text {*}[measure_lines leak $cell {} $vdd 0 [number $last]]
+            lappend text "destroy all"
+            dict set plan "leak $n" [dict create kind leak state $state names [measure_names leak $cell]]
+            incr n
+        }
+
+        lappend text "" "echo \"@end\"" "quit" ".endc" ".end"
+        return [list [join $text \n]\n $plan]
+    }
+
+    proc measure_names {kind cell} {
+        set names [dict get {
+            arc   {delay transition charge standing}
+            pin   {input_charge input_standing charge standing}
+            leak  {standing}
+        } $kind]
+        foreach output [dict get $cell outputs] {
+            lappend names final_[node $output]
+        }
+        return $names
+    }
+
+    # ------------------------------------------------------------------
+    # netlist
+    # ------------------------------------------------------------------
+    proc transistors {netlist} {
+        set channel [open $netlist]
+        set text [read $channel]
+        close $channel
+        return [regexp -all -line -nocase {^\s*[xm]\S*\s.*sky130_fd_pr__[np]fet} $text]
+    }
+
+    proc netlist {cell} {
+        variable root
+        set name [dict get $cell name]
+        set path [file join $root build extracted $name.spice]
+        if {![file isfile $path]} {
+            file mkdir [file dirname $path]
+            set here [pwd]
+            cd $root
+            set failed [catch {exec signoff extract signoff/cells.toml $name >& [file join $root build extracted $name.extract.log]} message]
+            cd $here
+            if {$failed || ![file isfile $path]} {
+                error "$name: no extracted netlist $path, and signoff extract did not write it ($message)"
+            }
+        }
+        return $path
+    }
+
+    proc ports {cell path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set text [regsub -all {\n\+} $text " "]
+        set name [dict get $cell name]
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s+(\[^\\n\]*)$" $text -> words]} {
+            error "$name: $path has no .subckt $name"
+        }
+        set ports [regexp -all -inline {\S+} $words]
+        set wanted [concat [dict get $cell inputs] [dict get $cell outputs] [dict get $cell power] [dict get $cell ground]]
+        if {[lsort [lmap port $ports {string toupper $port}]] ne [lsort [lmap pin $wanted {string toupper $pin}]]} {
+            error "$name: the ports of $path ([join $ports]) are not those of char/cells.tcl ([join $wanted])"
+        }
+        return $ports
+    }
+
+    # ------------------------------------------------------------------
+    # ngspice
+    # ------------------------------------------------------------------
+    proc simulate {folder deck log} {
+        variable ngspice
+        if {[auto_execok $ngspice] eq ""} {
+            error "ngspice ($ngspice) is not on PATH"
+        }
+        set ::env(OMP_NUM_THREADS) 1
+        set here [pwd]
+        cd $folder
+        set failed [catch {exec $ngspice -b $deck >& $log} message options]
+        cd $here
+        if {$failed} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "CHILDSTATUS"} {
+                error "ngspice exited with status [lindex $code 2] (log $log)"
+            }
+            error "ngspice did not run: $message"
+        }
+    }
+
+    proc read_output {log} {
+        if {![file isfile $log]} {
+            error "no ngspice output ($log is missing)"
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[string trim $text] eq ""} {
+            error "the ngspice output $log is empty"
+        }
+        return $text
+    }
+
+    # {tag {values {name value ...} windows {name {from to}} failed {name ...} errors {line ...}}}
+    # from ngspice's printed lines. Lines before the first tag are kept
+    # under the tag "".
+    proc parse {text} {
+        set results [dict create "" {values {} windows {} failed {} errors {}}]
+        set tag ""
+        set ended 0
+        foreach line [split $text \n] {
+            if {[regexp {^@(end)\s*$} $line]} {
+                set ended 1
+                set tag ""
+                continue
+            }
+            if {[regexp {^@(\w+(?: \d+)+)\s*$} $line -> tag]} {
+                dict set results $tag {values {} windows {} failed {} errors {}}
+                continue
+            }
+            if {[regexp {^\s*meas\s+tran\s+(\w+)\s.*failed} $line -> name]} {
+                dict with results $tag {lappend failed $name}
+                continue
+            }
+            if {[regexp -nocase {^\s*error:\s*measure\s} $line]} {
+                continue
+            }
+            if {[regexp -nocase {error|aborted|too small|singular|not found|could not|ignored} $line]} {
+                dict with results $tag {lappend errors [string trim $line]}
+                continue
+            }
+            if {[regexp {^(\w+)\s+=\s+(\S+)(.*)$} $line -> name value rest]} {
+                dict set results $tag values $name $value
+                if {[regexp {from=\s*(\S+)\s+to=\s*(\S+)} $rest -> from to]} {
+                    dict set results $tag windows $name [list $from $to]
+                }
+            }
+        }
+        return [list $ended $results]
+    }
+
+    proc real {text} {
+        return [regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]
+    }
+
+    # ------------------------------------------------------------------
+    # results
+    # ------------------------------------------------------------------
+    proc describe {cell entry slews loads} {
+        switch -- [dict get $entry kind] {
+            arc {
+                set move [dict get $entry move]
+                set arc [lindex [dict get $cell arcs] [dict get $entry arc]]
+                return "[arc_name $arc] at slew [lindex $slews [dict get $entry i]] ns, load [lindex $loads [dict get $entry j]] pF, from [show $cell [dict get $move before]]"
+            }
+            pin {
+                set move [dict get $entry move]
+                set pin [dict get $move pin]
+                return "$pin [expr {[dict get $move after $pin] ? "rise" : "fall"}] from [show $cell [dict get $move before]]"
+            }
+            leak {
+                set state [show $cell [dict get $entry state before]]
+                return "the leakage state [expr {$state eq "" ? "of the cell" : $state}]"
+            }
+        }
+    }
+
+    # The measures of each planned tag, as numbers, or an error that
+    # names the first tag and measure that went wrong.
+    proc collect {cell corner plan parsed slews loads log} {
+        lassign $parsed ended results
+        set context "[dict get $cell name] $corner"
+        foreach line [dict get $results "" errors] {
+            error "$context: ngspice reported '$line' (log $log)"
+        }
+        set found {}
+        dict for {tag entry} $plan {
+            set where [describe $cell $entry $slews $loads]
+            if {![dict exists $results $tag]} {
+                if {!$ended} {
+                    error "$context: the ngspice output ends before $where (log $log)"
+                }
+                error "$context: ngspice printed no result for $where (log $log)"
+            }
+            set result [dict get $results $tag]
+            foreach line [dict get $result errors] {
+                error "$context: ngspice reported '$line' during $where (log $log)"
+            }
+            set values {}
+            foreach name [dict get $entry names] {
+                if {$name in [dict get $result failed]} {
+                    error "$context: .meas $name failed at $where (log $log)"
+                }
+                if {![dict exists $result values $name]} {
+                    if {!$ended} {
+                        error "$context: the ngspice output ends before .meas $name at $where (log $log)"
+                    }
+                    error "$context: ngspice printed no .meas $name at $where (log $log)"
+                }
+                set value [dict get $result values $name]
+                if {![real $value]} {
+                    error "$context: .meas $name gave '$value', which is no number, at $where (log $log)"
+                }
+                dict set values $name $value
+                if {[dict exists $result windows $name]} {
+                    lassign [dict get $result windows $name] from to
+                    if {![real $from] || ![real $to]} {
+                        error "$context: .meas $name has a garbled window '$from $to' at $where (log $log)"
+                    }
+                    dict set values $name.window [expr {$to - $from}]
+                }
+            }
+            dict set found $tag $values
+        }
+        if {!$ended} {
+            error "$context: the ngspice output has no end mark (log $log)"
+        }
+        return $found
+    }
+
+    proc final_levels {cell corner where values after vdd} {
+        foreach output [dict get $cell outputs] {
+            set volts [dict get $values final_[node $output]]
+            set level [dict get $after $output]
+            if {($level && $volts < 0.9 * $vdd) || (!$level && $volts > 0.1 * $vdd)} {
+                error "[dict get $cell name] $corner: $output ends at $volts V after $where, where the function gives $level"
+            }
+        }
+    }
+
+    # Energy drawn from the power supply (J), less its standing current
+    # over the window.
+    proc drawn {values vdd} {
+        return [expr {-$vdd * ([dict get $values charge]
+                               - [dict get $values standing] * [dict get $values charge.window])}]
+    }
+
+    # Per grid point, the side state with the longest delay, with the
+    # transition and energy of that state.
+    proc slowest {sides} {
+        set chosen {}
+        set best {}
+        foreach side $sides {
+            if {![llength $chosen]} {
+                set chosen $side
+                continue
+            }
+            set rows {}
+            foreach row_chosen $chosen row_side $side {
+                set merged {}
+                foreach point_chosen $row_chosen point_side $row_side {
+                    if {[dict get $point_side delay] > [dict get $point_chosen delay]} {
+                        lappend merged $point_side
+                    } else {
+                        lappend merged $point_chosen
+                    }
+                }
+                lappend rows $merged
+            }
+            set chosen $rows
+        }
+        return $chosen
+    }
+
+    proc table_of {points key scale} {
+        return [lmap row $points {lmap point $row {format %.6g [expr {$scale * [dict get $point $key]}]}}]
+    }
+
+    proc results {cell corner plan measured slews loads} {
+        set setup [dict get $::grid::corners $corner]
+        set vdd [dict get $setup vdd]
+        set name [dict get $cell name]
+
+        # arcs
+        set arcs {}
+        set a 0
+        foreach arc [dict get $cell arcs] {
+            set sides {}
+            dict for {tag entry} $plan {
+                if {[dict get $entry kind] ne "arc" || [dict get $entry arc] != $a} {
+                    continue
+                }
+                set values [dict get $measured $tag]
+                set where [describe $cell $entry $slews $loads]
+                set move [dict get $entry move]
+                final_levels $cell $corner $where $values [dict get $move after] $vdd
+                foreach key {delay transition} {
+                    if {[dict get $values $key] <= 0} {
+                        error "$name $corner: $key [dict get $values $key] s is not positive at $where"
+                    }
+                }
+                set energy [drawn $values $vdd]
+                if {[dict get $arc edge] eq "rise"} {
+                    set load [expr {1e-12 * [lindex $loads [dict get $entry j]]}]
+                    set energy [expr {$energy - $load * $vdd * $vdd}]
+                }
+                dict set sides [dict get $entry side] [dict get $entry i] [dict get $entry j] \
+                    [dict create delay [dict get $values delay] transition [dict get $values transition] energy $energy]
+            }
+            set grids {}
+            dict for {side points} $sides {
+                set rows {}
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    set row {}
+                    for {set j 0} {$j < [llength $loads]} {incr j} {
+                        lappend row [dict get $points $i $j]
+                    }
+                    lappend rows $row
+                }
+                lappend grids $rows
+            }
+            set chosen [slowest $grids]
+            lappend arcs [dict create \
+                related     [dict get $arc related] \
+                pin         [dict get $arc pin] \
+                edge        [dict get $arc edge] \
+                when        [dict get $arc when] \
+                delay       [table_of $chosen delay 1e9] \
+                transition  [table_of $chosen transition 1e9] \
+                energy      [table_of $chosen energy 1e12]]
+            incr a
+        }
+
+        # input pins
+        set capacitance {}
+        set quiet {}
+        dict for {tag entry} $plan {
+            if {[dict get $entry kind] ne "pin"} {
+                continue
+            }
+            set values [dict get $measured $tag]
+            set move [dict get $entry move]
+            set pin [dict get $move pin]
+            set edge [expr {[dict get $move after $pin] ? "rise" : "fall"}]
+            set where [describe $cell $entry $slews $loads]
+            final_levels $cell $corner $where $values [dict get $move after] $vdd
+            set charge [expr {[dict get $values input_charge]
+                              - [dict get $values input_standing] * [dict get $values input_charge.window]}]
+            set farads [expr {abs($charge) / $vdd}]
+            if {$farads <= 0} {
+                error "$name $corner: the input charge is zero at $where"
+            }
+            dict lappend capacitance $pin $edge $farads
+            set switched 0
+            foreach output [dict get $cell outputs] {
+                if {[dict get $move before $output] != [dict get $move after $output]} {
+                    set switched 1
+                }
+            }
+            if {!$switched} {
+                dict lappend quiet $pin $edge [drawn $values $vdd]
+            }
+        }
+        set pins {}
+        foreach pin [dict get $cell inputs] {
+            set rise {}
+            set fall {}
+            foreach {edge farads} [dict get $capacitance $pin] {
+                lappend $edge $farads
+            }
+            if {![llength $rise] || ![llength $fall]} {
+                error "$name $corner: $pin has no rising or no falling move"
+            }
+            set rise [tcl::mathfunc::max {*}$rise]
+            set fall [tcl::mathfunc::max {*}$fall]
+            dict set pins $pin [dict create \
+                direction         input \
+                capacitance       [format %.6g [expr {1e12 * max($rise, $fall)}]] \
+                rise_capacitance  [format %.6g [expr {1e12 * $rise}]] \
+                fall_capacitance  [format %.6g [expr {1e12 * $fall}]]]
+        }
+        foreach output [dict get $cell outputs] {
+            dict set pins $output [dict create direction output]
+        }
+        set input_energy {}
+        foreach pin [dict get $cell inputs] {
+            if {![dict exists $quiet $pin]} {
+                continue
+            }
+            set edges {}
+            foreach {edge joules} [dict get $quiet $pin] {
+                dict lappend edges $edge $joules
+            }
+            foreach edge {rise fall} {
+                if {[dict exists $edges $edge]} {
+                    dict set input_energy $pin $edge \
+                        [format %.6g [expr {1e12 * [tcl::mathfunc::max {*}[dict get $edges $edge]]}]]
+                }
+            }
+        }
+
+        # leakage
+        set leakage {}
+        dict for {tag entry} $plan {
+            if {[dict get $entry kind] ne "leak"} {
+                continue
+            }
+            set values [dict get $measured $tag]
+            set state [dict get $entry state]
+            set where [describe $cell $entry $slews $loads]
+            final_levels $cell $corner $where $values [dict get $state before] $vdd
+            # A cell with no transistor, such as a filler, reads as
+            # noise of either sign around zero; under ngspice's default
+            # abstol (1 pA) that is no current.
+            set watts [expr {-$vdd * [dict get $values standing]}]
+            if {[dict exists $cell transistors] && [dict get $cell transistors] == 0 && abs($watts) < 1e-12 * $vdd} {
+                set watts 0.0
+            }
+            if {$watts < 0} {
+                error "$name $corner: the supply takes current back ($watts W) in $where"
+            }
+            lappend leakage [dict create when [dict get $state when] value [format %.6g [expr {1e9 * $watts + 0.0}]]]
+        }
+
+        return [dict create \
+            cell          $name \
+            corner        $corner \
+            process       [dict get $setup process] \
+            vdd           [dict get $setup vdd] \
+            temp          [dict get $setup temp] \
+            slews         $slews \
+            loads         $loads \
+            pins          $pins \
+            arcs          $arcs \
+            input_energy  $input_energy \
+            leakage       $leakage]
+    }
+
+    # ------------------------------------------------------------------
+    # data file
+    # ------------------------------------------------------------------
+    proc write_data {path data} {
+        set lines {}
+        foreach key {cell corner process vdd temp slews loads pins arcs input_energy leakage} {
+            lappend lines [list $key [dict get $data $key]]
+        }
+        file mkdir [file dirname $path]
+        set temporary $path.[pid].tmp
+        set channel [open $temporary w]
+        puts $channel [join $lines \n]
+        close $channel
+        file rename -force $temporary $path
+    }
+
+    # ------------------------------------------------------------------
+    # one cell at one corner
+    # ------------------------------------------------------------------
+    proc characterise {name corner args} {
+        if {[catch {characterise_unchecked $name $corner {*}$args} message options]} {
+            if {![string match "$name $corner:*" $message]} {
+                regsub "^$name: " $message "" message
+                set message "$name $corner: $message"
+            }
+            return -code error $message
+        }
+        return $message
+    }
+
+    proc characterise_unchecked {name corner args} {
+        variable root
+        set options [dict merge [list \
+            -build   [file join $root build char] \
+            -runner  char::simulate \
+            -slews   $::grid::slews \
+            -loads   $::grid::loads \
+            -netlist {}] $args]
+        set slews [list {*}[dict get $options -slews]]
+        set loads [list {*}[dict get $options -loads]]
+
+        # A stale data file must not stand for a run that fails.
+        set build [dict get $options -build]
+        set data [file join $build $corner $name.tcl]
+        set folder [file join $build run $corner $name]
+        file delete -force $data $folder
+
+        if {![dict exists $::grid::corners $corner]} {
+            error "unknown corner $corner (known: [join [dict keys $::grid::corners]])"
+        }
+        set cell [cell $name]
+        check_axis slews $slews ns
+        check_axis loads $loads pF
+        file mkdir $folder
+
+        set netlist [dict get $options -netlist]
+        if {$netlist eq ""} {
+            set netlist [netlist $cell]
+        }
+        dict set cell transistors [transistors $netlist]
+        if {![info exists ::env(PDK_ROOT)] || ![file isfile [file join $::env(PDK_ROOT) $char::models]]} {
+            error "the kit's models are not under PDK_ROOT"
+        }
+        lassign [deck $cell $corner $slews $loads $netlist [ports $cell $netlist]] text plan
+        set deck [file join $folder $name.sp]
+        set channel [open $deck w]
+        puts -nonewline $channel $text
+        close $channel
+
+        set log [file join $folder $name.log]
+        {*}[dict get $options -runner] $folder $deck $log
+        set text [read_output $log]
+        set measured [collect $cell $corner $plan [parse $text] $slews $loads $log]
+        set result [results $cell $corner $plan $measured $slews $loads]
+        write_data $data $result
+        return [list $data [dict size $plan]]
+    }
+}
+
+# ----------------------------------------------------------------------
+# command line
+# ----------------------------------------------------------------------
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: char/char.tcl CELL CORNER"
+        exit 2
+    }
+    lassign $argv name corner
+    set start [clock milliseconds]
+    if {[catch {char::characterise $name $corner} result]} {
+        puts stderr "char.tcl: $result"
+        exit 1
+    }
+    lassign $result path runs
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts [format "%s %s: %d transients in %.1f s, %s" $name $corner $runs $seconds $path]
+}

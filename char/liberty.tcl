@@ -1,0 +1,603 @@
+#!/usr/bin/env tclsh
+# ======================================================================
+# liberty.tcl    Liberty writer for one corner
+# ======================================================================
+
+namespace eval liberty {
+
+    variable root    [file dirname [file dirname [file normalize [info script]]]]
+    variable library throughfifo
+
+    # ------------------------------------------------------------------
+    # logic of each cell, from the characteriser's table
+    # ------------------------------------------------------------------
+    source [file join $root char cells.tcl]
+    variable logic {}
+    dict for {name entry} $cells::table {
+        set stated {}
+        foreach key {inputs outputs senses} {
+            dict set stated $key [expr {[dict exists $entry $key] ? [dict get $entry $key] : {}}]
+        }
+        if {[dict exists $entry statetable]} {
+            dict set stated statetable [dict get $entry statetable]
+            dict set stated state_function [dict get $entry state_function]
+        } elseif {[dict exists $entry function]} {
+            dict set stated function [dict get $entry function]
+        }
+        dict set logic $name $stated
+    }
+
+    variable required {cell corner process vdd temp slews loads pins arcs leakage}
+}
+
+# ----------------------------------------------------------------------
+# helpers
+# ----------------------------------------------------------------------
+proc liberty::fail {message} {
+    return -code error -errorcode {LIBERTY FAIL} $message
+}
+
+proc liberty::is_number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {inf|nan} $value]}
+}
+
+proc liberty::number {where value} {
+    if {![is_number $value]} {
+        fail "$where is '$value', not a number"
+    }
+    return $value
+}
+
+proc liberty::shown {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+proc liberty::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Kit style: ten decimals. Values too small for that keep their digits.
+proc liberty::format_number {value} {
+    if {$value != 0 && abs($value) < 1e-6} {
+        return [format %.6e $value]
+    }
+    return [format %.10f $value]
+}
+
+proc liberty::format_list {values} {
+    set words {}
+    foreach value $values {
+        lappend words [format_number $value]
+    }
+    return [join $words ", "]
+}
+
+# ----------------------------------------------------------------------
+# corner name
+# ----------------------------------------------------------------------
+# tt_025C_1v80 gives tt, 25 C and 1.80 V; n40C is -40 C.
+proc liberty::corner_conditions {corner} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)$} $corner \
+              -> process minus degrees volts hundredths]} {
+        fail "corner '$corner' is not of the form tt_025C_1v80"
+    }
+    set temp [scan $degrees %d]
+    if {$minus ne ""} {
+        set temp [expr {-$temp}]
+    }
+    return [dict create process $process temp $temp vdd $volts.$hundredths]
+}
+
+# ----------------------------------------------------------------------
+# LEF
+# ----------------------------------------------------------------------
+proc liberty::lef_area {folder cell} {
+    set path [file join $folder $cell.lef]
+    if {![file isfile $path]} {
+        fail "cell $cell has no LEF ($path)"
+    }
+    set text [read_text $path]
+    if {![regexp -indices "\\mMACRO\\s+$cell\\s" $text start]} {
+        fail "$path has no MACRO $cell"
+    }
+    set pattern {\mSIZE\s+(\S+)\s+BY\s+(\S+)\s*;}
+    if {![regexp -start [lindex $start 1] $pattern $text -> width height]
+        || ![is_number $width] || ![is_number $height]} {
+        fail "$path has no SIZE for MACRO $cell"
+    }
+    return [expr {$width * $height}]
+}
+
+# ----------------------------------------------------------------------
+# characterisation data
+# ----------------------------------------------------------------------
+proc liberty::check_grid {where values} {
+    if {[catch {llength $values} count] || $count < 2} {
+        fail "$where is not a list of two or more numbers"
+    }
+    set last ""
+    foreach value $values {
+        number $where $value
+        if {$value < 0 || ($last ne "" && $value <= $last)} {
+            fail "$where does not rise from zero or more: $values"
+        }
+        set last $value
+    }
+}
+
+proc liberty::check_table {where table slews loads} {
+    set rows    [llength $slews]
+    set columns [llength $loads]
+    if {[catch {llength $table} count] || $count != $rows} {
+        fail "$where has [expr {[string is list $table] ? [llength $table] : "unreadable"}] rows, and the grid has $rows slews"
+    }
+    set index 0
+    foreach row $table {
+        if {[catch {llength $row} count] || $count != $columns} {
+            fail "$where row $index has [expr {[string is list $row] ? [llength $row] : "unreadable"}] entries, and the grid has $columns loads"
+        }
+        foreach value $row {
+            number "$where row $index entry" $value
+        }
+        incr index
+    }
+}
+
+proc liberty::field {where data key} {
+    if {![dict exists $data $key]} {
+        fail "$where has no $key"
+    }
+    return [dict get $data $key]
+}
+
+proc liberty::read_data {path cell corner} {
+    variable required
+    variable logic
+    if {![file isfile $path]} {
+        fail "missing data file $path"
+    }
+    set text [read_text $path]
+    if {[catch {dict size $text}] || [llength $text] == 0} {
+        fail "$path is not a Tcl dict"
+    }
+    set data $text
+    foreach key $required {
+        field $path $data $key
+    }
+    if {[dict get $data cell] ne $cell} {
+        fail "$path holds cell '[dict get $data cell]', not $cell"
+    }
+    if {[dict get $data corner] ne $corner} {
+        fail "$path holds corner '[dict get $data corner]', not $corner"
+    }
+
+    # conditions against the corner's name
+    set named [corner_conditions $corner]
+    if {[dict get $data process] ne [dict get $named process]} {
+        fail "$path gives process '[dict get $data process]', and corner $corner is [dict get $named process]"
+    }
+    foreach key {vdd temp} {
+        set value [number "$path $key" [dict get $data $key]]
+        if {abs($value - [dict get $named $key]) > 1e-6} {
+            fail "$path gives $key $value, and corner $corner has [dict get $named $key]"
+        }
+    }
+
+    check_grid "$path slews" [dict get $data slews]
+    check_grid "$path loads" [dict get $data loads]
+    set slews [dict get $data slews]
+    set loads [dict get $data loads]
+
+    # pins against the cell's logic
+    set pins [dict get $data pins]
+    if {[catch {dict size $pins}]} {
+        fail "$path: pins is not a dict"
+    }
+    set stated [dict get $logic $cell]
+    set wanted [concat [dict get $stated inputs] [dict get $stated outputs]]
+    if {[lsort [dict keys $pins]] ne [lsort $wanted]} {
+        fail "$path has pins {[dict keys $pins]}, and $cell has {$wanted}"
+    }
+    dict for {pin entry} $pins {
+        set direction [field "$path pin $pin" $entry direction]
+        set expected [expr {$pin in [dict get $stated inputs] ? "input" : "output"}]
+        if {$direction ne $expected} {
+            fail "$path gives $pin direction '$direction', and it is an $expected of $cell"
+        }
+        if {$direction eq "input"} {
+            foreach key {capacitance rise_capacitance fall_capacitance} {
+                set value [number "$path pin $pin $key" [field "$path pin $pin" $entry $key]]
+                if {$value <= 0} {
+                    fail "$path pin $pin $key is $value, not above zero"
+                }
+            }
+        }
+    }
+
+    # arcs
+    set seen {}
+    set index 0
+    foreach arc [dict get $data arcs] {
+        set where "$path arc $index"
+        if {[catch {dict size $arc}]} {
+            fail "$where is not a dict"
+        }
+        foreach key {related pin edge when delay transition energy} {
+            field $where $arc $key
+        }
+        set related [dict get $arc related]
+        set pin     [dict get $arc pin]
+        set edge    [dict get $arc edge]
+        if {$related ni [dict get $stated inputs] || $pin ni [dict get $stated outputs]} {
+            fail "$where runs from $related to $pin, which is no input-to-output pair of $cell"
+        }
+        if {$edge ni {rise fall}} {
+            fail "$where has edge '$edge', not rise or fall"
+        }
+        set key [list $related $pin $edge [dict get $arc when]]
+        if {$key in $seen} {
+            fail "$where repeats $related to $pin $edge when '[dict get $arc when]'"
+        }
+        lappend seen $key
+        foreach table {delay transition energy} {
+            check_table "$where ($related to $pin $edge) $table" [dict get $arc $table] $slews $loads
+        }
+        incr index
+    }
+    if {[llength [dict get $stated outputs]] && ![llength $seen]} {
+        fail "$path has no arc, and $cell has outputs"
+    }
+
+    # input energy, where the characteriser gives it
+    if {[dict exists $data input_energy]} {
+        dict for {pin entry} [dict get $data input_energy] {
+            if {$pin ni [dict get $stated inputs]} {
+                fail "$path gives input energy of $pin, which is no input of $cell"
+            }
+            foreach key {rise fall} {
+                number "$path input_energy $pin $key" [field "$path input_energy $pin" $entry $key]
+            }
+        }
+    }
+
+    # leakage
+    set states [dict get $data leakage]
+    if {[catch {llength $states}] || ![llength $states]} {
+        fail "$path has no leakage state"
+    }
+    foreach state $states {
+        if {[catch {dict size $state}]} {
+            fail "$path: leakage state '$state' is not a dict"
+        }
+        field "$path leakage" $state when
+        number "$path leakage when '[dict get $state when]'" [field "$path leakage" $state value]
+    }
+    return $data
+}
+
+# ----------------------------------------------------------------------
+# Liberty text
+# ----------------------------------------------------------------------
+proc liberty::line {indent text} {
+    variable lines
+    lappend lines "[string repeat {    } $indent]$text"
+}
+
+proc liberty::table_group {indent kind template slews loads table} {
+    line $indent "$kind (\"$template\") \{"
+    line [expr {$indent + 1}] "index_1 (\"[format_list $slews]\");"
+    line [expr {$indent + 1}] "index_2 (\"[format_list $loads]\");"
+    set rows {}
+    foreach row $table {
+        lappend rows "\"[format_list $row]\""
+    }
+    set pad [string repeat {    } [expr {$indent + 1}]]
+    line [expr {$indent + 1}] "values ([join $rows ", \\\n$pad        "]);"
+    line $indent "\}"
+}
+
+proc liberty::scalar_group {indent kind value} {
+    line $indent "$kind (\"scalar\") \{"
+    line [expr {$indent + 1}] "values (\"[format_number $value]\");"
+    line $indent "\}"
+}
+
+proc liberty::header {corner conditions slews loads data_folder lef_folder} {
+    variable library
+    set name ${library}__$corner
+    set last_slew [lindex $slews end]
+    set size [llength $slews]x[llength $loads]
+
+    line 0 "/* Generated by char/liberty.tcl from the characteriser's data in [shown $data_folder] and the LEF in [shown $lef_folder]; do not edit. */"
+    line 0 "library (\"$name\") \{"
+    line 1 "technology (\"cmos\");"
+    line 1 "delay_model : \"table_lookup\";"
+    line 1 "bus_naming_style : \"%s\[%d\]\";"
+
+    # units
+    line 1 "time_unit : \"1ns\";"
+    line 1 "voltage_unit : \"1V\";"
+    line 1 "leakage_power_unit : \"1nW\";"
+    line 1 "current_unit : \"1mA\";"
+    line 1 "pulling_resistance_unit : \"1kohm\";"
+    line 1 "capacitive_load_unit (1.0000000000, \"pf\");"
+
+    # defaults
+    line 1 "default_cell_leakage_power : 0.0000000000;"
+    line 1 "default_fanout_load : 1.0000000000;"
+    line 1 "default_inout_pin_cap : 0.0000000000;"
+    line 1 "default_input_pin_cap : 0.0000000000;"
+    line 1 "default_output_pin_cap : 0.0000000000;"
+    line 1 "default_leakage_power_density : 0.0000000000;"
+    line 1 "default_max_transition : [format_number $last_slew];"
+
+    # conditions
+    # Liberty's process is a derating factor, and the kit's own libraries
+    # give 1.0 at every process corner.
+    line 1 "nom_process : 1.0000000000;"
+    line 1 "nom_temperature : [format_number [dict get $conditions temp]];"
+    line 1 "nom_voltage : [format_number [dict get $conditions vdd]];"
+    line 1 "default_operating_conditions : \"$corner\";"
+    line 1 "operating_conditions (\"$corner\") \{"
+    line 2 "process : 1.0000000000;"
+    line 2 "temperature : [format_number [dict get $conditions temp]];"
+    line 2 "voltage : [format_number [dict get $conditions vdd]];"
+    line 2 "tree_type : \"balanced_tree\";"
+    line 1 "\}"
+    line 1 "voltage_map (\"VPWR\", [format_number [dict get $conditions vdd]]);"
+    line 1 "voltage_map (\"VGND\", 0.0000000000);"
+
+    # thresholds
+    foreach edge {rise fall} {
+        line 1 "input_threshold_pct_$edge : 50.000000000;"
+        line 1 "output_threshold_pct_$edge : 50.000000000;"
+        line 1 "slew_lower_threshold_pct_$edge : 20.000000000;"
+        line 1 "slew_upper_threshold_pct_$edge : 80.000000000;"
+    }
+    line 1 "slew_derate_from_library : 1.0000000000;"
+
+    # templates
+    line 1 "lu_table_template (\"delay_template$size\") \{"
+    line 2 "variable_1 : \"input_net_transition\";"
+    line 2 "variable_2 : \"total_output_net_capacitance\";"
+    line 2 "index_1 (\"[format_list $slews]\");"
+    line 2 "index_2 (\"[format_list $loads]\");"
+    line 1 "\}"
+    line 1 "power_lut_template (\"energy_template$size\") \{"
+    line 2 "variable_1 : \"input_transition_time\";"
+    line 2 "variable_2 : \"total_output_net_capacitance\";"
+    line 2 "index_1 (\"[format_list $slews]\");"
+    line 2 "index_2 (\"[format_list $loads]\");"
+    line 1 "\}"
+}
+
+# Arcs that share their pins and condition go in one group, rise first.
+proc liberty::arc_groups {arcs} {
+    set groups {}
+    foreach arc $arcs {
+        dict lappend groups [list [dict get $arc pin] [dict get $arc related] [dict get $arc when]] $arc
+    }
+    dict for {key members} $groups {
+        dict set groups $key [lsort -command {apply {{a b} {
+            string compare [dict get $b edge] [dict get $a edge]
+        }}} $members]
+    }
+    return $groups
+}
+
+proc liberty::pg_pins {indent} {
+    foreach {pin type} {VPWR primary_power VGND primary_ground} {
+        line $indent "pg_pin (\"$pin\") \{"
+        line [expr {$indent + 1}] "pg_type : \"$type\";"
+        line [expr {$indent + 1}] "voltage_name : \"$pin\";"
+        line $indent "\}"
+    }
+}
+
+proc liberty::cell {data area size} {
+    variable logic
+    set name    [dict get $data cell]
+    set stated  [dict get $logic $name]
+    set slews   [dict get $data slews]
+    set loads   [dict get $data loads]
+    set groups  [arc_groups [dict get $data arcs]]
+    set energy  [expr {[dict exists $data input_energy] ? [dict get $data input_energy] : {}}]
+
+    line 1 "cell (\"$name\") \{"
+    line 2 "area : [format_number $area];"
+
+    # leakage
+    set total 0.0
+    foreach state [dict get $data leakage] {
+        set total [expr {$total + [dict get $state value]}]
+    }
+    line 2 "cell_leakage_power : [format_number [expr {$total / [llength [dict get $data leakage]]}]];"
+    foreach state [dict get $data leakage] {
+        if {[string trim [dict get $state when]] in {"" 1}} {
+            continue
+        }
+        line 2 "leakage_power () \{"
+        line 3 "when : \"[dict get $state when]\";"
+        line 3 "value : [format_number [dict get $state value]];"
+        line 2 "\}"
+    }
+
+    pg_pins 2
+
+    # state
+    if {[dict exists $stated statetable]} {
+        set table [dict get $stated statetable]
+        set rows [lmap row [dict get $table rows] {join $row " "}]
+        set pad [string repeat {    } 3]
+        line 2 "statetable (\"[join [dict get $table inputs] " "]\", \"[dict get $table node]\") \{"
+        line 3 "table : \"[join $rows ", \\\n$pad         "]\";"
+        line 2 "\}"
+    }
+
+    # inputs
+    foreach pin [dict get $stated inputs] {
+        set entry [dict get $data pins $pin]
+        line 2 "pin (\"$pin\") \{"
+        line 3 "direction : \"input\";"
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            line 3 "$key : [format_number [dict get $entry $key]];"
+        }
+        line 3 "related_power_pin : \"VPWR\";"
+        line 3 "related_ground_pin : \"VGND\";"
+        if {[dict exists $energy $pin]} {
+            line 3 "internal_power () \{"
+            scalar_group 4 rise_power [dict get $energy $pin rise]
+            scalar_group 4 fall_power [dict get $energy $pin fall]
+            line 3 "\}"
+        }
+        line 2 "\}"
+    }
+
+    # outputs
+    foreach pin [dict get $stated outputs] {
+        line 2 "pin (\"$pin\") \{"
+        line 3 "direction : \"output\";"
+        if {[dict exists $stated function $pin]} {
+            line 3 "function : \"[dict get $stated function $pin]\";"
+        }
+        if {[dict exists $stated state_function $pin]} {
+            line 3 "state_function : \"[dict get $stated state_function $pin]\";"
+        }
+        line 3 "max_capacitance : [format_number [lindex $loads end]];"
+        line 3 "related_power_pin : \"VPWR\";"
+        line 3 "related_ground_pin : \"VGND\";"
+        dict for {key arcs} $groups {
+            lassign $key output related when
+            if {$output ne $pin} {
+                continue
+            }
+            line 3 "timing () \{"
+            line 4 "related_pin : \"$related\";"
+            line 4 "timing_sense : \"[dict get $stated senses $related]\";"
+            line 4 "timing_type : \"combinational\";"
+            if {$when ne ""} {
+                line 4 "when : \"$when\";"
+                line 4 "sdf_cond : \"$when\";"
+            }
+            foreach arc $arcs {
+                set edge [dict get $arc edge]
+                table_group 4 cell_$edge delay_template$size $slews $loads [dict get $arc delay]
+                table_group 4 ${edge}_transition delay_template$size $slews $loads [dict get $arc transition]
+            }
+            line 3 "\}"
+        }
+        dict for {key arcs} $groups {
+            lassign $key output related when
+            if {$output ne $pin} {
+                continue
+            }
+            line 3 "internal_power () \{"
+            line 4 "related_pin : \"$related\";"
+            if {$when ne ""} {
+                line 4 "when : \"$when\";"
+            }
+            foreach arc $arcs {
+                table_group 4 [dict get $arc edge]_power energy_template$size $slews $loads [dict get $arc energy]
+            }
+            line 3 "\}"
+        }
+        line 2 "\}"
+    }
+    line 1 "\}"
+}
+
+# ----------------------------------------------------------------------
+# whole library
+# ----------------------------------------------------------------------
+proc liberty::build {corner data_folder lef_folder} {
+    variable logic
+    variable lines {}
+    set conditions [corner_conditions $corner]
+
+    # cells, by data file and by logic
+    if {![file isdirectory $data_folder]} {
+        fail "missing data folder $data_folder"
+    }
+    set files [lsort [glob -nocomplain -directory $data_folder *.tcl]]
+    set found [lmap path $files {file rootname [file tail $path]}]
+    foreach cell $found {
+        if {![dict exists $logic $cell]} {
+            fail "$data_folder/$cell.tcl: no logic is stated for cell $cell in char/cells.tcl"
+        }
+    }
+
+    set cells {}
+    set grid  {}
+    foreach cell [lsort [dict keys $logic]] {
+        set data [read_data [file join $data_folder $cell.tcl] $cell $corner]
+        set area [lef_area $lef_folder $cell]
+        set here [list [dict get $data slews] [dict get $data loads]]
+        if {$grid eq ""} {
+            set grid  $here
+            set first $cell
+        } elseif {$here ne $grid} {
+            fail "the grid of $cell differs from that of $first (slews {[lindex $here 0]} against {[lindex $grid 0]}, loads {[lindex $here 1]} against {[lindex $grid 1]})"
+        }
+        lappend cells $data $area
+    }
+
+    lassign $grid slews loads
+    set size [llength $slews]x[llength $loads]
+    header $corner $conditions $slews $loads $data_folder $lef_folder
+    foreach {data area} $cells {
+        cell $data $area $size
+    }
+    line 0 "\}"
+    return [join $lines \n]\n
+}
+
+# The Liberty goes in under a temporary name and is renamed only when
+# whole. A failed run also removes an older Liberty, which would no
+# longer match the data.
+proc liberty::main {arguments} {
+    variable root
+    if {![llength $arguments] || [llength $arguments] % 2 == 0} {
+        fail "usage: liberty.tcl CORNER ?-data FOLDER? ?-lef FOLDER? ?-output FILE?"
+    }
+    set corner [lindex $arguments 0]
+    set options [dict create \
+        -data   [file join $root build char $corner] \
+        -lef    [file join $root lef] \
+        -output [file join $root build lib throughfifo__$corner.lib]]
+    foreach {key value} [lrange $arguments 1 end] {
+        if {![dict exists $options $key]} {
+            fail "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    set output [dict get $options -output]
+
+    if {[catch {build $corner [dict get $options -data] [dict get $options -lef]} text details]} {
+        file delete -force $output
+        return -options $details $text
+    }
+
+    file mkdir [file dirname $output]
+    set partial $output.partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $output
+    return $output
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {liberty::main $argv} message]} {
+        puts stderr "liberty.tcl: $message"
+        exit 1
+    }
+    puts "wrote $message"
+}

@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# ======================================================================
+# run.tcl    characterise every cell at the given corners in parallel
+# ======================================================================
+
+namespace eval run {
+    variable here    [file dirname [file normalize [info script]]]
+    variable root    [file dirname $here]
+    variable running 0
+    variable jobs    {}
+    variable failed  {}
+    variable times   {}
+    variable output
+    array set output {}
+}
+source [file join $run::here grid.tcl]
+source [file join $run::here cells.tcl]
+
+namespace eval run {
+
+    proc cores {} {
+        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+            error "nproc gave no core count"
+        }
+        return $count
+    }
+
+    # Extraction runs once for each cell before any characterisation,
+    # because two corners of one cell would otherwise both start it.
+    proc extract {cells} {
+        variable root
+        foreach cell $cells {
+            set path [file join $root build extracted $cell.spice]
+            if {[file isfile $path]} {
+                continue
+            }
+            file mkdir [file dirname $path]
+            set here [pwd]
+            cd $root
+            set status [catch {exec signoff extract signoff/cells.toml $cell >& [file join $root build extracted $cell.extract.log]} message]
+            cd $here
+            if {$status || ![file isfile $path]} {
+                error "signoff extract did not write $path: $message"
+            }
+        }
+    }
+
+    proc start {cell corner} {
+        variable here
+        variable running
+        set command [list [info nameofexecutable] [file join $here char.tcl] $cell $corner]
+        set channel [open |[concat $command [list 2>@1]] r]
+        fconfigure $channel -blocking 0
+        set job [dict create cell $cell corner $corner start [clock milliseconds]]
+        set ::run::output($channel) ""
+        fileevent $channel readable [list run::collect $channel $job]
+        incr running
+    }
+
+    proc collect {channel job} {
+        variable running
+        variable failed
+        variable times
+        variable output
+        append output($channel) [read $channel]
+        if {![eof $channel]} {
+            return
+        }
+        fconfigure $channel -blocking 1
+        set status [catch {close $channel} message]
+        set seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
+        set name "[dict get $job cell] [dict get $job corner]"
+        set text [string trim $output($channel)]
+        unset output($channel)
+        if {$status} {
+            puts [format "%-8s %-14s %6.1f s  FAILED" [dict get $job cell] [dict get $job corner] $seconds]
+            foreach line [split $text \n] {
+                puts "    $line"
+            }
+            lappend failed $name
+        } else {
+            puts [format "%-8s %-14s %6.1f s  ok" [dict get $job cell] [dict get $job corner] $seconds]
+            lappend times $name $seconds
+        }
+        flush stdout
+        incr running -1
+    }
+
+    proc main {arguments} {
+        variable running
+        variable failed
+        variable times
+
+        set corners $arguments
+        if {![llength $corners]} {
+            set corners [dict keys $::grid::corners]
+        }
+        foreach corner $corners {
+            if {![dict exists $::grid::corners $corner]} {
+                error "unknown corner $corner (known: [join [dict keys $::grid::corners]])"
+            }
+        }
+        set cells [dict keys $::cells::table]
+        extract $cells
+
+        set queue {}
+        foreach corner $corners {
+            foreach cell $cells {
+                lappend queue $cell $corner
+            }
+        }
+        set limit [cores]
+        set total [expr {[llength $queue] / 2}]
+        puts "characterising $total runs, at most $limit at a time"
+        set begin [clock milliseconds]
+
+        while {[llength $queue] || $running} {
+            while {[llength $queue] && $running < $limit} {
+                set queue [lassign $queue cell corner]
+                start $cell $corner
+            }
+            vwait run::running
+        }
+
+        set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
+        if {[llength $times]} {
+            set slowest [tcl::mathfunc::max {*}[dict values $times]]
+            puts [format "%d of %d runs ok in %.1f s, the slowest %.1f s" \
+                      [dict size $times] $total $seconds $slowest]
+        }
+        if {[llength $failed]} {
+            puts "failed: [join $failed {, }]"
+            return 1
+        }
+        return 0
+    }
+}
+
+if {[catch {run::main $argv} code]} {
+    puts stderr "run.tcl: $code"
+    exit 1
+}
+exit $code

@@ -1,0 +1,483 @@
+#!/usr/bin/env tclsh
+# ======================================================================
+# verilog.tcl    timed Verilog models from the typical Liberty
+# ======================================================================
+
+namespace eval verilog {
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # reference point of every path delay
+    variable slew 0.059
+    variable load 0.009
+}
+
+# ----------------------------------------------------------------------
+# helpers
+# ----------------------------------------------------------------------
+proc verilog::fail {message} {
+    return -code error -errorcode {VERILOG FAIL} $message
+}
+
+proc verilog::read_text {path} {
+    if {![file isfile $path]} {
+        fail "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc verilog::shown {path} {
+    variable root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+proc verilog::numbers {where text} {
+    set values {}
+    foreach word [split $text ", \t\n"] {
+        if {$word eq ""} {
+            continue
+        }
+        if {![string is double -strict $word] || [regexp -nocase {inf|nan} $word]} {
+            fail "$where holds '$word', not a number"
+        }
+        lappend values $word
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------
+# Liberty reader
+# ----------------------------------------------------------------------
+# A group is a dict of kind, names, attributes (a list of key and value
+# pairs, complex ones as lists) and groups.
+proc verilog::read_liberty {path} {
+    set text [read_text $path]
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\[ \t\r]*\n} $text "" text
+    set tokens [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
+
+    set stack [list [dict create kind file names {} attributes {} groups {}]]
+    set count [llength $tokens]
+    set at 0
+    while {$at < $count} {
+        set word [lindex $tokens $at]
+        incr at
+        if {$word eq ";"} {
+            continue
+        }
+        if {$word eq "\}"} {
+            if {[llength $stack] < 2} {
+                fail "$path: one \} too many"
+            }
+            set done [lindex $stack end]
+            set stack [lrange $stack 0 end-1]
+            set parent [lindex $stack end]
+            dict lappend parent groups $done
+            lset stack end $parent
+            continue
+        }
+        set next [lindex $tokens $at]
+        if {$next eq ":"} {
+            set value {}
+            incr at
+            while {$at < $count && [lindex $tokens $at] ni {; \}}} {
+                lappend value [string trim [lindex $tokens $at] \"]
+                incr at
+            }
+            set group [lindex $stack end]
+            dict lappend group attributes $word [join $value " "]
+            lset stack end $group
+        } elseif {$next eq "("} {
+            set close [lsearch -exact -start $at $tokens ")"]
+            if {$close < 0} {
+                fail "$path: $word ( is never closed"
+            }
+            set values {}
+            foreach token [lrange $tokens [expr {$at + 1}] [expr {$close - 1}]] {
+                if {$token ne ","} {
+                    lappend values [string trim $token \"]
+                }
+            }
+            set at [expr {$close + 1}]
+            if {[lindex $tokens $at] eq "\{"} {
+                incr at
+                lappend stack [dict create kind $word names $values attributes {} groups {}]
+            } else {
+                set group [lindex $stack end]
+                dict lappend group attributes $word $values
+                lset stack end $group
+            }
+        } else {
+            fail "$path: unexpected '$word' before '$next'"
+        }
+    }
+    if {[llength $stack] != 1} {
+        fail "$path is cut off: [expr {[llength $stack] - 1}] groups are not closed"
+    }
+    set libraries [groups [lindex $stack 0] library]
+    if {[llength $libraries] != 1} {
+        fail "$path does not hold exactly one library group"
+    }
+    return [lindex $libraries 0]
+}
+
+proc verilog::groups {group kind} {
+    set found {}
+    foreach child [dict get $group groups] {
+        if {[dict get $child kind] eq $kind} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+proc verilog::attribute {group key {default ""}} {
+    foreach {name value} [dict get $group attributes] {
+        if {$name eq $key} {
+            return $value
+        }
+    }
+    return $default
+}
+
+proc verilog::named {group kind name} {
+    foreach child [groups $group $kind] {
+        if {[lindex [dict get $child names] 0] eq $name} {
+            return $child
+        }
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------
+# tables
+# ----------------------------------------------------------------------
+# Only ns and pF are read, since the reference point is stated in them.
+proc verilog::check_units {library path} {
+    if {[string tolower [attribute $library time_unit]] ne "1ns"} {
+        fail "$path: time_unit is '[attribute $library time_unit]', not 1ns"
+    }
+    lassign [attribute $library capacitive_load_unit] scale name
+    if {![string is double -strict $scale] || $scale != 1 || [string tolower $name] ne "pf"} {
+        fail "$path: capacitive_load_unit is '[attribute $library capacitive_load_unit]', not 1 pf"
+    }
+}
+
+# {slews loads rows} of a cell_rise or cell_fall group, rows by slew.
+proc verilog::table {library group where} {
+    set template [named $library lu_table_template [lindex [dict get $group names] 0]]
+    if {$template eq ""} {
+        fail "$where: no lu_table_template [lindex [dict get $group names] 0]"
+    }
+    set axes {}
+    foreach at {1 2} {
+        set variable [attribute $template variable_$at]
+        set index [attribute $group index_$at]
+        if {$index eq ""} {
+            set index [attribute $template index_$at]
+        }
+        switch -- $variable {
+            input_net_transition         {dict set axes slew [numbers "$where index_$at" [join $index ,]]}
+            total_output_net_capacitance {dict set axes load [numbers "$where index_$at" [join $index ,]]}
+            default {fail "$where: variable_$at is '$variable', not a slew or a load"}
+        }
+    }
+    if {[dict size $axes] != 2} {
+        fail "$where: the table is not over slew and load"
+    }
+    set slews [dict get $axes slew]
+    set loads [dict get $axes load]
+    set rows {}
+    foreach row [attribute $group values] {
+        lappend rows [numbers "$where values" $row]
+    }
+    if {[attribute $template variable_1] ne "input_net_transition"} {
+        set turned {}
+        for {set column 0} {$column < [llength $slews]} {incr column} {
+            lappend turned [lmap row $rows {lindex $row $column}]
+        }
+        set rows $turned
+    }
+    if {[llength $rows] != [llength $slews]} {
+        fail "$where: [llength $rows] rows for [llength $slews] slews"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $loads]} {
+            fail "$where: a row of [llength $row] entries for [llength $loads] loads"
+        }
+    }
+    return [list $slews $loads $rows]
+}
+
+# {lower index, fraction} of the value along an axis that holds it.
+proc verilog::segment {axis value name} {
+    set last [expr {[llength $axis] - 1}]
+    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        set low  [expr {double([lindex $axis 0])}]
+        set high [expr {double([lindex $axis end])}]
+        fail "the reference $name $value lies outside the table's $low to $high"
+    }
+    for {set at 0} {$at < $last - 1} {incr at} {
+        if {$value <= [lindex $axis $at+1]} {
+            break
+        }
+    }
+    set low  [lindex $axis $at]
+    set high [lindex $axis $at+1]
+    return [list $at [expr {($value - $low) / double($high - $low)}]]
+}
+
+proc verilog::interpolate {slews loads rows slew load} {
+    lassign [segment $slews $slew slew] row across
+    lassign [segment $loads $load load] column along
+    set values {}
+    foreach at [list $row [expr {$row + 1}]] {
+        set low  [lindex $rows $at $column]
+        set high [lindex $rows $at $column+1]
+        lappend values [expr {$low + ($high - $low) * $along}]
+    }
+    lassign $values low high
+    return [expr {$low + ($high - $low) * $across}]
+}
+
+# ----------------------------------------------------------------------
+# Verilog text
+# ----------------------------------------------------------------------
+# Liberty's ! & | ^ and parentheses read the same in Verilog. Its other
+# forms (space or * for and, + for or, postfix ') are turned or refused.
+proc verilog::condition {when ports where} {
+    set text [string map {* & + |} $when]
+    set tokens [regexp -all -inline {[A-Za-z_]\w*|[!&|^()]|\S} $text]
+    set last ""
+    foreach token $tokens {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {$token ni $ports} {
+                fail "$where: when '$when' names $token, which is no port of the model"
+            }
+            if {$last eq "name" || $last eq ")"} {
+                fail "$where: when '$when' joins terms by a space; write & between them"
+            }
+            set last name
+        } elseif {$token in {! & | ^ ( )}} {
+            if {$token in {! (} && $last in {name )}} {
+                fail "$where: when '$when' joins terms by a space; write & between them"
+            }
+            set last $token
+        } else {
+            fail "$where: when '$when' holds '$token', which has no Verilog form here"
+        }
+    }
+    return [join $tokens ""]
+}
+
+proc verilog::delay {value where} {
+    set text [format %.3f $value]
+    if {$text <= 0} {
+        fail "$where: the delay $value ns is zero or less at the reference point"
+    }
+    return $text
+}
+
+# Each timing group of an output gives one path: unconditional where it
+# has no when, and an if path otherwise.
+proc verilog::paths {library cell ports where} {
+    variable slew
+    variable load
+    set paths {}
+    foreach pin [groups $cell pin] {
+        set output [lindex [dict get $pin names] 0]
+        foreach timing [groups $pin timing] {
+            set related [attribute $timing related_pin]
+            set when    [string trim [attribute $timing when]]
+            set place   "$where $related to $output[expr {$when eq "" ? "" : " when $when"}]"
+            if {[llength $related] != 1} {
+                fail "$place: related_pin '$related' is not one pin"
+            }
+            foreach name [list $related $output] {
+                if {$name ni $ports} {
+                    fail "$place: $name is no port of the model"
+                }
+            }
+            set edges {}
+            foreach edge {rise fall} {
+                set group [lindex [groups $timing cell_$edge] 0]
+                if {$group ne ""} {
+                    lassign [table $library $group "$place cell_$edge"] slews loads rows
+                    if {[catch {interpolate $slews $loads $rows $slew $load} value]} {
+                        fail "$place cell_$edge: $value"
+                    }
+                    dict set edges $edge [delay $value "$place cell_$edge"]
+                }
+            }
+            if {![dict size $edges]} {
+                fail "$place has neither cell_rise nor cell_fall"
+            }
+            # One edge only: the path cannot make the other, so it
+            # carries the same delay in both places.
+            set single [expr {[dict size $edges] == 1}]
+            foreach {edge other} {rise fall fall rise} {
+                if {![dict exists $edges $edge]} {
+                    dict set edges $edge [dict get $edges $other]
+                }
+            }
+            set guard [expr {$when eq "" ? "" : "if ([condition $when $ports $place])"}]
+            lappend paths [list $guard "($related => $output)" \
+                               "([dict get $edges rise], [dict get $edges fall])" $single]
+        }
+    }
+    return $paths
+}
+
+proc verilog::specify_block {paths} {
+    set width 0
+    foreach path $paths {
+        set width [expr {max($width, [string length [lindex $path 0]])}]
+    }
+    set lines [list "    specify"]
+    foreach path $paths {
+        lassign $path guard pins delays
+        set head [expr {$width ? [format "%-*s " $width $guard] : ""}]
+        lappend lines "        $head$pins = $delays;"
+    }
+    lappend lines "    endspecify"
+    return [join $lines \n]
+}
+
+# {ports, start of endmodule} of the named module in the source.
+proc verilog::module_of {text name path} {
+    if {![regexp -indices "\\mmodule\\s+$name\\M" $text start]} {
+        fail "$path has no module $name"
+    }
+    set header_end [string first ";" $text [lindex $start 1]]
+    if {![regexp -indices -start [lindex $start 1] {\mendmodule\M} $text finish] || $header_end < 0} {
+        fail "$path: module $name has no end"
+    }
+    set header [string range $text [lindex $start 1]+1 $header_end]
+    set ports {}
+    foreach word [regexp -all -inline {[A-Za-z_]\w*} $header] {
+        if {$word ni {input output inout wire reg logic signed}} {
+            lappend ports $word
+        }
+    }
+    return [list $ports [lindex $finish 0]]
+}
+
+proc verilog::model {library cell_name source library_path} {
+    variable slew
+    variable load
+    set cell [named $library cell $cell_name]
+    if {$cell eq ""} {
+        fail "$library_path has no cell $cell_name"
+    }
+    set text [read_text $source]
+    if {![regexp {`timescale\s+1\s*ns\s*/\s*1\s*ps} $text]} {
+        fail "$source does not set `timescale 1ns / 1ps, in which the delays are written"
+    }
+    lassign [module_of $text $cell_name $source] ports finish
+    set paths [paths $library $cell $ports "$cell_name:"]
+
+    set timed   [expr {[llength $paths] > 0}]
+    set outputs 0
+    foreach pin [groups $cell pin] {
+        if {[attribute $pin direction] eq "output"} {
+            incr outputs
+        }
+    }
+    if {$outputs && !$timed} {
+        fail "$cell_name has outputs and no timing arc in $library_path"
+    }
+
+    set notice [list \
+        "// Generated by char/verilog.tcl from [shown $source] and the typical" \
+        "// Liberty [shown $library_path]; do not edit." \
+        "// Path delays are the Liberty's cell_rise and cell_fall tables," \
+        "// interpolated bilinearly at an input slew of $slew ns and a load of" \
+        "// $load pF."]
+    if {[lsearch -index 3 $paths 1] >= 0} {
+        lappend notice \
+            "// A path whose Liberty arc has one output edge only gives that edge's" \
+            "// delay for both."
+    }
+    if {!$timed} {
+        lappend notice "// $cell_name has no timing arc, so the model has no specify block."
+        return "[join $notice \n]\n$text"
+    }
+    set before [string trimright [string range $text 0 $finish-1]]
+    set after  [string range $text $finish end]
+    return "[join $notice \n]\n$before\n\n[specify_block $paths]\n\n$after"
+}
+
+# ----------------------------------------------------------------------
+# command line
+# ----------------------------------------------------------------------
+# Every model is made in memory first. A failed run writes none and
+# removes older ones of the same cells, which would no longer match.
+proc verilog::main {arguments} {
+    variable root
+    set options [dict create \
+        -lib    [file join $root build lib throughfifo__tt_025C_1v80.lib] \
+        -models [file join $root cells] \
+        -output [file join $root build verilog]]
+    set cells {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string match -* $word]} {
+            if {![dict exists $options $word] || ![llength $arguments]} {
+                fail "usage: verilog.tcl ?-lib FILE? ?-models FOLDER? ?-output FOLDER? ?CELL ...?"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $word $value
+        } else {
+            lappend cells $word
+        }
+    }
+    set path [dict get $options -lib]
+
+    set models {}
+    set failed [catch {
+        set library [read_liberty $path]
+        check_units $library $path
+        if {![llength $cells]} {
+            set cells [lmap group [groups $library cell] {lindex [dict get $group names] 0}]
+        }
+        foreach cell $cells {
+            set source [file join [dict get $options -models] $cell $cell.v]
+            dict set models $cell [model $library $cell $source $path]
+        }
+    } message details]
+    if {$failed} {
+        foreach cell $cells {
+            file delete -force [file join [dict get $options -output] $cell.v]
+        }
+        return -options $details $message
+    }
+
+    file mkdir [dict get $options -output]
+    set written {}
+    dict for {cell text} $models {
+        set output [file join [dict get $options -output] $cell.v]
+        set channel [open $output.partial w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $output.partial $output
+        lappend written $output
+    }
+    return $written
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {verilog::main $argv} message]} {
+        puts stderr "verilog.tcl: $message"
+        exit 1
+    }
+    foreach path $message {
+        puts "wrote $path"
+    }
+}

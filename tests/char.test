@@ -1,0 +1,427 @@
+# ======================================================================
+# char.test    characteriser grid, side states, ngspice output, figures
+# ======================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root      [file dirname [file dirname [file normalize [info script]]]]
+set cases     [file join $root tests cases]
+set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch   [file join $temporary throughfifo-char-[pid]-[clock clicks]]
+file mkdir $scratch
+
+source [file join $root char char.tcl]
+
+set corner  tt_025C_1v80
+set slews   {0.026 0.1317}
+set loads   {0.0025 0.0185}
+
+# ----------------------------------------------------------------------
+# helpers
+# ----------------------------------------------------------------------
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set canned [slurp [file join $cases char_inv_1_tt_2x2.out]]
+
+# The text must occur exactly once, so that a case can never pass
+# because its edit missed.
+proc edit {text old new} {
+    set shorter [string map [list $old ""] $text]
+    set count [expr {([string length $text] - [string length $shorter]) / [string length $old]}]
+    if {$count != 1} {
+        error "edit: '$old' found $count times"
+    }
+    return [string map [list $old $new] $text]
+}
+
+proc cut {text before} {
+    set at [string first $before $text]
+    if {$at < 0} {
+        error "cut: '$before' not found"
+    }
+    return [string range $text 0 $at-1]
+}
+
+# Runners that stand in for ngspice: one writes the given text as its
+# output, the other writes nothing.
+proc write_log {text folder deck log} {
+    set channel [open $log w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc write_nothing {folder deck log} {}
+
+# Characterises inv_1 on the 2 x 2 grid with a canned output. Returns
+# the error message, or "ok", and leaves the data file's path in
+# ::data. A stale data file is put in place first, so that a failed run
+# must also remove it.
+proc canned_run {case runner args} {
+    set build [file join $::scratch $case]
+    set ::data [file join $build $::corner inv_1.tcl]
+    file mkdir [file dirname $::data]
+    set channel [open $::data w]
+    puts $channel "cell stale"
+    close $channel
+    set options [list -build $build -runner $runner -slews $::slews -loads $::loads {*}$args]
+    if {[catch {char::characterise inv_1 $::corner {*}$options} message]} {
+        return $message
+    }
+    return ok
+}
+
+proc fails_with {message pattern} {
+    expr {[string match $pattern $message] && ![file exists $::data]}
+}
+
+proc dataset {path} {
+    set channel [open $path r]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+# ----------------------------------------------------------------------
+# grid limits
+# ----------------------------------------------------------------------
+set table {{1.0 2.0 3.0 4.0 5.0 6.0 7.0} {2.0 3.0 4.0 5.0 6.0 7.0 8.0}
+           {3.0 4.0 5.0 6.0 7.0 8.0 9.0} {4.0 5.0 6.0 7.0 8.0 9.0 10.0}
+           {5.0 6.0 7.0 8.0 9.0 10.0 11.0} {6.0 7.0 8.0 9.0 10.0 11.0 12.0}
+           {7.0 8.0 9.0 10.0 11.0 12.0 13.0}}
+
+test char-1.1 {a grid point gives its own entry} -body {
+    char::lookup $table $grid::slews $grid::loads 0.059 0.009
+} -result 4.0
+
+test char-1.2 {both ends of both axes are inside the grid} -body {
+    list [char::lookup $table $grid::slews $grid::loads 0.01 0.0025] \
+        [char::lookup $table $grid::slews $grid::loads 1.5 0.2381]
+} -result {1.0 13.0}
+
+test char-1.3 {halfway between points is interpolated} -body {
+    format %.4f [char::lookup $table $grid::slews $grid::loads 0.0425 0.01375]
+} -result 4.0000
+
+test char-1.4 {a slew just under the grid fails} -body {
+    char::lookup $table $grid::slews $grid::loads 0.00999 0.009
+} -returnCodes error -result {slew 0.00999 ns is outside the grid, 0.01 to 1.5 ns}
+
+test char-1.5 {a slew just over the grid fails} -body {
+    char::lookup $table $grid::slews $grid::loads 1.50001 0.009
+} -returnCodes error -result {slew 1.50001 ns is outside the grid, 0.01 to 1.5 ns}
+
+test char-1.6 {a load just under the grid fails} -body {
+    char::lookup $table $grid::slews $grid::loads 0.059 0.00249
+} -returnCodes error -result {load 0.00249 pF is outside the grid, 0.0025 to 0.2381 pF}
+
+test char-1.7 {a load just over the grid fails} -body {
+    char::lookup $table $grid::slews $grid::loads 0.059 0.23811
+} -returnCodes error -result {load 0.23811 pF is outside the grid, 0.0025 to 0.2381 pF}
+
+test char-1.8 {the reference slew just under a grid stops the run} -body {
+    set message [canned_run reference_slew [list write_log $canned] -slews {0.0591 0.1317}]
+    fails_with $message "inv_1 tt_025C_1v80: slew 0.059 ns is outside the grid, 0.0591 to 0.1317 ns"
+} -result 1
+
+test char-1.9 {the reference load just over a grid stops the run} -body {
+    set message [canned_run reference_load [list write_log $canned] -loads {0.0025 0.0089}]
+    fails_with $message "inv_1 tt_025C_1v80: load 0.009 pF is outside the grid, 0.0025 to 0.0089 pF"
+} -result 1
+
+test char-1.10 {a grid that does not rise fails} -body {
+    set message [canned_run falling_grid [list write_log $canned] -loads {0.0185 0.0025}]
+    fails_with $message "*loads do not rise*"
+} -result 1
+
+test char-1.11 {a leakage state that is several states fails} -setup {
+    set saved $cells::table
+    dict set cells::table c2_1 leakage {!A !A&B&Y}
+} -body {
+    set cell [char::cell c2_1]
+    char::leakage_states $cell [char::explore $cell]
+} -cleanup {
+    set cells::table $saved
+} -returnCodes error -result {c2_1: the leakage state '!A' matches 3 reachable states, not one}
+
+test char-1.12 {c2_1 has the six leakage states with Y held where A and B differ} -body {
+    set cell [char::cell c2_1]
+    lsort [dict keys [char::explore $cell]]
+} -result {{A=0 B=0 Y=0} {A=0 B=1 Y=0} {A=0 B=1 Y=1} {A=1 B=0 Y=0} {A=1 B=0 Y=1} {A=1 B=1 Y=1}}
+
+test char-1.13 {c2_1 arcs start from the opposite output level} -body {
+    set cell [char::cell c2_1]
+    set states [char::explore $cell]
+    lmap arc [dict get $cell arcs] {
+        char::show $cell [dict get [lindex [char::sides $cell $states $arc] 0] before]
+    }
+} -result {{A=0 B=1 Y=0} {A=1 B=0 Y=1} {A=1 B=0 Y=0} {A=0 B=1 Y=1}}
+
+# ----------------------------------------------------------------------
+# slowest side state
+# ----------------------------------------------------------------------
+proc point {delay transition energy} {
+    dict create delay $delay transition $transition energy $energy
+}
+
+test char-2.1 {the slowest side is kept at each point, second side slower first} -body {
+    set first  [list [list [point 1.0 10.0 100.0] [point 2.0 20.0 200.0]]]
+    set second [list [list [point 1.5 15.0 150.0] [point 1.8 18.0 180.0]]]
+    char::slowest [list $first $second]
+} -result {{{delay 1.5 transition 15.0 energy 150.0} {delay 2.0 transition 20.0 energy 200.0}}}
+
+test char-2.2 {the slowest side is kept at each point, in the other order} -body {
+    set first  [list [list [point 1.0 10.0 100.0] [point 2.0 20.0 200.0]]]
+    set second [list [list [point 1.5 15.0 150.0] [point 1.8 18.0 180.0]]]
+    char::slowest [list $second $first]
+} -result {{{delay 1.5 transition 15.0 energy 150.0} {delay 2.0 transition 20.0 energy 200.0}}}
+
+# A stub cell whose input B has no effect, so that the arc leaves B
+# free and has two side states. Its measurements are made up.
+proc stub_results {slower} {
+    set saved $cells::table
+    dict set cells::table stub {
+        inputs {A B} outputs {Y} power VPWR ground VGND legal {}
+        function {Y {!A}}
+        arcs {{related A pin Y edge rise when {}}}
+        leakage {{!A&!B} {!A&B} {A&!B} {A&B}}
+    }
+    set cell [char::cell stub]
+    lassign [char::deck $cell $::corner $::slews $::loads stub.spice {A B Y VPWR VGND}] text plan
+    set cells::table $saved
+
+    set measured {}
+    dict for {tag entry} $plan {
+        set values {charge -1e-15 charge.window 1e-9 standing -1e-12 final_y 1.8
+                    input_charge 3e-15 input_charge.window 1e-9 input_standing 0}
+        if {[dict get $entry kind] eq "arc"} {
+            set side [dict get [dict get $entry move] before B]
+            set point [expr {2 * [dict get $entry i] + [dict get $entry j]}]
+            set delay [expr {(1 + $point) * 1e-11}]
+            if {[lindex $slower $point] == $side} {
+                set delay [expr {$delay + 5e-12}]
+            }
+            dict set values delay $delay
+            dict set values transition [expr {$side ? 3e-11 : 2e-11}]
+        } elseif {[dict get $entry kind] eq "pin"} {
+            dict set values final_y [expr {1.8 * [dict get $entry move after Y]}]
+        } else {
+            dict set values final_y [expr {1.8 * [dict get $entry state before Y]}]
+        }
+        dict set measured $tag $values
+    }
+    set data [char::results $cell $::corner $plan $measured $::slews $::loads]
+    set arc [lindex [dict get $data arcs] 0]
+    return [list [dict get $arc delay] [dict get $arc transition]]
+}
+
+test char-2.3 {a free input gives two side states} -body {
+    set saved $cells::table
+    dict set cells::table stub {
+        inputs {A B} outputs {Y} power VPWR ground VGND legal {}
+        function {Y {!A}}
+        arcs {{related A pin Y edge rise when {}}}
+        leakage {{!A&!B} {!A&B} {A&!B} {A&B}}
+    }
+    set cell [char::cell stub]
+    set sides [char::sides $cell [char::explore $cell] [lindex [dict get $cell arcs] 0]]
+    set cells::table $saved
+    lsort [lmap side $sides {char::show $cell [dict get $side before]}]
+} -result {{A=1 B=0 Y=0} {A=1 B=1 Y=0}}
+
+test char-2.4 {the table keeps the slower side state, B=1 slower at two points} -body {
+    stub_results {1 0 0 1}
+} -result {{{0.015 0.025} {0.035 0.045}} {{0.03 0.02} {0.02 0.03}}}
+
+test char-2.5 {the table keeps the slower side state, B=0 slower at the same two} -body {
+    stub_results {0 1 1 0}
+} -result {{{0.015 0.025} {0.035 0.045}} {{0.02 0.03} {0.03 0.02}}}
+
+# ----------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------
+test char-3.1 {the canned output gives a data file} -body {
+    set message [canned_run good [list write_log $canned]]
+    set data [dataset $::data]
+    set arc [lindex [dict get $data arcs] 0]
+    list $message [dict keys $data] [lindex [dict get $arc delay] 0 0] \
+        [dict get $data pins A capacitance] [dict get $data leakage]
+} -result {ok {cell corner process vdd temp slews loads pins arcs input_energy leakage} 0.0314181 0.00270956 {{when !A value 0.00334664} {when A value 0.546389}}}
+
+test char-3.2 {the data file has one key a line} -body {
+    canned_run good_lines [list write_log $canned]
+    lmap line [split [string trim [slurp $::data]] \n] {lindex $line 0}
+} -result {cell corner process vdd temp slews loads pins arcs input_energy leakage}
+
+test char-3.3 {a missing output fails} -body {
+    set message [canned_run missing write_nothing]
+    fails_with $message "inv_1 tt_025C_1v80: no ngspice output (*inv_1.log is missing)"
+} -result 1
+
+test char-3.4 {a truncated output fails} -body {
+    set message [canned_run truncated [list write_log [cut $canned "@arc 1 0 1 0"]]]
+    fails_with $message "inv_1 tt_025C_1v80: the ngspice output ends before A->Y fall at slew 0.1317 ns, load 0.0025 pF, from A=0 Y=1 (log *)"
+} -result 1
+
+test char-3.5 {a garbled number fails} -body {
+    set text [edit $canned "delay               =  1.021155e-10" "delay               =  1.02#155e-10"]
+    set message [canned_run garbled [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: .meas delay gave '1.02#155e-10', which is no number, at A->Y fall at slew 0.026 ns, load 0.0185 pF, from A=0 Y=1 (log *)"
+} -result 1
+
+test char-3.6 {a NaN fails} -body {
+    set text [edit $canned "transition          =  5.079738e-11" "transition          =  nan"]
+    set message [canned_run nan [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: .meas transition gave 'nan', which is no number, at A->Y rise at slew 0.1317 ns, load 0.0025 pF*"
+} -result 1
+
+test char-3.7 {a failed .meas fails} -body {
+    set line "delay               =  6.005748e-11 targ=  5.019807e-09 trig=  4.959750e-09"
+    set failure "Error: measure  delay  trig(TRIG) : out of interval\n meas tran delay trig v(a) val=0.9 td=4.84e-09 rise=1 targ v(y) val=0.9 td=4.84e-09 fall=1 failed!"
+    set message [canned_run failed_meas [list write_log [edit $canned $line $failure]]]
+    fails_with $message "inv_1 tt_025C_1v80: .meas delay failed at A->Y fall at slew 0.1317 ns, load 0.0025 pF, from A=0 Y=1 (log *)"
+} -result 1
+
+test char-3.8 {an output without its end mark fails} -body {
+    set message [canned_run no_end [list write_log [edit $canned "@end\n" ""]]]
+    fails_with $message "inv_1 tt_025C_1v80: the ngspice output has no end mark (log *)"
+} -result 1
+
+test char-3.9 {a delay of zero fails} -body {
+    set text [edit $canned "delay               =  1.440582e-10" "delay               =  0.000000e+00"]
+    set message [canned_run zero_delay [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: delay 0.000000e+00 s is not positive at A->Y rise at slew 0.1317 ns, load 0.0185 pF, from A=1 Y=0"
+} -result 1
+
+test char-3.10 {a negative delay fails} -body {
+    set text [edit $canned "delay               =  3.194688e-11" "delay               =  -3.194688e-11"]
+    set message [canned_run negative_delay [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: delay -3.194688e-11 s is not positive at A->Y fall*"
+} -result 1
+
+test char-3.11 {an error that ngspice reports inside a run fails} -body {
+    set text [edit $canned "@pin 1\n" "@pin 1\nError: no such vector loads\n"]
+    set message [canned_run reported [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: ngspice reported 'Error: no such vector loads' during A fall from A=1 Y=0 (log *)"
+} -result 1
+
+test char-3.12 {an output that ends at the wrong level fails} -body {
+    set text [edit $canned "final_y             =  5.869177e-07\n@end" "final_y             =  9.000000e-01\n@end"]
+    set message [canned_run lost_state [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: Y ends at 9.000000e-01 V after the leakage state A=1 Y=0, where the function gives 0"
+} -result 1
+
+test char-3.13 {ngspice missing from PATH fails} -setup {
+    set saved $char::ngspice
+    set char::ngspice throughfifo-no-such-ngspice
+} -body {
+    set message [canned_run no_ngspice char::simulate]
+    fails_with $message "inv_1 tt_025C_1v80: ngspice (throughfifo-no-such-ngspice) is not on PATH"
+} -cleanup {
+    set char::ngspice $saved
+} -result 1
+
+test char-3.14 {ngspice exiting with an error fails} -setup {
+    set saved $char::ngspice
+    set fake [file join $scratch fake-ngspice]
+    set channel [open $fake w]
+    puts $channel "#!/bin/sh\necho '@end'\nexit 3"
+    close $channel
+    file attributes $fake -permissions 0755
+    set char::ngspice $fake
+} -body {
+    set message [canned_run exit_status char::simulate]
+    fails_with $message "inv_1 tt_025C_1v80: ngspice exited with status 3 (log *)"
+} -cleanup {
+    set char::ngspice $saved
+} -result 1
+
+# ----------------------------------------------------------------------
+# c2_1 at tt against a second simulation
+# ----------------------------------------------------------------------
+# The hand-written deck runs in the background while c2_1 is
+# characterised.
+proc hand_figures {pipe} {
+    set text [read $pipe]
+    if {[catch {close $pipe} message]} {
+        error "the hand-written deck failed: $message\n$text"
+    }
+    set figures {}
+    foreach name {rise_delay fall_delay rise_slew fall_slew} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![char::real $value]} {
+            error "the hand-written deck gave no $name:\n$text"
+        }
+        dict set figures $name [expr {$value * 1e9}]
+    }
+    return $figures
+}
+
+set ::env(OMP_NUM_THREADS) 1
+set hand_folder [file join $scratch hand]
+file mkdir $hand_folder
+set hand_pipe [open |[list sh -c "cd '$hand_folder' && exec ngspice -b '[file join $cases char_c2_1_delay.sp]'" 2>@1] r]
+set c2_build [file join $scratch c2_1]
+set c2_failed [catch {char::characterise c2_1 $corner -build $c2_build} c2_message]
+set hand_failed [catch {hand_figures $hand_pipe} hand]
+
+proc c2_arc {related edge} {
+    set data [dataset [file join $::c2_build $::corner c2_1.tcl]]
+    foreach arc [dict get $data arcs] {
+        if {[dict get $arc related] eq $related && [dict get $arc edge] eq $edge} {
+            return $arc
+        }
+    }
+    error "no arc $related $edge"
+}
+
+proc within {table hand} {
+    set value [char::lookup $table $grid::slews $grid::loads 0.059 0.009]
+    expr {abs($value - $hand) <= 0.02 * abs($hand)}
+}
+
+test char-4.1 {c2_1 at tt gives full tables} -body {
+    if {$c2_failed} {
+        error $c2_message
+    }
+    set data [dataset [file join $c2_build $corner c2_1.tcl]]
+    set shapes {}
+    foreach arc [dict get $data arcs] {
+        foreach key {delay transition energy} {
+            lappend shapes [llength [dict get $arc $key]] [llength [lindex [dict get $arc $key] 0]]
+        }
+    }
+    list [dict keys $data] [lsort -unique $shapes] [llength [dict get $data leakage]] [dict keys [dict get $data input_energy]]
+} -result {{cell corner process vdd temp slews loads pins arcs input_energy leakage} 7 6 {A B}}
+
+test char-4.2 {A to Y rise when B is within 2% of the hand-written deck} -body {
+    if {$hand_failed} {
+        error $hand
+    }
+    list [within [dict get [c2_arc A rise] delay] [dict get $hand rise_delay]] \
+        [within [dict get [c2_arc A rise] transition] [dict get $hand rise_slew]]
+} -result {1 1}
+
+test char-4.3 {A to Y fall when !B is within 2% of the hand-written deck} -body {
+    if {$hand_failed} {
+        error $hand
+    }
+    list [within [dict get [c2_arc A fall] delay] [dict get $hand fall_delay]] \
+        [within [dict get [c2_arc A fall] transition] [dict get $hand fall_slew]]
+} -result {1 1}
+
+test char-4.4 {rise and fall are not swapped} -body {
+    if {$hand_failed} {
+        error $hand
+    }
+    list [dict get [c2_arc A rise] when] [dict get [c2_arc A fall] when] \
+        [within [dict get [c2_arc A rise] delay] [dict get $hand fall_delay]] \
+        [within [dict get [c2_arc A fall] delay] [dict get $hand rise_delay]]
+} -result {B !B 0 0}
+
+file delete -force $scratch
+cleanupTests
