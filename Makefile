@@ -11,7 +11,7 @@ GDS      := $(CELLS:%=$(BUILD)/gds/%.gds)
 LAYOUT   := layout/draw.tcl tech/template.tcl
 CORNERS  := tt_025C_1v80 ss_125C_1v60 ff_n40C_1v95
 LIBS     := $(CORNERS:%=$(BUILD)/lib/throughfifo__%.lib)
-CHAR     := $(wildcard char/*.tcl)
+CHAR     := char/char.tcl char/cells.tcl char/grid.tcl char/run.tcl
 
 .PHONY: all cells layouts lef extract char libs models views test signoff clean
 .DELETE_ON_ERROR:
@@ -62,12 +62,12 @@ $(BUILD)/char/cells.done: $(BUILD)/extracted/cells.done $(CHAR)
 
 libs: $(LIBS)
 
-$(BUILD)/lib/throughfifo__%.lib: $(BUILD)/char/cells.done
+$(BUILD)/lib/throughfifo__%.lib: $(BUILD)/char/cells.done char/liberty.tcl $(wildcard lef/*.lef)
 	tclsh char/liberty.tcl $*
 
 models: $(BUILD)/verilog/cells.done
 
-$(BUILD)/verilog/cells.done: $(BUILD)/lib/throughfifo__tt_025C_1v80.lib $(wildcard cells/*/*.v)
+$(BUILD)/verilog/cells.done: $(BUILD)/lib/throughfifo__tt_025C_1v80.lib $(wildcard cells/*/*.v) char/verilog.tcl char/libread.tcl
 	tclsh char/verilog.tcl
 	@touch $@
 

@@ -3,7 +3,11 @@
 # verilog.tcl    timed Verilog models from the typical Liberty
 # ======================================================================
 
+source [file join [file dirname [file normalize [info script]]] libread.tcl]
+
 namespace eval verilog {
+
+    namespace import ::libread::*
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -19,16 +23,6 @@ proc verilog::fail {message} {
     return -code error -errorcode {VERILOG FAIL} $message
 }
 
-proc verilog::read_text {path} {
-    if {![file isfile $path]} {
-        fail "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc verilog::shown {path} {
     variable root
     set path [file normalize $path]
@@ -36,215 +30,6 @@ proc verilog::shown {path} {
         return [string range $path [string length $root/] end]
     }
     return $path
-}
-
-proc verilog::numbers {where text} {
-    set values {}
-    foreach word [split $text ", \t\n"] {
-        if {$word eq ""} {
-            continue
-        }
-        if {![string is double -strict $word] || [regexp -nocase {inf|nan} $word]} {
-            fail "$where holds '$word', not a number"
-        }
-        lappend values $word
-    }
-    return $values
-}
-
-# ----------------------------------------------------------------------
-# Liberty reader
-# ----------------------------------------------------------------------
-# A group is a dict of kind, names, attributes (a list of key and value
-# pairs, complex ones as lists) and groups.
-proc verilog::read_liberty {path} {
-    set text [read_text $path]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\[ \t\r]*\n} $text "" text
-    set tokens [regexp -all -inline {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
-
-    set stack [list [dict create kind file names {} attributes {} groups {}]]
-    set count [llength $tokens]
-    set at 0
-    while {$at < $count} {
-        set word [lindex $tokens $at]
-        incr at
-        if {$word eq ";"} {
-            continue
-        }
-        if {$word eq "\}"} {
-            if {[llength $stack] < 2} {
-                fail "$path: one \} too many"
-            }
-            set done [lindex $stack end]
-            set stack [lrange $stack 0 end-1]
-            set parent [lindex $stack end]
-            dict lappend parent groups $done
-            lset stack end $parent
-            continue
-        }
-        set next [lindex $tokens $at]
-        if {$next eq ":"} {
-            set value {}
-            incr at
-            while {$at < $count && [lindex $tokens $at] ni {; \}}} {
-                lappend value [string trim [lindex $tokens $at] \"]
-                incr at
-            }
-            set group [lindex $stack end]
-            dict lappend group attributes $word [join $value " "]
-            lset stack end $group
-        } elseif {$next eq "("} {
-            set close [lsearch -exact -start $at $tokens ")"]
-            if {$close < 0} {
-                fail "$path: $word ( is never closed"
-            }
-            set values {}
-            foreach token [lrange $tokens [expr {$at + 1}] [expr {$close - 1}]] {
-                if {$token ne ","} {
-                    lappend values [string trim $token \"]
-                }
-            }
-            set at [expr {$close + 1}]
-            if {[lindex $tokens $at] eq "\{"} {
-                incr at
-                lappend stack [dict create kind $word names $values attributes {} groups {}]
-            } else {
-                set group [lindex $stack end]
-                dict lappend group attributes $word $values
-                lset stack end $group
-            }
-        } else {
-            fail "$path: unexpected '$word' before '$next'"
-        }
-    }
-    if {[llength $stack] != 1} {
-        fail "$path is cut off: [expr {[llength $stack] - 1}] groups are not closed"
-    }
-    set libraries [groups [lindex $stack 0] library]
-    if {[llength $libraries] != 1} {
-        fail "$path does not hold exactly one library group"
-    }
-    return [lindex $libraries 0]
-}
-
-proc verilog::groups {group kind} {
-    set found {}
-    foreach child [dict get $group groups] {
-        if {[dict get $child kind] eq $kind} {
-            lappend found $child
-        }
-    }
-    return $found
-}
-
-proc verilog::attribute {group key {default ""}} {
-    foreach {name value} [dict get $group attributes] {
-        if {$name eq $key} {
-            return $value
-        }
-    }
-    return $default
-}
-
-proc verilog::named {group kind name} {
-    foreach child [groups $group $kind] {
-        if {[lindex [dict get $child names] 0] eq $name} {
-            return $child
-        }
-    }
-    return ""
-}
-
-# ----------------------------------------------------------------------
-# tables
-# ----------------------------------------------------------------------
-# Only ns and pF are read, since the reference point is stated in them.
-proc verilog::check_units {library path} {
-    if {[string tolower [attribute $library time_unit]] ne "1ns"} {
-        fail "$path: time_unit is '[attribute $library time_unit]', not 1ns"
-    }
-    lassign [attribute $library capacitive_load_unit] scale name
-    if {![string is double -strict $scale] || $scale != 1 || [string tolower $name] ne "pf"} {
-        fail "$path: capacitive_load_unit is '[attribute $library capacitive_load_unit]', not 1 pf"
-    }
-}
-
-# {slews loads rows} of a cell_rise or cell_fall group, rows by slew.
-proc verilog::table {library group where} {
-    set template [named $library lu_table_template [lindex [dict get $group names] 0]]
-    if {$template eq ""} {
-        fail "$where: no lu_table_template [lindex [dict get $group names] 0]"
-    }
-    set axes {}
-    foreach at {1 2} {
-        set variable [attribute $template variable_$at]
-        set index [attribute $group index_$at]
-        if {$index eq ""} {
-            set index [attribute $template index_$at]
-        }
-        switch -- $variable {
-            input_net_transition         {dict set axes slew [numbers "$where index_$at" [join $index ,]]}
-            total_output_net_capacitance {dict set axes load [numbers "$where index_$at" [join $index ,]]}
-            default {fail "$where: variable_$at is '$variable', not a slew or a load"}
-        }
-    }
-    if {[dict size $axes] != 2} {
-        fail "$where: the table is not over slew and load"
-    }
-    set slews [dict get $axes slew]
-    set loads [dict get $axes load]
-    set rows {}
-    foreach row [attribute $group values] {
-        lappend rows [numbers "$where values" $row]
-    }
-    if {[attribute $template variable_1] ne "input_net_transition"} {
-        set turned {}
-        for {set column 0} {$column < [llength $slews]} {incr column} {
-            lappend turned [lmap row $rows {lindex $row $column}]
-        }
-        set rows $turned
-    }
-    if {[llength $rows] != [llength $slews]} {
-        fail "$where: [llength $rows] rows for [llength $slews] slews"
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength $loads]} {
-            fail "$where: a row of [llength $row] entries for [llength $loads] loads"
-        }
-    }
-    return [list $slews $loads $rows]
-}
-
-# {lower index, fraction} of the value along an axis that holds it.
-proc verilog::segment {axis value name} {
-    set last [expr {[llength $axis] - 1}]
-    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
-        set low  [expr {double([lindex $axis 0])}]
-        set high [expr {double([lindex $axis end])}]
-        fail "the reference $name $value lies outside the table's $low to $high"
-    }
-    for {set at 0} {$at < $last - 1} {incr at} {
-        if {$value <= [lindex $axis $at+1]} {
-            break
-        }
-    }
-    set low  [lindex $axis $at]
-    set high [lindex $axis $at+1]
-    return [list $at [expr {($value - $low) / double($high - $low)}]]
-}
-
-proc verilog::interpolate {slews loads rows slew load} {
-    lassign [segment $slews $slew slew] row across
-    lassign [segment $loads $load load] column along
-    set values {}
-    foreach at [list $row [expr {$row + 1}]] {
-        set low  [lindex $rows $at $column]
-        set high [lindex $rows $at $column+1]
-        lappend values [expr {$low + ($high - $low) * $along}]
-    }
-    lassign $values low high
-    return [expr {$low + ($high - $low) * $across}]
 }
 
 # ----------------------------------------------------------------------

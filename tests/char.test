@@ -423,5 +423,54 @@ test char-4.4 {rise and fall are not swapped} -body {
         [within [dict get [c2_arc A fall] delay] [dict get $hand rise_delay]]
 } -result {B !B 0 0}
 
+# ----------------------------------------------------------------------
+# leakage floor of a cell without transistors
+# ----------------------------------------------------------------------
+# A stub cell with no pins, like a filler, whose one leakage state reads
+# the given standing current (A, ngspice's sign: positive flows back
+# into the supply). The floor is 1 pA, 1.8 pW at 1.8 V.
+proc leak_results {transistors standing} {
+    set saved $cells::table
+    dict set cells::table stub {
+        inputs {} outputs {} power VPWR ground VGND legal {}
+        function {} arcs {} leakage {{}}
+    }
+    set cell [char::cell stub]
+    lassign [char::deck $cell $::corner $::slews $::loads stub.spice {VPWR VGND}] text plan
+    set cells::table $saved
+    dict set cell transistors $transistors
+
+    set measured {}
+    dict for {tag entry} $plan {
+        dict set measured $tag [dict create standing $standing]
+    }
+    set data [char::results $cell $::corner $plan $measured $::slews $::loads]
+    return [dict get $data leakage]
+}
+
+test char-5.1 {no transistors, 0.99 pA back into the supply reads as zero} -body {
+    leak_results 0 0.99e-12
+} -result {{when {} value 0}}
+
+test char-5.2 {no transistors, 1.01 pA back into the supply fails} -body {
+    leak_results 0 1.01e-12
+} -returnCodes error -match glob -result {stub tt_025C_1v80: the supply takes current back (-1.818*e-12 W) in the leakage state of the cell}
+
+test char-5.3 {no transistors, 0.99 pA drawn reads as zero} -body {
+    leak_results 0 -0.99e-12
+} -result {{when {} value 0}}
+
+test char-5.4 {no transistors, 1.01 pA drawn is kept} -body {
+    leak_results 0 -1.01e-12
+} -result {{when {} value 0.001818}}
+
+test char-5.5 {with transistors, 1 fA back into the supply fails} -body {
+    leak_results 2 1e-15
+} -returnCodes error -match glob -result {stub tt_025C_1v80: the supply takes current back (-1.8*e-15 W) in the leakage state of the cell}
+
+test char-5.6 {with transistors, 0.99 pA drawn is kept} -body {
+    leak_results 2 -0.99e-12
+} -result {{when {} value 0.001782}}
+
 file delete -force $scratch
 cleanupTests

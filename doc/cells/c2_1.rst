@@ -108,3 +108,25 @@ that users build from the kit today is sky130hs's maj3_1, 12.79 um2, so
 c2_1 is 12% larger. The goal of six sites (9.59 um2) is not met, because
 the NMOS keeper alone takes 2 um of the row. The goal stands as an open
 row of the pending list until the keeper study has set the keeper.
+
+6. Timing and energy
+====================
+
+The C-element that users build from the kit today is maj3_1 with its
+output X fed back to B or to C, so that X follows A when A and the
+remaining input agree. c2_1 is compared with its A to X arcs.
+
+The figures are read from the committed Liberty, tt_025C_1v80, made by
+``make libs`` at commit 4fae3ca, and from the kit's sky130hs Liberty at
+the same corner. ``tclsh char/compare.tcl`` interpolates both at the
+kit's reference point, an input slew of 0.059 ns and a load of 0.009 pF,
+and writes the table below.
+
+.. include:: c2_1_timing.rst
+
+The kit's delays were also worked out from the nearest grid points of
+its tables, by a bilinear interpolation written into
+``tests/compare.test``, which gives 141.88 ps rise and 205.10 ps fall for
+maj3_1. The test holds the script's figures to these within 0.5 ps. The
+reference point lies on the grid of our Liberty, so c2_1's own delays
+are table entries, 165.22 ps and 269.18 ps, which the test also checks.

@@ -84,3 +84,21 @@ saturation. The drawn size is the simulated one, rounded to 0.50 um.
 The cell is 0.96 um by 3.33 um (3.20 um2). The kit's sky130hs inv_1 is
 4.80 um2, so inv_1 takes two thirds of its area. The figure is signoff's
 inv_1.area_um2, and a goal holds it under the kit's area.
+
+6. Timing and energy
+====================
+
+The figures are read from the committed Liberty, tt_025C_1v80, made by
+``make libs`` at commit 4fae3ca, and from the kit's sky130hs Liberty at
+the same corner. ``tclsh char/compare.tcl`` interpolates both at the
+kit's reference point, an input slew of 0.059 ns and a load of 0.009 pF,
+and writes the table below, which sets inv_1 against the kit's inv_1.
+
+.. include:: inv_1_timing.rst
+
+The kit's delays were also worked out from the nearest grid points of
+its tables, by a bilinear interpolation written into
+``tests/compare.test``, which gives 70.14 ps rise and 51.28 ps fall. The
+test holds the script's figures to these within 0.5 ps. The reference
+point lies on the grid of our Liberty, so inv_1's own delays are table
+entries, 73.34 ps and 72.87 ps, which the test also checks.
