@@ -20,6 +20,7 @@ CHAR     := char/char.tcl char/cells.tcl char/grid.tcl char/run.tcl
 all: signoff
 
 include cells/netlist.mk
+include block/block.mk
 
 cells: netlists layouts
 
@@ -83,7 +84,7 @@ views: lef libs models
 test:
 	tclsh tests/all.tcl
 
-signoff: cells libs models
+signoff: cells libs models block
 	signoff run signoff/cells.toml
 
 clean:

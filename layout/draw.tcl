@@ -327,8 +327,22 @@ namespace eval draw {
         save $cell
         cd [file join $folder gds]
         gds write $cell
+
+        # The technology LEF has no well layer, so the abstract is written
+        # after the saved views with the N-well taken off.
+        variable width
+        variable height
+        set over [template::get nwell overhang]
+        box [um [expr {-$over}]] [um [expr {-$over}]] \
+            [um [expr {$width + $over}]] [um [expr {$height + $over}]]
+        erase nwell
         cd [file join $folder lef]
         lef write $cell
         cd $here
+    }
+
+    # LEF class of a cell other than a plain core cell
+    proc class {name} {
+        property LEFclass $name
     }
 }

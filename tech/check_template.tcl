@@ -237,6 +237,45 @@ namespace eval check {
     }
 
     # ------------------------------------------------------------------
+    # power grid stripes
+    # ------------------------------------------------------------------
+    proc read_stripes {path} {
+        set layers [dict keys $template::stripes]
+        set stripes {}
+        foreach {line words} [commands $path add_pdn_stripe] {
+            set where $path:$line
+            if {"-followpins" in $words} {
+                continue
+            }
+            set layer [option $where $words -layer]
+            if {$layer eq ""} {
+                fail "$where: cannot parse add_pdn_stripe, no -layer"
+            }
+            if {$layer ni $layers} {
+                continue
+            }
+            if {[dict exists $stripes $layer]} {
+                fail "$where: second stripe on $layer"
+            }
+            foreach key {width pitch offset} {
+                set value [option $where $words -$key]
+                if {$value eq ""} {
+                    fail "$where: cannot parse add_pdn_stripe on $layer, no -$key"
+                }
+                dict set stripes $layer $key [number $where "add_pdn_stripe -$key" $value]
+            }
+            dict set stripes $layer line $line
+        }
+
+        foreach layer $layers {
+            if {![dict exists $stripes $layer]} {
+                fail "$path: no stripe on $layer"
+            }
+        }
+        return $stripes
+    }
+
+    # ------------------------------------------------------------------
     # tap cells
     # ------------------------------------------------------------------
     proc read_taps {path} {
@@ -286,10 +325,11 @@ namespace eval check {
         dict for {key file} $files {
             set path($key) [file join $platform $file]
         }
-        set site   [read_site   $path(lef)]
-        set tracks [read_tracks $path(tracks)]
-        set rails  [read_rails  $path(pdn)]
-        set taps   [read_taps   $path(tapcell)]
+        set site    [read_site    $path(lef)]
+        set tracks  [read_tracks  $path(tracks)]
+        set rails   [read_rails   $path(pdn)]
+        set stripes [read_stripes $path(pdn)]
+        set taps    [read_taps    $path(tapcell)]
 
         set lef       [dict get $files lef]
         set make      [dict get $files tracks]
@@ -314,7 +354,17 @@ namespace eval check {
 
         lappend items \
             "rail width"     length  [template::get rails width] [dict get $rails width] \
-                [dict get $files pdn]:[dict get $rails line] \
+                [dict get $files pdn]:[dict get $rails line]
+
+        foreach layer [dict keys $template::stripes] {
+            foreach key {width pitch offset} {
+                lappend items "$layer stripe $key" length \
+                    [template::get stripes $layer $key] [dict get $stripes $layer $key] \
+                    [dict get $files pdn]:[dict get $stripes $layer line]
+            }
+        }
+
+        lappend items \
             "tap distance"   length  $template::tap_distance     [dict get $taps distance] \
                 [dict get $files tapcell]:[dict get $taps line]
 
@@ -326,7 +376,7 @@ namespace eval check {
                 set status mismatch
                 incr differences
             }
-            puts [format "%-9s %-14s template %-7s platform %-7s %s" \
+            puts [format "%-9s %-18s template %-7s platform %-7s %s" \
                 $status $label $expected $found $where]
         }
         return $differences

@@ -21,6 +21,9 @@ namespace eval template {
         li1   {direction vertical    pitch 0.48   offset 0.24}
         met1  {direction horizontal  pitch 0.37   offset 0.185}
         met2  {direction vertical    pitch 0.48   offset 0.24}
+        met3  {direction horizontal  pitch 0.74   offset 0.37}
+        met4  {direction vertical    pitch 0.96   offset 0.48}
+        met5  {direction horizontal  pitch 3.33   offset 1.85}
     }
 
     # ------------------------------------------------------------------
@@ -31,6 +34,14 @@ namespace eval template {
         width   0.48
         power   VPWR
         ground  VGND
+    }
+
+    # ------------------------------------------------------------------
+    # power grid stripes
+    # ------------------------------------------------------------------
+    variable stripes {
+        met4  {width 1.6   pitch 27.14   offset 13.57}
+        met5  {width 1.6   pitch 27.2    offset 13.6}
     }
 
     # ------------------------------------------------------------------

@@ -60,20 +60,20 @@ proc check {args} {
 # ----------------------------------------------------------------------
 test template-1.1 {the installed platform passes} -body {
     check $flow
-} -match regexp -result {^0\n(ok [^\n]*\n){12}template: PASS$}
+} -match regexp -result {^0\n(ok [^\n]*\n){24}template: PASS$}
 
 test template-1.2 {FLOW_HOME is read without an argument} -body {
     check
-} -match regexp -result {^0\n(ok [^\n]*\n){12}template: PASS$}
+} -match regexp -result {^0\n(ok [^\n]*\n){24}template: PASS$}
 
 test template-1.3 {an unchanged copy passes} -body {
     check [platform 1.3]
-} -match regexp -result {^0\n(ok [^\n]*\n){12}template: PASS$}
+} -match regexp -result {^0\n(ok [^\n]*\n){24}template: PASS$}
 
 test template-1.4 {met1 offset across its direction is not compared} -body {
     check [edit [platform 1.4] make_tracks.tcl \
         "make_tracks met1 -x_offset 0.185" "make_tracks met1 -x_offset 0.19"]
-} -match regexp -result {^0\n(ok [^\n]*\n){12}template: PASS$}
+} -match regexp -result {^0\n(ok [^\n]*\n){24}template: PASS$}
 
 # ----------------------------------------------------------------------
 # one value off
@@ -131,6 +131,20 @@ set cases {
     2.15  "tap distance 0.005 low"     tapcell.tcl
           "-distance 14 "              "-distance 13.995 "
           {tap distance +template 14.0 +platform 13.995 }
+    2.17  "met4 pitch 0.005 high"      make_tracks.tcl
+          "make_tracks met4 -x_offset 0.48 -x_pitch 0.96"
+          "make_tracks met4 -x_offset 0.48 -x_pitch 0.965"
+          {met4 pitch +template 0.96 +platform 0.965 +make_tracks.tcl:5}
+    2.18  "met4 pitch 0.005 low"       make_tracks.tcl
+          "make_tracks met4 -x_offset 0.48 -x_pitch 0.96"
+          "make_tracks met4 -x_offset 0.48 -x_pitch 0.955"
+          {met4 pitch +template 0.96 +platform 0.955 }
+    2.19  "met5 stripe offset 0.005 high"  pdn.tcl
+          "-pitch {27.200} -offset {13.600}" "-pitch {27.200} -offset {13.605}"
+          {met5 stripe offset +template 13.6 +platform 13.605 +pdn.tcl:24}
+    2.20  "met5 stripe offset 0.005 low"   pdn.tcl
+          "-pitch {27.200} -offset {13.600}" "-pitch {27.200} -offset {13.595}"
+          {met5 stripe offset +template 13.6 +platform 13.595 }
 }
 
 foreach {case title name old new pattern} $cases {
@@ -181,6 +195,16 @@ test template-3.9 {no SITE unit fails} -body {
     check [edit $folder $lef "END unit\n" "END unitx\n"]
 } -match regexp -result {^2\ntemplate: ERROR [^\n]*/sky130_fd_sc_hs\.tlef: no SITE unit$}
 
+test template-3.10 {no stripe on met5 fails} -body {
+    check [edit [platform 3.10] pdn.tcl \
+        "add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} -offset {13.600}\n" ""]
+} -match regexp -result {^2\ntemplate: ERROR [^\n]*/pdn\.tcl: no stripe on met5$}
+
+test template-3.11 {no make_tracks line for met4 fails} -body {
+    check [edit [platform 3.11] make_tracks.tcl \
+        "make_tracks met4 -x_offset 0.48 -x_pitch 0.96 -y_offset 0.48 -y_pitch 0.96\n" ""]
+} -match regexp -result {^2\ntemplate: ERROR [^\n]*/make_tracks\.tcl: no make_tracks line for met4$}
+
 # ----------------------------------------------------------------------
 # garbled lines
 # ----------------------------------------------------------------------
@@ -212,6 +236,16 @@ set cases {
     4.9   "second li1 track line"      make_tracks.tcl
           "make_tracks met3"               "make_tracks li1 -x_offset 0.24 -x_pitch 0.48\nmake_tracks met3"
           {make_tracks\.tcl:4: second make_tracks line for li1}
+    4.10  "malformed met4 stripe pitch"  pdn.tcl
+          "-pitch {27.140}"                "-pitch {27.1.40}"
+          {pdn\.tcl:23: cannot parse add_pdn_stripe -pitch value '27\.1\.40'}
+    4.11  "met5 stripe without offset"   pdn.tcl
+          "-pitch {27.200} -offset {13.600}"  "-pitch {27.200}"
+          {pdn\.tcl:24: cannot parse add_pdn_stripe on met5, no -offset}
+    4.12  "second met4 stripe"           pdn.tcl
+          "add_pdn_stripe -grid {grid} -layer {met5}"
+          "add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {27.140} -offset {13.570}\nadd_pdn_stripe -grid {grid} -layer {met5}"
+          {pdn\.tcl:24: second stripe on met4}
 }
 
 foreach {case title name old new pattern} $cases {

@@ -25,6 +25,7 @@ draw::rect nsd 0.155 2.17 0.325 3.01
 draw::rect nsc 0.155 2.29 0.325 2.89
 draw::li 0.155 2.21 0.325 3.33
 
+draw::class "CORE WELLTAP"
 draw::order {VPWR VGND}
 draw::finish $::env(BUILD)
 quit -noprompt

@@ -1,0 +1,31 @@
+# ======================================================================
+# block.mk    OpenROAD block on the library's own platform
+# ======================================================================
+
+BLOCK_PLATFORM := $(BUILD)/platform
+BLOCK_WORK     := $(CURDIR)/$(BUILD)/block
+BLOCK_LIBERTY  ?= $(BUILD)/lib/throughfifo__tt_025C_1v80.lib
+
+# The flow's own folders are all under build/block, with the final
+# database and GDS at its top.
+BLOCK_FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+    DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+    PLATFORM_DIR=$(CURDIR)/$(BLOCK_PLATFORM) \
+    WORK_HOME=$(BLOCK_WORK) \
+    RESULTS_DIR=$(BLOCK_WORK) \
+    LOG_DIR=$(BLOCK_WORK)/logs \
+    REPORTS_DIR=$(BLOCK_WORK)/reports \
+    OBJECTS_DIR=$(BLOCK_WORK)/objects
+
+.PHONY: block
+
+block: layouts libs
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set"; exit 1; }
+	tclsh block/platform.tcl -output $(BLOCK_PLATFORM) -liberty $(BLOCK_LIBERTY)
+	@mkdir -p $(BLOCK_WORK)
+	cd $(BLOCK_WORK) && $(BLOCK_FLOW) finish
+	@test -s $(BLOCK_WORK)/6_final.odb -a -s $(BLOCK_WORK)/6_final.gds \
+	  || { echo "block: no 6_final.odb or 6_final.gds in $(BLOCK_WORK)"; exit 1; }
+	BLOCK_ODB=$(BLOCK_WORK)/6_final.odb BLOCK_VERILOG=$(CURDIR)/block/muller_pipeline.v \
+	  openroad -no_init -no_splash -exit block/compare_netlist.tcl
+	@echo "block $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds"
