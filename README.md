@@ -48,22 +48,48 @@ on the pending list.
 The cells drawn so far are listed in the table below, with their areas
 against the kit's sky130hs cells.
 
-| cell  | sites | area (um2) | kit cell and area (um2) | datasheet          |
-|-------|-------|------------|-------------------------|--------------------|
-| inv_1 | 2     | 3.20       | inv_1, 4.80             | doc/cells/inv_1.rst |
-| tap   | 1     | 1.60       | tapvpwrvgnd_1, 1.60     | doc/cells/tap.rst   |
-| c2_1  | 9     | 14.39      | maj3_1, 12.79           | doc/cells/c2_1.rst  |
+| cell   | sites | area (um2) | kit cell and area (um2) | datasheet            |
+|--------|-------|------------|-------------------------|----------------------|
+| inv_1  | 2     | 3.20       | inv_1, 4.80             | doc/cells/inv_1.rst  |
+| c2_1   | 9     | 14.39      | maj3_1, 12.79           | doc/cells/c2_1.rst   |
+| tap    | 1     | 1.60       | tapvpwrvgnd_1, 1.60     | doc/cells/tap.rst    |
+| fill_1 to fill_8 | 1 to 8 | 1.60 to 12.79 | fill_1 to fill_8 | doc/cells/fill.rst |
+
+Liberty is written at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95 by the
+project's characteriser (char/), and committed in lib/ with the timed
+Verilog models in verilog/. The routed block is described in
+doc/block.rst, the plan's changes in doc/plan_changes.rst and the review
+table in doc/design_review.rst.
 
 ## 4. CI stages
 
 The time of each CI stage on this machine (8 cores) is given in the
 table below, from a run of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit 6512cb1.
+clone of commit 982e567.
 
-| stage                       | time (s) |
-|-----------------------------|----------|
-| install                     | 0        |
-| schematics, layouts, LEF    | 1        |
-| tests                       | 33       |
-| signoff run                 | 7        |
-| whole run                   | 41       |
+| stage                                           | time (s) |
+|-------------------------------------------------|----------|
+| install                                         | 0        |
+| schematics, layouts, LEF                        | 1        |
+| extraction, characterisation, Liberty, models   | 18       |
+| OpenROAD block                                  | 28       |
+| tests                                           | 47       |
+| signoff run                                     | 8        |
+| whole run                                       | 102      |
+
+## 5. Characterisation time
+
+Each cell is characterised at each corner by one ngspice process with
+one thread, and the runs go in parallel up to the core count. The time
+of each run in the same CI run is given in the table below. The goal is
+at most 30 s for a cell at a corner.
+
+| cell                     | tt_025C_1v80 (s) | ss_125C_1v60 (s) | ff_n40C_1v95 (s) |
+|--------------------------|------------------|------------------|------------------|
+| inv_1                    | 5.8              | 6.2              | 7.3              |
+| c2_1                     | 11.4             | 11.0             | 8.6              |
+| tap                      | 3.8              | 5.1              | 4.3              |
+| fill_1, fill_2, fill_4, fill_8 | 4.2 to 4.9 | 4.3 to 5.2       | 4.3 to 5.2       |
+
+With 21 runs on 8 cores the whole stage took 18 s. Run one at a time,
+c2_1 took 12 s at tt.
