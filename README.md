@@ -91,5 +91,4 @@ at most 30 s for a cell at a corner.
 | tap                      | 3.8              | 5.1              | 4.3              |
 | fill_1, fill_2, fill_4, fill_8 | 4.2 to 4.9 | 4.3 to 5.2       | 4.3 to 5.2       |
 
-With 21 runs on 8 cores the whole stage took 18 s. Run one at a time,
-c2_1 took 12 s at tt.
+With 21 runs on 8 cores the whole stage took 18 s.
