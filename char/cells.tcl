@@ -80,53 +80,10 @@ namespace eval cells {
                 {}
             }
         }
-        fill_1 {
-            inputs    {}
-            outputs   {}
-            power     VPWR
-            ground    VGND
-            legal     {}
-            function  {}
-            arcs      {}
-            leakage {
-                {}
-            }
-        }
-        fill_2 {
-            inputs    {}
-            outputs   {}
-            power     VPWR
-            ground    VGND
-            legal     {}
-            function  {}
-            arcs      {}
-            leakage {
-                {}
-            }
-        }
-        fill_4 {
-            inputs    {}
-            outputs   {}
-            power     VPWR
-            ground    VGND
-            legal     {}
-            function  {}
-            arcs      {}
-            leakage {
-                {}
-            }
-        }
-        fill_8 {
-            inputs    {}
-            outputs   {}
-            power     VPWR
-            ground    VGND
-            legal     {}
-            function  {}
-            arcs      {}
-            leakage {
-                {}
-            }
-        }
     }
+}
+
+# Fillers are characterised like the tap: no pin, one leakage state.
+foreach width {1 2 4 8} {
+    dict set cells::table fill_$width [dict get $cells::table tap]
 }

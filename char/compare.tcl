@@ -4,6 +4,7 @@
 # ======================================================================
 
 source [file join [file dirname [file normalize [info script]]] libread.tcl]
+source [file join [file dirname [file normalize [info script]]] char.tcl]
 
 namespace eval compare {
 
@@ -137,15 +138,7 @@ proc compare::holds {expression levels where} {
 }
 
 proc compare::vectors {pins} {
-    set found [list {}]
-    foreach pin $pins {
-        set longer {}
-        foreach vector $found {
-            lappend longer [dict replace $vector $pin 0] [dict replace $vector $pin 1]
-        }
-        set found $longer
-    }
-    return $found
+    return [::char::vectors $pins]
 }
 
 # 1 where outer holds wherever inner does, and 0 otherwise.

@@ -13,8 +13,7 @@ namespace eval run {
     variable output
     array set output {}
 }
-source [file join $run::here grid.tcl]
-source [file join $run::here cells.tcl]
+source [file join $run::here char.tcl]
 
 namespace eval run {
 
@@ -28,20 +27,8 @@ namespace eval run {
     # Extraction runs once for each cell before any characterisation,
     # because two corners of one cell would otherwise both start it.
     proc extract {cells} {
-        variable root
         foreach cell $cells {
-            set path [file join $root build extracted $cell.spice]
-            if {[file isfile $path]} {
-                continue
-            }
-            file mkdir [file dirname $path]
-            set here [pwd]
-            cd $root
-            set status [catch {exec signoff extract signoff/cells.toml $cell >& [file join $root build extracted $cell.extract.log]} message]
-            cd $here
-            if {$status || ![file isfile $path]} {
-                error "signoff extract did not write $path: $message"
-            }
+            char::netlist [char::cell $cell]
         }
     }
 

@@ -205,7 +205,7 @@ test benches-2.5 {NMOS keeper ratio is the larger at tt} -body {
 } -result 1
 
 # ----------------------------------------------------------------------
-# P/N ratio by hand
+# P/N ratio against a linear interpolation
 # ----------------------------------------------------------------------
 set ratio [bench [file join $root benches inv_1_ratio.sp]]
 

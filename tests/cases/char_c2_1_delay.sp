@@ -2,7 +2,7 @@ c2_1 A to Y delays at tt, 1.80 V, 25 C, slew 0.059 ns, load 0.009 pF
 * ======================================================================
 * char_c2_1_delay.sp    second simulation of two c2_1 table entries
 * ======================================================================
-* Written by hand, apart from the characteriser: .meas in the netlist,
+* Written apart from the characteriser: .meas in the netlist,
 * ngspice's default integration and tolerances, and a 1 ps step limit.
 * Both input ramps run rail to rail in 0.059 / 0.6 = 98.33 ps, which is
 * 0.059 ns from 20% to 80%.
