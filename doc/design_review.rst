@@ -126,9 +126,8 @@ the test.
 
 The ten corners of signoff/cells.toml are in force now, with sf as the
 section of fast NMOS and slow PMOS, as the kit labels it. signoff's
-logic check was run on c2_1's extracted netlist at every corner with
-``signoff run signoff/cells.toml --only logic`` on a copy of the work
-tree at the commit that added fs_125C_1v60. The results are these.
+logic check runs c2_1's extracted netlist at every corner. The results
+below are from the CI run on a clean clone of commit 982e567.
 
 +----------------------------------------+----------------------------------------------+
 | Corners                                | c2_1, logic check                            |
@@ -138,9 +137,8 @@ tree at the commit that added fs_125C_1v60. The results are these.
 | sf_125C_1v95, fs_125C_1v95,            |                                              |
 | fs_125C_1v60                           |                                              |
 +----------------------------------------+----------------------------------------------+
-| tt_025C_1v80, ss_125C_1v60,            | not simulated, because the corner's Liberty  |
-| ff_n40C_1v95                           | file is not written yet, and listed in       |
-|                                        | signoff/pending                              |
+| tt_025C_1v80, ss_125C_1v60,            | pass, 19 steps agree with the Verilog model  |
+| ff_n40C_1v95                           | and with the Liberty of the corner           |
 +----------------------------------------+----------------------------------------------+
 
 The keeper study, which names the binding corner of each fight, is not

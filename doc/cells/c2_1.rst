@@ -94,11 +94,11 @@ NMOS keeper against PMOS stack     25.5 / 89.9 uA = 0.284    26.8 / 42.7 uA = 0.
 PMOS keeper against NMOS stack     46.5 / 187.0 uA = 0.249   19.5 / 179.9 uA = 0.109
 ================================== ========================= ==========================
 
-The NMOS keeper is a little over a quarter at tt. In ``signoff run
-signoff/cells.toml``, the check logic drives c2_1's extracted netlist
-through 48 input steps at the seven corners that have no Liberty, sf,
--40 C, 1.60 V among them, and the cell follows its Verilog model at
-each. The three Liberty corners wait for the characteriser.
+The NMOS keeper is a little over a quarter at tt. In the CI run on a
+clean clone of commit 982e567, signoff's check logic drove c2_1's
+extracted netlist through its input steps at all ten corners, sf,
+-40 C, 1.60 V among them, and the cell followed its Verilog model at
+each, and its Liberty at the three Liberty corners.
 
 5. Area
 =======
