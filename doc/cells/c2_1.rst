@@ -124,6 +124,12 @@ and writes the table below.
 
 .. include:: c2_1_timing.rst
 
+c2_1 is slower than maj3_1 on both edges, by 16% on the rise and 31% on
+the fall, and takes more energy for a rise and a fall together (74 fJ
+against 47 fJ). Its Y fall is the PMOS stack lifting X against the NMOS
+keeper, the weaker side of the fight, which is where the keeper study
+has most to gain.
+
 The kit's delays were also worked out from the nearest grid points of
 its tables, by a bilinear interpolation written into
 ``tests/compare.test``, which gives 141.88 ps rise and 205.10 ps fall for
