@@ -181,34 +181,32 @@ namespace eval draw {
         set last [expr {$index - 1}]
         set x2 [expr {$x + [r diff_enclose]}]
 
-        # gates and the diffusion that joins them
-        set from $x0
+        # gates, each with its width out to its neighbours: over a whole
+        # contact beside it, or to the middle of the gap to the next gate
         for {set i 0} {$i <= $last} {incr i} {
             if {![dict exists $widths $i]} {
                 continue
             }
             lassign [dict get $places $i] g1 g2
             set w [dict get $widths $i]
-            set to $x2
-            if {$i < $last} {
-                set to [lindex [dict get $places [expr {$i + 1}]] 0]
-                if {[dict exists $widths [expr {$i + 1}]]} {
-                    set to [expr {($g2 + $to) / 2.0}]
-                }
+            set before [expr {$i - 1}]
+            set after  [expr {$i + 1}]
+            if {$i == 0} {
+                set left $x0
+            } elseif {[dict exists $widths $before]} {
+                set left [expr {([lindex [dict get $places $before] 1] + $g1) / 2.0}]
+            } else {
+                set left [expr {[lindex [dict get $places $before] 0] - [r diff_enclose]}]
             }
-            rect $type $from [expr {min($edge, $edge + $sign * $w)}] \
-                $to [expr {max($edge, $edge + $sign * $w)}]
-            set from $g2
-            if {$i < $last && ![dict exists $widths [expr {$i + 1}]]} {
-                set from [lindex [dict get $places [expr {$i + 1}]] 1]
-            } elseif {$i < $last} {
-                set from [expr {($g2 + [lindex [dict get $places [expr {$i + 1}]] 0]) / 2.0}]
+            if {$i == $last} {
+                set right $x2
+            } elseif {[dict exists $widths $after]} {
+                set right [expr {($g2 + [lindex [dict get $places $after] 0]) / 2.0}]
+            } else {
+                set right [expr {[lindex [dict get $places $after] 1] + [r diff_enclose]}]
             }
-            if {$i > 0 && ![dict exists $widths [expr {$i - 1}]]} {
-                set c1 [lindex [dict get $places [expr {$i - 1}]] 0]
-                rect $type [expr {$c1 - [r diff_enclose]}] [expr {min($edge, $edge + $sign * $w)}] \
-                    $g1 [expr {max($edge, $edge + $sign * $w)}]
-            }
+            rect $type $left [expr {min($edge, $edge + $sign * $w)}] \
+                $right [expr {max($edge, $edge + $sign * $w)}]
         }
 
         # contact enclosures, as wide as the wider neighbour

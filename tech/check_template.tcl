@@ -202,77 +202,62 @@ namespace eval check {
     }
 
     # ------------------------------------------------------------------
-    # power grid rails
+    # power grid: followpins rails and stripes
     # ------------------------------------------------------------------
-    proc read_rails {path} {
-        set layer [template::get rails layer]
-        set rails {}
-        foreach {line words} [commands $path add_pdn_stripe] {
-            set where $path:$line
-            if {"-followpins" ni $words} {
-                continue
-            }
-            set stripe [option $where $words -layer]
-            if {$stripe eq ""} {
-                fail "$where: cannot parse add_pdn_stripe, no -layer"
-            }
-            if {$stripe ne $layer} {
-                continue
-            }
-            if {[dict exists $rails line]} {
-                fail "$where: second followpins stripe on $layer"
-            }
-            set width [option $where $words -width]
-            if {$width eq ""} {
-                fail "$where: cannot parse add_pdn_stripe on $layer, no -width"
-            }
-            dict set rails width [number $where "add_pdn_stripe -width" $width]
-            dict set rails line $line
-        }
-
-        if {![dict exists $rails line]} {
-            fail "$path: no followpins stripe on $layer"
-        }
-        return $rails
-    }
-
-    # ------------------------------------------------------------------
-    # power grid stripes
-    # ------------------------------------------------------------------
-    proc read_stripes {path} {
-        set layers [dict keys $template::stripes]
+    # One pass over add_pdn_stripe gives the rail (the followpins stripe
+    # on the rail layer) and the stripes of the table's layers.
+    proc read_grid {path} {
+        set rail    [template::get rails layer]
+        set layers  [dict keys $template::stripes]
+        set rails   {}
         set stripes {}
         foreach {line words} [commands $path add_pdn_stripe] {
             set where $path:$line
-            if {"-followpins" in $words} {
-                continue
-            }
             set layer [option $where $words -layer]
             if {$layer eq ""} {
                 fail "$where: cannot parse add_pdn_stripe, no -layer"
             }
-            if {$layer ni $layers} {
-                continue
+            if {"-followpins" in $words} {
+                if {$layer ne $rail} {
+                    continue
+                }
+                if {[dict exists $rails line]} {
+                    fail "$where: second followpins stripe on $layer"
+                }
+                set keys {width}
+            } else {
+                if {$layer ni $layers} {
+                    continue
+                }
+                if {[dict exists $stripes $layer]} {
+                    fail "$where: second stripe on $layer"
+                }
+                set keys {width pitch offset}
             }
-            if {[dict exists $stripes $layer]} {
-                fail "$where: second stripe on $layer"
-            }
-            foreach key {width pitch offset} {
+            set found [dict create line $line]
+            foreach key $keys {
                 set value [option $where $words -$key]
                 if {$value eq ""} {
                     fail "$where: cannot parse add_pdn_stripe on $layer, no -$key"
                 }
-                dict set stripes $layer $key [number $where "add_pdn_stripe -$key" $value]
+                dict set found $key [number $where "add_pdn_stripe -$key" $value]
             }
-            dict set stripes $layer line $line
+            if {"-followpins" in $words} {
+                set rails $found
+            } else {
+                dict set stripes $layer $found
+            }
         }
 
+        if {![dict exists $rails line]} {
+            fail "$path: no followpins stripe on $rail"
+        }
         foreach layer $layers {
             if {![dict exists $stripes $layer]} {
                 fail "$path: no stripe on $layer"
             }
         }
-        return $stripes
+        return [list $rails $stripes]
     }
 
     # ------------------------------------------------------------------
@@ -327,8 +312,7 @@ namespace eval check {
         }
         set site    [read_site    $path(lef)]
         set tracks  [read_tracks  $path(tracks)]
-        set rails   [read_rails   $path(pdn)]
-        set stripes [read_stripes $path(pdn)]
+        lassign [read_grid $path(pdn)] rails stripes
         set taps    [read_taps    $path(tapcell)]
 
         set lef       [dict get $files lef]
