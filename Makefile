@@ -13,6 +13,10 @@ CORNERS  := tt_025C_1v80 ss_125C_1v60 ff_n40C_1v95
 LIBS     := $(CORNERS:%=$(BUILD)/lib/throughfifo__%.lib)
 CHAR     := char/char.tcl char/cells.tcl char/grid.tcl char/run.tcl
 
+# Parallel simulations follow make's -j, or every core without one.
+JOBS     ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell nproc))
+export JOBS
+
 .PHONY: all cells layouts lef extract char libs models views test signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -81,7 +85,9 @@ views: lef libs models
 # ----------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------
-test:
+# The tests read the schematic netlists, the extracted netlists and the
+# routed block.
+test: netlists extract block
 	tclsh tests/all.tcl
 
 signoff: cells libs models block

@@ -7,8 +7,10 @@ BLOCK_WORK     := $(CURDIR)/$(BUILD)/block
 BLOCK_LIBERTY  ?= $(BUILD)/lib/throughfifo__tt_025C_1v80.lib
 
 # The flow's own folders are all under build/block, with the final
-# database and GDS at its top.
-BLOCK_FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+# database and GDS at its top. The flow runs its steps one at a time,
+# because its Makefile misses targets under -j (2_1_floorplan.sdc), and
+# its tools take their threads from NUM_CORES instead.
+BLOCK_FLOW := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
     DESIGN_CONFIG=$(CURDIR)/block/config.mk \
     PLATFORM_DIR=$(CURDIR)/$(BLOCK_PLATFORM) \
     WORK_HOME=$(BLOCK_WORK) \

@@ -23,18 +23,25 @@ netlists: $(NETLISTS)
 # schematic, and exits 0 on a missing symbol, so the output is held to
 # the symbol's pins and searched for xschem's own complaints. cells/ is
 # on the symbol path, so a higher schematic places inv_1/inv_1.sym.
+#
+# Each run has its own HOME, font cache and temporary folder. xschem
+# names its temporary folders from a seed of the current second, and
+# fontconfig builds its cache under HOME, so runs that start together
+# in one shared HOME and /tmp collide.
 $(NETLIST_DIR)/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@test -f $(XSCHEMRC) || { echo "$*: no xschemrc at $(XSCHEMRC)"; exit 1; }
-	@mkdir -p $(HOME)/.xschem $(NETLIST_DIR)
-	@rm -f $@ $(NETLIST_DIR)/$*.tmp.spice
-	@XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells \
-	  xschem $(XSCHEM_FLAGS) --tcl '$(XSCHEM_TCL)' \
+	@rm -rf $@ $(NETLIST_DIR)/$*.tmp.spice $(NETLIST_DIR)/run/$*
+	@mkdir -p $(NETLIST_DIR)/run/$*/home/.xschem $(NETLIST_DIR)/run/$*/cache $(NETLIST_DIR)/run/$*/tmp
+	@run=$(CURDIR)/$(NETLIST_DIR)/run/$*; \
+	  HOME=$$run/home XDG_CACHE_HOME=$$run/cache TMPDIR=$$run/tmp \
+	  XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells \
+	  xschem $(XSCHEM_FLAGS) --tcl "set XSCHEM_TMP_DIR $$run/tmp; $(XSCHEM_TCL)" \
 	    -o $(CURDIR)/$(NETLIST_DIR) -N $*.tmp.spice cells/$*/$*.sch \
-	    > $(NETLIST_DIR)/$*.xschem.log 2>&1 \
-	  || { cat $(NETLIST_DIR)/$*.xschem.log; echo "$*: xschem failed"; exit 1; }
+	    > $$run/xschem.log 2>&1 \
+	  || { cat $$run/xschem.log; echo "$*: xschem failed"; exit 1; }
 	@test -s $(NETLIST_DIR)/$*.tmp.spice \
-	  || { cat $(NETLIST_DIR)/$*.xschem.log; echo "$*: no netlist written"; exit 1; }
-	@! grep -i -E 'not found|unable to open|error' $(NETLIST_DIR)/$*.xschem.log \
+	  || { cat $(NETLIST_DIR)/run/$*/xschem.log; echo "$*: no netlist written"; exit 1; }
+	@! grep -i -E 'not found|unable to open|error' $(NETLIST_DIR)/run/$*/xschem.log \
 	  || { echo "$*: xschem reported a problem"; exit 1; }
 	@! grep -E 'IS MISSING' $(NETLIST_DIR)/$*.tmp.spice \
 	  || { echo "$*: instance with no symbol"; exit 1; }
