@@ -27,24 +27,31 @@ namespace eval compare {
     variable ours_convention whole
     variable kit_convention  half
 
-    # Each arc edge lists its candidate when conditions, each with the
-    # wiring it stands for. The slowest candidate is taken.
+    # The C-element's last input, which its cycle energy is taken for
+    variable last A
+
+    # Each edge lists its candidate arcs as related pin, when condition and
+    # fed-back pin. The slowest candidate is taken.
+    #
+    # Users build a C-element from maj3_1 with X fed back to B or to C.
+    # Each wiring loads X with its fed-back pin on top of the reference
+    # load, and leaves out the arcs of that pin, which only follows X.
     variable pairs {
         inv_1 {
-            ours {cell inv_1 output Y related A
-                  rise {{} {}}
-                  fall {{} {}}}
-            kit  {cell sky130_fd_sc_hs__inv_1 output Y related A
-                  rise {{} {}}
-                  fall {{} {}}}
+            ours {cell inv_1 output Y
+                  rise {{A {} {}}}
+                  fall {{A {} {}}}}
+            kit  {cell sky130_fd_sc_hs__inv_1 output Y
+                  rise {{A {} {}}}
+                  fall {{A {} {}}}}
         }
         c2_1 {
-            ours {cell c2_1 output Y related A
-                  rise {B {}}
-                  fall {!B {}}}
-            kit  {cell sky130_fd_sc_hs__maj3_1 output X related A
-                  rise {B&!C {C tied to X} !B&C {B tied to X}}
-                  fall {!B&C {C tied to X} B&!C {B tied to X}}}
+            ours {cell c2_1 output Y
+                  rise {{A B {}} {B A {}}}
+                  fall {{A !B {}} {B !A {}}}}
+            kit  {cell sky130_fd_sc_hs__maj3_1 output X
+                  rise {{A !B&C B} {C A&!B B} {A B&!C C} {B A&!C C}}
+                  fall {{A B&!C B} {C !A&B B} {A !B&C C} {B !A&C C}}}
         }
     }
 }
@@ -204,9 +211,7 @@ proc compare::thresholds {library path} {
     return $levels
 }
 
-proc compare::at_reference {library group where} {
-    variable slew
-    variable load
+proc compare::at_point {library group where slew load} {
     lassign [table $library $group $where] slews loads rows
     if {[catch {interpolate $slews $loads $rows $slew $load} value]} {
         fail "$where: $value"
@@ -223,65 +228,160 @@ proc compare::single {group kind where} {
     return [lindex $found 0]
 }
 
-# Figures of one edge of the arc, at the slowest of its candidate when
-# conditions. Transition and energy come from the same candidate.
-proc compare::edge {library cell spec edge where} {
-    set output  [dict get $spec output]
-    set related [dict get $spec related]
-    set pin [named $cell pin $output]
-    if {$pin eq ""} {
-        fail "$where has no pin $output"
-    }
+proc compare::inputs {cell} {
     set inputs {}
     foreach group [groups $cell pin] {
         if {[attribute $group direction] eq "input"} {
             lappend inputs [name_of $group]
         }
     }
+    return $inputs
+}
 
+proc compare::pin_capacitance {cell pin where} {
+    set group [named $cell pin $pin]
+    if {$group eq ""} {
+        fail "$where: no pin $pin to feed back"
+    }
+    set value [attribute $group capacitance]
+    if {![string is double -strict $value] || $value <= 0} {
+        fail "$where: the capacitance of pin $pin is '$value', not a positive number"
+    }
+    return $value
+}
+
+# Energy of an input pin's own internal_power, scalar or over the input
+# slew alone.
+proc compare::pin_energy {library cell pin edge slew where} {
+    set group [named $cell pin $pin]
+    if {$group eq ""} {
+        fail "$where has no pin $pin"
+    }
+    set place "$where $pin $edge"
+    set powers {}
+    foreach power [groups $group internal_power] {
+        if {[llength [groups $power ${edge}_power]]} {
+            lappend powers $power
+        }
+    }
+    if {[llength $powers] != 1} {
+        fail "$place: [llength $powers] internal_power groups hold its ${edge}_power, not one"
+    }
+    set energy [single [lindex $powers 0] ${edge}_power "$place internal_power"]
+    set values [numbers "$place ${edge}_power values" [join [attribute $energy values] ,]]
+    set name [name_of $energy]
+    if {$name eq "scalar"} {
+        if {[llength $values] != 1} {
+            fail "$place ${edge}_power: a scalar of [llength $values] entries"
+        }
+        return [lindex $values 0]
+    }
+
+    set template [named $library power_lut_template $name]
+    if {$template eq ""} {
+        fail "$place ${edge}_power: no power_lut_template $name"
+    }
+    if {[attribute $template variable_1] ne "input_transition_time" || [attribute $template variable_2] ne ""} {
+        fail "$place ${edge}_power: the table is not over the input slew alone"
+    }
+    set index [attribute $energy index_1]
+    if {$index eq ""} {
+        set index [attribute $template index_1]
+    }
+    set slews [numbers "$place ${edge}_power index_1" [join $index ,]]
+    if {[llength $values] != [llength $slews]} {
+        fail "$place ${edge}_power: [llength $values] entries for [llength $slews] slews"
+    }
+    if {[catch {segment $slews $slew slew} found]} {
+        fail "$place ${edge}_power: $found"
+    }
+    lassign $found at fraction
+    set low  [lindex $values $at]
+    set high [lindex $values $at+1]
+    return [expr {$low + ($high - $low) * $fraction}]
+}
+
+# Figures of one candidate arc. A fed-back pin must sit at the output's
+# level before the edge, and adds its capacitance to the load.
+proc compare::arc {library cell spec edge candidate inputs where} {
+    variable slew
+    variable load
+    lassign $candidate related when fed_back
+    set output [dict get $spec output]
+    set pin [named $cell pin $output]
+    if {$pin eq ""} {
+        fail "$where has no pin $output"
+    }
+    set place "$where $related to $output $edge[expr {$when eq "" ? "" : " when $when"}]"
+
+    set total $load
+    set wiring ""
+    if {$fed_back ne ""} {
+        set wiring "$fed_back tied to $output"
+        if {$related eq $fed_back} {
+            fail "$place: $fed_back is fed back, so it has no arc of its own"
+        }
+        set before [expr {$edge eq "rise" ? "!$fed_back" : $fed_back}]
+        if {![covers $before $when $inputs $place]} {
+            fail "$place: the when does not hold $fed_back at $output's level before the $edge, so it is no arc with $wiring"
+        }
+        set total [expr {$load + [pin_capacitance $cell $fed_back $place]}]
+    }
+
+    set timings {}
+    foreach timing [groups $pin timing] {
+        if {[attribute $timing related_pin] eq $related && [llength [groups $timing cell_$edge]]
+            && [same [attribute $timing when] $when $inputs $place]} {
+            lappend timings $timing
+        }
+    }
+    if {[llength $timings] != 1} {
+        fail "$place: [llength $timings] timing groups hold this arc, not one"
+    }
+    set timing [lindex $timings 0]
+
+    set powers {}
+    foreach power [groups $pin internal_power] {
+        if {[attribute $power related_pin] eq $related && [llength [groups $power ${edge}_power]]
+            && [covers [attribute $power when] $when $inputs $place]} {
+            lappend powers $power
+        }
+    }
+    if {[llength $powers] != 1} {
+        fail "$place: [llength $powers] internal_power groups hold its ${edge}_power, not one"
+    }
+    set energy_group [single [lindex $powers 0] ${edge}_power "$place internal_power"]
+
+    set delay_group      [single $timing cell_$edge $place]
+    set transition_group [single $timing ${edge}_transition $place]
+    return [dict create \
+        related     $related \
+        output      $output \
+        when        $when \
+        fed_back    $fed_back \
+        wiring      $wiring \
+        load        $total \
+        delay       [at_point $library $delay_group "$place cell_$edge" $slew $total] \
+        transition  [at_point $library $transition_group "$place ${edge}_transition" $slew $total] \
+        energy      [at_point $library $energy_group "$place ${edge}_power" $slew $total] \
+        table       [table $library $energy_group "$place ${edge}_power"]]
+}
+
+# Figures of one edge at its slowest candidate arc, with every candidate
+# kept under tried.
+proc compare::edge {library cell spec edge where} {
+    set inputs [inputs $cell]
     set chosen {}
     set tried {}
-    foreach {when wiring} [dict get $spec $edge] {
-        set place "$where $related to $output $edge[expr {$when eq "" ? "" : " when $when"}]"
-
-        set timings {}
-        foreach timing [groups $pin timing] {
-            if {[attribute $timing related_pin] eq $related && [llength [groups $timing cell_$edge]]
-                && [same [attribute $timing when] $when $inputs $place]} {
-                lappend timings $timing
-            }
-        }
-        if {[llength $timings] != 1} {
-            fail "$place: [llength $timings] timing groups hold this arc, not one"
-        }
-        set timing [lindex $timings 0]
-
-        set powers {}
-        foreach power [groups $pin internal_power] {
-            if {[attribute $power related_pin] eq $related && [llength [groups $power ${edge}_power]]
-                && [covers [attribute $power when] $when $inputs $place]} {
-                lappend powers $power
-            }
-        }
-        if {[llength $powers] != 1} {
-            fail "$place: [llength $powers] internal_power groups hold its ${edge}_power, not one"
-        }
-        set energy_group [single [lindex $powers 0] ${edge}_power "$place internal_power"]
-
-        set figures [dict create \
-            when        $when \
-            wiring      $wiring \
-            delay       [at_reference $library [single $timing cell_$edge $place] "$place cell_$edge"] \
-            transition  [at_reference $library [single $timing ${edge}_transition $place] "$place ${edge}_transition"] \
-            energy      [at_reference $library $energy_group "$place ${edge}_power"] \
-            table       [table $library $energy_group "$place ${edge}_power"]]
-        lappend tried [list $when $wiring [dict get $figures delay]]
+    foreach candidate [dict get $spec $edge] {
+        set figures [arc $library $cell $spec $edge $candidate $inputs $where]
+        lappend tried $figures
         if {![llength $chosen] || [dict get $figures delay] > [dict get $chosen delay]} {
             set chosen $figures
         }
     }
     if {![llength $chosen]} {
-        fail "$where: no when condition is given for the $edge"
+        fail "$where: no arc is given for the $edge"
     }
     dict set chosen tried $tried
     return $chosen
@@ -298,6 +398,76 @@ proc compare::side {library path spec} {
         dict set figures $edge [edge $library $cell $spec $edge "$name:"]
     }
     return $figures
+}
+
+# ----------------------------------------------------------------------
+# energy per cycle
+# ----------------------------------------------------------------------
+# The other inputs rise, then the last input, and all fall again in the
+# same order, so the output follows the last input both ways. Each
+# wiring is summed on its own and the largest sum is taken.
+proc compare::cycle {library path spec figures convention vdd} {
+    variable last
+    variable slew
+    variable conventions
+    set name [dict get $spec cell]
+    set cell [named $library cell $name]
+    if {$cell eq ""} {
+        fail "$path has no cell $name"
+    }
+    set where "$name cycle:"
+    set shares [dict get $conventions $convention]
+
+    set wirings {}
+    foreach tried [dict get $figures rise tried] {
+        if {[dict get $tried fed_back] ni $wirings} {
+            lappend wirings [dict get $tried fed_back]
+        }
+    }
+
+    set sums {}
+    foreach fed_back $wirings {
+        set arcs {}
+        foreach edge {rise fall} {
+            set found {}
+            foreach tried [dict get $figures $edge tried] {
+                if {[dict get $tried related] eq $last && [dict get $tried fed_back] eq $fed_back} {
+                    lappend found $tried
+                }
+            }
+            if {[llength $found] != 1} {
+                fail "$where [llength $found] $last arcs of the $edge[expr {$fed_back eq "" ? "" : " with $fed_back fed back"}], not one"
+            }
+            dict set arcs $edge [lindex $found 0]
+        }
+        set load [dict get $arcs rise load]
+        set switched [expr {$load * $vdd * $vdd}]
+        set energy [expr {[dict get $arcs rise energy] + [dict get $arcs fall energy]
+                          + ([dict get $shares rise] + [dict get $shares fall]) * $switched}]
+        foreach pin [inputs $cell] {
+            if {$pin ni [list $last $fed_back]} {
+                foreach edge {rise fall} {
+                    set energy [expr {$energy + [pin_energy $library $cell $pin $edge $slew $where]}]
+                }
+            }
+        }
+        if {$fed_back ne ""} {
+            foreach edge {rise fall} {
+                set follows [dict get $arcs $edge transition]
+                set energy [expr {$energy + [pin_energy $library $cell $fed_back $edge $follows $where]}]
+            }
+        }
+        lappend sums [dict create fed_back $fed_back load $load energy $energy]
+    }
+
+    set chosen {}
+    foreach sum $sums {
+        if {![llength $chosen] || [dict get $sum energy] > [dict get $chosen energy]} {
+            set chosen $sum
+        }
+    }
+    dict set chosen tried $sums
+    return $chosen
 }
 
 # ----------------------------------------------------------------------
@@ -324,7 +494,6 @@ proc compare::load_share {rise fall vdd} {
 
 proc compare::internal {figures convention vdd where} {
     variable conventions
-    variable load
     set shares [dict get $conventions $convention]
     set expected [expr {1.0 - [dict get $shares rise] + [dict get $shares fall]}]
     set share [load_share [dict get $figures rise table] [dict get $figures fall table] $vdd]
@@ -332,10 +501,11 @@ proc compare::internal {figures convention vdd where} {
         fail [format "%s: rise less fall energy grows by %.3f C V^2 with the load, where the %s convention gives %.1f" \
                   $where $share $convention $expected]
     }
-    set switched [expr {$load * $vdd * $vdd}]
+    set rise [dict get $figures rise]
+    set fall [dict get $figures fall]
     return [dict create \
-        rise [expr {[dict get $figures rise energy] - (1.0 - [dict get $shares rise]) * $switched}] \
-        fall [expr {[dict get $figures fall energy] + [dict get $shares fall] * $switched}]]
+        rise [expr {[dict get $rise energy] - (1.0 - [dict get $shares rise]) * [dict get $rise load] * $vdd * $vdd}] \
+        fall [expr {[dict get $fall energy] + [dict get $shares fall] * [dict get $fall load] * $vdd * $vdd}]]
 }
 
 # ----------------------------------------------------------------------
@@ -381,21 +551,141 @@ proc compare::fj {value} {
     format %.2f [expr {1e3 * $value + 0.0}]
 }
 
-# Candidate when conditions of an edge, for the notes under the table.
+proc compare::arc_name {figures} {
+    set text "[dict get $figures related] to [dict get $figures output]"
+    if {[dict get $figures when] ne ""} {
+        append text " when [dict get $figures when]"
+    }
+    return $text
+}
+
+proc compare::fF {value} {
+    format %.2f [expr {1e3 * $value}]
+}
+
+proc compare::same_arc {first second} {
+    foreach key {related when fed_back} {
+        if {[dict get $first $key] ne [dict get $second $key]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc compare::listed {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# Candidate arcs of an edge, for the notes under the table.
 proc compare::choice {figures edge} {
     set chosen [dict get $figures $edge]
     set others {}
     foreach tried [dict get $chosen tried] {
-        lassign $tried when wiring delay
-        if {$when ne [dict get $chosen when]} {
-            lappend others "[ps $delay] ps when $when ($wiring)"
+        if {![same_arc $tried $chosen]} {
+            set text [arc_name $tried]
+            if {[dict get $tried wiring] ne ""} {
+                append text " ([dict get $tried wiring])"
+            }
+            lappend others "$text at [ps [dict get $tried delay]] ps"
         }
     }
-    set text "the $edge when [dict get $chosen when] ([dict get $chosen wiring]), [ps [dict get $chosen delay]] ps"
-    if {[llength $others]} {
-        append text " against [join $others {, }]"
+    set text "The $edge is [arc_name $chosen]"
+    if {[dict get $chosen wiring] ne ""} {
+        append text " ([dict get $chosen wiring])"
     }
-    return $text
+    append text " at [ps [dict get $chosen delay]] ps"
+    if {[llength $others]} {
+        append text ", against [listed $others]"
+    }
+    return "$text."
+}
+
+proc compare::arc_note {name figures} {
+    if {[llength [dict get $figures rise tried]] < 2 && [llength [dict get $figures fall tried]] < 2} {
+        return ""
+    }
+    set note "The $name figures of each edge are its slowest arc.\
+        [choice $figures rise] [choice $figures fall]"
+    set rise [dict get $figures rise wiring]
+    set fall [dict get $figures fall wiring]
+    if {$rise ne "" && $rise eq $fall} {
+        append note " Both edges are slowest with $rise."
+    } elseif {$rise ne $fall} {
+        append note " The slowest rise and the slowest fall come from different\
+            wirings, so no one wiring has both."
+    }
+    return $note
+}
+
+proc compare::wiring_note {name figures} {
+    variable load
+    set pins {}
+    foreach edge {rise fall} {
+        foreach tried [dict get $figures $edge tried] {
+            set pin [dict get $tried fed_back]
+            if {$pin ne "" && ![dict exists $pins $pin]} {
+                dict set pins $pin [expr {[dict get $tried load] - $load}]
+            }
+        }
+    }
+    if {![dict size $pins]} {
+        return ""
+    }
+    set output [dict get $figures rise output]
+    set names [dict keys $pins]
+    set loads [lmap {pin capacitance} $pins {string cat "$pin " [fF $capacitance] " fF"}]
+    return "$name is wired as a C-element, with $output fed back to [join $names { or to }].\
+        Each wiring loads $output with the reference load and its fed-back pin\
+        ([listed $loads]), and the arcs of the fed-back pin are left out,\
+        since that pin only follows $output."
+}
+
+proc compare::cycle_note {sides} {
+    variable last
+    set alone 1
+    foreach {name figures cycle} $sides {
+        if {[llength [dict get $figures rise tried]] > 1} {
+            set alone 0
+        }
+    }
+    if {$alone} {
+        return [list "The cycle energy is drawn from the supply while $last rises and\
+            falls once, and holds the load's C V^2 once."]
+    }
+    set notes [list "The cycle energy is drawn from the supply while the other input\
+        rises and then $last, and both fall again in the same order, so that the\
+        output follows $last both ways. It holds the $last arcs' energies at the\
+        output load, the load's C V^2 once, the other input's own energy as it rises\
+        and falls, and for a fed-back pin its own energy as it follows the output,\
+        read at the output's transition. The input pins' charge comes from their\
+        drivers and is left out."]
+    foreach {name figures cycle} $sides {
+        set sums [dict get $cycle tried]
+        if {[llength $sums] < 2} {
+            continue
+        }
+        set parts {}
+        foreach sum $sums {
+            lappend parts "[fj [dict get $sum energy]] fJ with\
+                [dict get $sum fed_back] tied to [dict get $figures rise output]\
+                ([fF [dict get $sum load]] fF)"
+        }
+        lappend notes "The $name cycle takes [join $parts { and }], of which the larger\
+            is shown."
+    }
+    return $notes
+}
+
+proc compare::load_cell {figures} {
+    set rise [fF [dict get $figures rise load]]
+    set fall [fF [dict get $figures fall load]]
+    if {$rise eq $fall} {
+        return $rise
+    }
+    return "$rise rise, $fall fall"
 }
 
 proc compare::page {pair ours kit ours_path kit_path vdd levels} {
@@ -404,10 +694,8 @@ proc compare::page {pair ours kit ours_path kit_path vdd levels} {
     variable pairs
     variable ours_convention
     variable kit_convention
-    set ours_spec [dict get $pairs $pair ours]
-    set kit_spec  [dict get $pairs $pair kit]
-    set ours_name [dict get $ours_spec cell]
-    set kit_name  [dict get $kit_spec cell]
+    set ours_name [dict get $pairs $pair ours cell]
+    set kit_name  [dict get $pairs $pair kit cell]
     set ours_energy [internal $ours $ours_convention $vdd "[shown $ours_path] $ours_name"]
     set kit_energy  [internal $kit $kit_convention $vdd "[shown $kit_path] $kit_name"]
 
@@ -422,9 +710,11 @@ proc compare::page {pair ours kit ours_path kit_path vdd levels} {
         "..  ====================================================================" \
         ""]
 
-    set ours_arc "[dict get $ours_spec related] to [dict get $ours_spec output]"
-    set kit_arc  "[dict get $kit_spec related] to [dict get $kit_spec output]"
-    set rows [list [list figure unit "$ours_name, $ours_arc" "$kit_name, $kit_arc"]]
+    set rows [list [list figure unit $ours_name $kit_name]]
+    lappend rows [list "output load" fF [load_cell $ours] [load_cell $kit]]
+    foreach edge {rise fall} {
+        lappend rows [list "$edge arc" "" [arc_name [dict get $ours $edge]] [arc_name [dict get $kit $edge]]]
+    }
     foreach key {delay transition} {
         foreach edge {rise fall} {
             lappend rows [list "$edge $key" ps [ps [dict get $ours $edge $key]] [ps [dict get $kit $edge $key]]]
@@ -433,38 +723,26 @@ proc compare::page {pair ours kit ours_path kit_path vdd levels} {
     foreach edge {rise fall} {
         lappend rows [list "$edge energy" fJ [fj [dict get $ours_energy $edge]] [fj [dict get $kit_energy $edge]]]
     }
+    lappend rows [list "cycle energy" fJ [fj [dict get $ours cycle energy]] [fj [dict get $kit cycle energy]]]
     lappend lines [rst_table $rows] ""
 
     # arcs taken
     set notes {}
-    set conditional 0
-    foreach edge {rise fall} {
-        if {[dict get $ours $edge when] ne ""} {
-            set conditional 1
+    foreach {name figures} [list $ours_name $ours $kit_name $kit] {
+        foreach note [list [wiring_note $name $figures] [arc_note $name $figures]] {
+            if {$note ne ""} {
+                lappend notes $note
+            }
         }
-    }
-    if {$conditional} {
-        lappend notes "The $ours_name figures are its $ours_arc arc when [dict get $ours rise when]\
-            for the rise and when [dict get $ours fall when] for the fall."
-    }
-    if {[llength [dict get $kit rise tried]] > 1 || [llength [dict get $kit fall tried]] > 1} {
-        set note "The $kit_name figures are its $kit_arc arc at the slower when condition\
-            of each edge: [choice $kit rise], and [choice $kit fall]."
-        if {[dict get $kit rise wiring] eq [dict get $kit fall wiring]} {
-            append note " Both edges are slower with [dict get $kit rise wiring]."
-        } else {
-            append note " The slower rise and the slower fall come from different wirings,\
-                so no one wiring has both."
-        }
-        lappend notes $note
     }
 
     # thresholds and energy
     lappend notes \
         "Delays run from [dict get $levels input]% of the supply at the input to\
          [dict get $levels output]% at the output, and transitions from\
-         [dict get $levels lower]% to [dict get $levels upper]%. Energies are per output\
-         transition and leave the load's C V^2 out of both edges."
+         [dict get $levels lower]% to [dict get $levels upper]%. The rise and fall\
+         energies are per output transition and leave the load's C V^2 out of both\
+         edges."
     foreach {who name figures convention} [list \
         "Our Liberty"     $ours_name $ours $ours_convention \
         "The kit's Liberty" $kit_name $kit $kit_convention] {
@@ -474,6 +752,8 @@ proc compare::page {pair ours kit ours_path kit_path vdd levels} {
         "A rise and a fall sum to the same energy in either convention. The script\
          checks each convention against the growth of rise less fall energy with the\
          load in the tables it reads."
+    lappend notes {*}[cycle_note [list $ours_name $ours [dict get $ours cycle] \
+                                       $kit_name $kit [dict get $kit cycle]]]
 
     foreach note $notes {
         lappend lines [wrap [regsub -all {\s+} $note " "]] ""
@@ -483,19 +763,17 @@ proc compare::page {pair ours kit ours_path kit_path vdd levels} {
 
 proc compare::energy_note {who name figures convention vdd} {
     variable conventions
-    variable load
     set shares [dict get $conventions $convention]
-    set switched [expr {$load * $vdd * $vdd}]
-    set rise [expr {(1.0 - [dict get $shares rise]) * $switched}]
-    set fall [expr {[dict get $shares fall] * $switched}]
+    set rise [expr {(1.0 - [dict get $shares rise]) * [dict get $figures rise load] * $vdd * $vdd}]
+    set fall [expr {[dict get $shares fall] * [dict get $figures fall load] * $vdd * $vdd}]
     set text "$who [dict get $shares text]."
     if {$rise == 0 && $fall == 0} {
         return "$text Its $name figures are shown as written."
     }
     append text " Its $name figures ([fj [dict get $figures rise energy]] fJ rise and\
         [fj [dict get $figures fall energy]] fJ fall as written) are moved here by\
-        -[fj $rise] fJ on the rise and +[fj $fall] fJ on the fall, for C V^2 of\
-        [fj $switched] fJ at $load pF and [format %.2f $vdd] V."
+        -[fj $rise] fJ on the rise and +[fj $fall] fJ on the fall, at the output\
+        load and [format %.2f $vdd] V."
     return $text
 }
 
@@ -523,6 +801,8 @@ proc compare::wrap {text} {
 proc compare::main {arguments} {
     variable root
     variable pairs
+    variable ours_convention
+    variable kit_convention
     set options [dict create \
         -ours   [file join $root lib throughfifo__tt_025C_1v80.lib] \
         -kit    "" \
@@ -565,6 +845,8 @@ proc compare::main {arguments} {
     dict for {pair spec} $pairs {
         set ours [side $ours_library $ours_path [dict get $spec ours]]
         set kit  [side $kit_library $kit_path [dict get $spec kit]]
+        dict set ours cycle [cycle $ours_library $ours_path [dict get $spec ours] $ours $ours_convention $vdd]
+        dict set kit cycle  [cycle $kit_library $kit_path [dict get $spec kit] $kit $kit_convention $vdd]
         dict set pages $pair [page $pair $ours $kit $ours_path $kit_path $vdd $levels]
     }
 

@@ -73,7 +73,8 @@ proc near {value hand} {
 # Our Liberty has both on its grid (third slew row, second load column):
 #   inv_1 cell_rise 0.0733360, cell_fall 0.0728706 ns
 #         rise_transition 0.0683045, fall_transition 0.0595567 ns
-#   c2_1  A to Y when B cell_rise 0.1652230, when !B cell_fall 0.2691790 ns
+#   c2_1  A to Y when B cell_rise 0.1652230 ns, the slower rise
+#         B to Y when !A cell_fall 0.2706720 ns, the slower fall
 #
 # The kit's slews around 0.059 are 0.05855 and 0.08782, so the slew
 # fraction is u = 0.00045 / 0.02927 = 0.015374.
@@ -87,21 +88,22 @@ proc near {value hand} {
 #              0.08782: 0.05950 0.06496 -> 0.05950 + v 0.00546 = 0.059683
 #              0.051145 + u 0.008538 = 0.051277 ns, 51.28 ps
 #
-# sky130_fd_sc_hs__maj3_1 A to X, loads 0 and 0.00979, v = 0.009 / 0.00979
-# = 0.919305:
-#   cell_rise when (!B&C)
-#              0.05855: 0.09163 0.14618 -> 0.09163 + v 0.05455 = 0.141778
-#              0.08782: 0.09859 0.15302 -> 0.09859 + v 0.05443 = 0.148628
-#              0.141778 + u 0.006850 = 0.141883 ns, 141.88 ps
-#   cell_fall when (B&!C)
-#              0.05855: 0.15656 0.20921 -> 0.15656 + v 0.05265 = 0.204961
-#              0.08782: 0.16581 0.21846 -> 0.16581 + v 0.05265 = 0.214211
-#              0.204961 + u 0.009250 = 0.205104 ns, 205.10 ps
+# sky130_fd_sc_hs__maj3_1 wired as a C-element, B tied to X, so X carries
+# 0.009 + 0.00487 = 0.01387 pF. Loads 0.01175 and 0.0141, v = 0.00212 /
+# 0.00235 = 0.902128:
+#   C to X cell_rise when (A&!B)
+#              0.05855: 0.15984 0.17105 -> 0.15984 + v 0.01121 = 0.169953
+#              0.08782: 0.16850 0.17969 -> 0.16850 + v 0.01119 = 0.178595
+#              0.169953 + u 0.008642 = 0.170086 ns, 170.09 ps
+#   A to X cell_fall when (B&!C)
+#              0.05855: 0.21657 0.22492 -> 0.21657 + v 0.00835 = 0.224103
+#              0.08782: 0.22582 0.23416 -> 0.22582 + v 0.00834 = 0.233344
+#              0.224103 + u 0.009241 = 0.224245 ns, 224.25 ps
 set hand {
     inv_1 {rise 73.336 fall 72.871 rise_transition 68.305 fall_transition 59.557}
-    c2_1  {rise 165.223 fall 269.179}
+    c2_1  {rise 165.223 fall 270.672}
     sky130_fd_sc_hs__inv_1  {rise 70.140 fall 51.277}
-    sky130_fd_sc_hs__maj3_1 {rise 141.883 fall 205.104}
+    sky130_fd_sc_hs__maj3_1 {rise 170.086 fall 224.245}
 }
 
 set ours_library [libread::read_liberty $ours_lib {inv_1 c2_1}]
@@ -125,10 +127,12 @@ test compare-1.1 {the kit's inv_1 rise and fall are within 0.5 ps of the hand fi
 } -result {1 1}
 
 test compare-1.2 {the kit's maj3_1 rise and fall are within 0.5 ps of the hand figures} -body {
+    set maj [dict get $figures sky130_fd_sc_hs__maj3_1]
     list {*}[against_hand sky130_fd_sc_hs__maj3_1] \
-        [dict get $figures sky130_fd_sc_hs__maj3_1 rise when] \
-        [dict get $figures sky130_fd_sc_hs__maj3_1 fall when]
-} -result {1 1 !B&C B&!C}
+        [lmap edge {rise fall} {dict get $maj $edge related}] \
+        [lmap edge {rise fall} {dict get $maj $edge when}] \
+        [lmap edge {rise fall} {format %.5f [dict get $maj $edge load]}]
+} -result {1 1 {C A} {A&!B B&!C} {0.01387 0.01387}}
 
 test compare-1.3 {our inv_1 and c2_1 are their grid entries to 0.5 ps} -body {
     concat [against_hand inv_1] [against_hand c2_1]
@@ -161,41 +165,177 @@ test compare-1.6 {the committed pages are what the script writes now} -body {
         [string equal [slurp $folder/c2_1_timing.rst] [slurp [file join $root doc cells c2_1_timing.rst]]]
 } -result {0 1 1}
 
+# Our c2_1 at the reference point, on the grid, with its A arcs and the
+# scalar energies of B:
+#   A rise when B   0.0381257 pJ    B rise   -0.0046056 pJ
+#   A fall when !B  0.0359387 pJ    B fall    0.0048614 pJ
+#   C V^2 = 0.009 pF x 1.8 V x 1.8 V = 0.02916 pJ
+#   0.0381257 + 0.0359387 - 0.0046056 + 0.0048614 + 0.02916 = 0.1034802 pJ
+test compare-1.7 {our c2_1 cycle energy is the hand sum to 0.01 fJ} -body {
+    set c2 [dict get $figures c2_1]
+    set cycle [compare::cycle $ours_library $ours_lib [dict get $compare::pairs c2_1 ours] $c2 whole 1.8]
+    list [expr {abs(1e3 * [dict get $cycle energy] - 103.4802) <= 0.01}] [dict get $cycle fed_back]
+} -result {1 {}}
+
 # ----------------------------------------------------------------------
-# slowest when condition
+# slowest arc and the fed-back pin
 # ----------------------------------------------------------------------
-# The stub's maj3 has rise 0.141 ns when !B&C and 0.136 ns when B&!C,
-# fall 0.199 ns when !B&C and 0.205 ns when B&!C. The edits swap which
-# is slower, so that each edge is tried with the slower candidate listed
-# first and listed second.
+# The stub's maj3 has B 0.004 pF and C 0.006 pF, and arc tables linear
+# over loads 0.009 to 0.019, so a wiring's load fraction is its pin's
+# capacitance over 0.01 pF:
+#
+#   edge  arc               wiring    at B 0.004, C 0.006    swapped
+#   rise  A when !B&C       B tied    0.141 + 0.4 x 0.05     0.6: 0.171
+#         C when A&!B       B tied    0.131 + 0.4 x 0.05     0.6: 0.161
+#         A when B&!C       C tied    0.140 + 0.6 x 0.05     0.4: 0.160
+#         B when A&!C       C tied    0.121 + 0.6 x 0.05     0.4: 0.141
+#   fall  A when B&!C       B tied    0.202 + 0.4 x 0.04     0.6: 0.226
+#         C when !A&B       B tied    0.181 + 0.4 x 0.04     0.6: 0.205
+#         A when !B&C       C tied    0.201 + 0.6 x 0.04     0.4: 0.217
+#         B when !A&C       C tied    0.171 + 0.6 x 0.04     0.4: 0.187
+#
+# The slowest are A when B&!C at 0.170 and A when !B&C at 0.225, both
+# with C tied, and with the capacitances swapped A when !B&C at 0.171 and
+# A when B&!C at 0.226, both with B tied. The arcs of a fed-back pin (B
+# rise when !A&C and the like) are 0.30 ns and over, and must never be
+# taken.
 proc picked {figures edge} {
     set chosen [dict get $figures $edge]
-    list [dict get $chosen when] [format %.3f [dict get $chosen delay]] \
+    list [dict get $chosen related] [dict get $chosen when] [dict get $chosen fed_back] \
+        [format %.3f [dict get $chosen load]] [format %.3f [dict get $chosen delay]] \
         [format %.3f [dict get $chosen transition]]
 }
 
-test compare-2.1 {the rise keeps the slower when, listed second} -body {
+proc swapped {case args} {
+    stub_copy $case {capacitance : 0.004;} {capacitance : 0.0060;} \
+        {capacitance : 0.006;} {capacitance : 0.004;} {*}$args
+}
+
+test compare-2.1 {the rise takes the slowest arc, with C and its load} -body {
     picked [stub_side $stub stub_maj] rise
-} -result {!B&C 0.141 0.071}
+} -result {A B&!C C 0.015 0.170 0.102}
 
-test compare-2.2 {the rise keeps the slower when, listed first} -body {
-    set path [stub_copy 2.2 {values ("0.141, 0.141", "0.141, 0.141")} {values ("0.131, 0.131", "0.131, 0.131")}]
-    picked [stub_side $path stub_maj] rise
-} -result {B&!C 0.136 0.072}
+test compare-2.2 {the rise takes the slowest arc, with B and its load} -body {
+    picked [stub_side [swapped 2.2] stub_maj] rise
+} -result {A !B&C B 0.015 0.171 0.100}
 
-test compare-2.3 {the fall keeps the slower when, listed second} -body {
+test compare-2.3 {the fall takes the slowest arc, with C and its load} -body {
     picked [stub_side $stub stub_maj] fall
-} -result {B&!C 0.205 0.062}
+} -result {A !B&C C 0.015 0.225 0.084}
 
-test compare-2.4 {the fall keeps the slower when, listed first} -body {
-    set path [stub_copy 2.4 {values ("0.205, 0.205", "0.205, 0.205")} {values ("0.195, 0.195", "0.195, 0.195")}]
-    picked [stub_side $path stub_maj] fall
-} -result {!B&C 0.199 0.061}
+test compare-2.4 {the fall takes the slowest arc, with B and its load} -body {
+    picked [stub_side [swapped 2.4] stub_maj] fall
+} -result {A B&!C B 0.015 0.226 0.086}
 
-test compare-2.5 {the page names the slower when of each edge and the other} -body {
+# C when A&!B raised by 0.030 ns is 0.181 at B's 0.4, over A's 0.170.
+test compare-2.5 {the arc of the other input is taken when it is slowest} -body {
+    set path [stub_copy 2.5 {values ("0.131, 0.181", "0.131, 0.181")} {values ("0.161, 0.211", "0.161, 0.211")}]
+    picked [stub_side $path stub_maj] rise
+} -result {C A&!B B 0.013 0.181 0.095}
+
+test compare-2.6 {the page names the slowest arc of each edge and the others} -body {
     set maj [stub_side $stub stub_maj]
     list [compare::choice $maj rise] [compare::choice $maj fall]
-} -result {{the rise when !B&C (B tied to X), 141.0 ps against 136.0 ps when B&!C (C tied to X)} {the fall when B&!C (B tied to X), 205.0 ps against 199.0 ps when !B&C (C tied to X)}}
+} -result {{The rise is A to X when B&!C (C tied to X) at 170.0 ps, against A to X when !B&C (B tied to X) at 161.0 ps, C to X when A&!B (B tied to X) at 151.0 ps and B to X when A&!C (C tied to X) at 151.0 ps.} {The fall is A to X when !B&C (C tied to X) at 225.0 ps, against A to X when B&!C (B tied to X) at 218.0 ps, C to X when !A&B (B tied to X) at 197.0 ps and B to X when !A&C (C tied to X) at 195.0 ps.}}
+
+proc stub_arc {edge candidate} {
+    set spec [dict get $compare::pairs c2_1 kit]
+    dict set spec cell stub_maj
+    dict set spec $edge [list $candidate]
+    set library [libread::read_liberty $::stub]
+    compare::side $library $::stub $spec
+}
+
+test compare-2.7 {an arc of the fed-back pin fails} -body {
+    stub_arc rise {B !A&C B}
+} -returnCodes error -result {stub_maj: B to X rise when !A&C: B is fed back, so it has no arc of its own}
+
+test compare-2.8 {a when that does not hold the fed-back pin at the output's level fails} -body {
+    stub_arc rise {A B&!C B}
+} -returnCodes error -result {stub_maj: A to X rise when B&!C: the when does not hold B at X's level before the rise, so it is no arc with B tied to X}
+
+test compare-2.9 {a fed-back pin without a capacitance fails} -body {
+    stub_side [stub_copy 2.9 {capacitance : 0.004;} {}] stub_maj
+} -returnCodes error -result {stub_maj: A to X rise when !B&C: the capacitance of pin B is '', not a positive number}
+
+test compare-2.10 {a fed-back pin with a garbled capacitance fails} -body {
+    stub_side [stub_copy 2.10 {capacitance : 0.006;} {capacitance : 0.0o6;}] stub_maj
+} -returnCodes error -result {stub_maj: A to X rise when B&!C: the capacitance of pin C is '0.0o6', not a positive number}
+
+test compare-2.11 {a fed-back pin missing from the cell fails} -body {
+    set library [libread::read_liberty $stub]
+    compare::pin_capacitance [libread::named $library cell stub_maj] D here
+} -returnCodes error -result {here: no pin D to feed back}
+
+# ----------------------------------------------------------------------
+# energy per cycle
+# ----------------------------------------------------------------------
+# Stub maj3 at 1.8 V, so C V^2 = 3.24 pJ/pF x load. The A energies are
+# rise 0.010 + 1.62 x (load - 0.009) and fall 0.030 - 1.62 x (load -
+# 0.009), whose sum is 0.040 at every load. A pin's own energy is linear
+# from 0.01 to 0.21 ns, so slew s gives the fraction (s - 0.01) / 0.2.
+#
+# B 0.004, C 0.006:
+#   B tied, 0.013 pF:  0.040 + 0.04212                      = 0.08212
+#     C at 0.059 (0.245): rise 0.00398, fall 0.00149         = 0.00547
+#     B at X's rise 0.090 (0.40): 0.00480
+#       and at X's fall 0.078 (0.34): 0.00268                = 0.00748
+#     sum 0.09507 pJ
+#   C tied, 0.015 pF:  0.040 + 0.0486                       = 0.0886
+#     B at 0.059: rise 0.00449, fall 0.00249                 = 0.00698
+#     C at X's rise 0.102 (0.46): 0.00484
+#       and at X's fall 0.084 (0.37): 0.00174                = 0.00658
+#     sum 0.10216 pJ, the larger
+#
+# B 0.006, C 0.004:
+#   B tied, 0.015 pF:  0.0886 + C 0.00547
+#     + B at 0.100 (0.45) 0.00490 and at 0.086 (0.38) 0.00276 = 0.10173 pJ
+#   C tied, 0.013 pF:  0.08212 + B 0.00698
+#     + C at 0.092 (0.41) 0.00464 and at 0.076 (0.33) 0.00166 = 0.09540 pJ
+proc stub_cycle {path} {
+    set spec [dict get $compare::pairs c2_1 kit]
+    dict set spec cell stub_maj
+    set library [libread::read_liberty $path]
+    set cycle [compare::cycle $library $path $spec [compare::side $library $path $spec] half 1.8]
+    set result [list [dict get $cycle fed_back] [format %.2f [expr {1e3 * [dict get $cycle energy]}]]]
+    foreach sum [dict get $cycle tried] {
+        lappend result [dict get $sum fed_back] [format %.2f [expr {1e3 * [dict get $sum energy]}]]
+    }
+    return $result
+}
+
+test compare-2.12 {the cycle takes the larger wiring, here C tied} -body {
+    stub_cycle $stub
+} -result {C 102.16 B 95.07 C 102.16}
+
+test compare-2.13 {the cycle takes the larger wiring, here B tied} -body {
+    stub_cycle [swapped 2.13]
+} -result {B 101.73 B 101.73 C 95.40}
+
+test compare-2.14 {a fed-back pin's energy table just short of the output's transition fails} -body {
+    stub_cycle [stub_copy 2.14 "index_1 (\"0.01, 0.21\");\n                    values (\"0.003, 0.007\")" \
+        "index_1 (\"0.01, 0.101\");\n                    values (\"0.003, 0.007\")"]
+} -returnCodes error -result {stub_maj cycle: C rise rise_power: the reference slew 0.102 lies outside the table's 0.01 to 0.101}
+
+# C's rise energy over 0.01 to 0.103 ns gives 0.003 + 0.004 x 0.092 /
+# 0.093 = 0.006957 at 0.102, up from 0.00484, so the C tied sum grows by
+# 0.002117 to 0.104277. As the free input of the B tied wiring, C rises
+# at 0.059 to 0.003 + 0.004 x 0.049 / 0.093 = 0.005108, up from 0.00398,
+# so that sum grows by 0.001128 to 0.096198.
+test compare-2.15 {a fed-back pin's energy table just over the output's transition is read} -body {
+    stub_cycle [stub_copy 2.15 "index_1 (\"0.01, 0.21\");\n                    values (\"0.003, 0.007\")" \
+        "index_1 (\"0.01, 0.103\");\n                    values (\"0.003, 0.007\")"]
+} -result {C 104.28 B 96.20 C 104.28}
+
+test compare-2.16 {an input without its own energy fails} -body {
+    stub_cycle [stub_copy 2.16 "fall_power (\"pin_energy_2\") \{\n                    index_1 (\"0.01, 0.21\");\n                    values (\"0.002, 0.004\");\n                \}" ""]
+} -returnCodes error -result {stub_maj cycle: B fall: 0 internal_power groups hold its fall_power, not one}
+
+test compare-2.17 {a pin energy table over the load fails} -body {
+    stub_cycle [stub_copy 2.17 \
+        "(\"pin_energy_2\") \{\n        variable_1 : \"input_transition_time\";" \
+        "(\"pin_energy_2\") \{\n        variable_1 : \"total_output_net_capacitance\";"]
+} -returnCodes error -result {stub_maj cycle: C rise rise_power: the table is not over the input slew alone}
 
 # ----------------------------------------------------------------------
 # inputs that must fail
@@ -243,12 +383,12 @@ test compare-3.7 {a missing kit cell stops the run, and no page is written} -bod
 } -result [list "1\ncompare.tcl: $stub has no cell sky130_fd_sc_hs__inv_1" {}]
 
 test compare-3.8 {a table entry that is no number fails} -body {
-    set path [stub_copy 3.8 {values ("0.136, 0.136", "0.136, 0.136")} {values ("0.136, 0.1x36", "0.136, 0.136")}]
+    set path [stub_copy 3.8 {values ("0.140, 0.190", "0.140, 0.190")} {values ("0.140, 0.1x90", "0.140, 0.190")}]
     stub_side $path stub_maj
-} -returnCodes error -result {stub_maj: A to X rise when B&!C cell_rise values holds '0.1x36', not a number}
+} -returnCodes error -result {stub_maj: A to X rise when B&!C cell_rise values holds '0.1x90', not a number}
 
 test compare-3.9 {a table row one entry short fails} -body {
-    set path [stub_copy 3.9 {values ("0.199, 0.199", "0.199, 0.199")} {values ("0.199, 0.199", "0.199")}]
+    set path [stub_copy 3.9 {values ("0.201, 0.241", "0.201, 0.241")} {values ("0.201, 0.241", "0.201")}]
     stub_side $path stub_maj
 } -returnCodes error -result {stub_maj: A to X fall when !B&C cell_fall: a row of 1 entries for 2 loads}
 
@@ -257,7 +397,7 @@ test compare-3.10 {an arc without its energy table fails} -body {
                 when : "(B&!C) | (!B&C)";} {related_pin : "B";
                 when : "(B&!C) | (!B&C)";}]
     stub_side $path stub_maj
-} -returnCodes error -result {stub_maj: A to X rise when B&!C: 0 internal_power groups hold its rise_power, not one}
+} -returnCodes error -result {stub_maj: A to X rise when !B&C: 0 internal_power groups hold its rise_power, not one}
 
 test compare-3.11 {an energy group that does not cover the when fails} -body {
     set path [stub_copy 3.11 {when : "(B&!C) | (!B&C)";} {when : "(B&!C)";}]
@@ -267,7 +407,7 @@ test compare-3.11 {an energy group that does not cover the when fails} -body {
 test compare-3.12 {a when that names no input fails} -body {
     set path [stub_copy 3.12 {when : "(!B&C)";} {when : "(!B&D)";}]
     stub_side $path stub_maj
-} -returnCodes error -result {stub_maj: A to X rise when B&!C: when '(!B&D)' names D, which is no input of the cell}
+} -returnCodes error -result {stub_maj: A to X rise when !B&C: when '(!B&D)' names D, which is no input of the cell}
 
 test compare-3.13 {slew thresholds that differ between edges fail} -body {
     set path [stub_copy 3.13 {slew_upper_threshold_pct_fall : 80.0;} {slew_upper_threshold_pct_fall : 70.0;}]
@@ -282,14 +422,15 @@ test compare-3.14 {FLOW_HOME unset and no kit Liberty fails} -body {
 # energy conventions
 # ----------------------------------------------------------------------
 # Tables flat in slew over loads 0.001 and 0.02 pF, whose rise less fall
-# energy grows by the given share of C V^2 at 1.8 V.
-proc convention_figures {share} {
+# energy grows by the given share of C V^2 at 1.8 V, read at 0.009 pF.
+proc convention_figures {share {rise_load 0.009} {fall_load 0.009}} {
     set slews {0.01 0.1}
     set loads {0.001 0.02}
     set step [expr {$share * 0.019 * 1.8 * 1.8}]
     set rise [list $slews $loads [list [list 0.0 $step] [list 0.0 $step]]]
     set fall [list $slews $loads {{0.0 0.0} {0.0 0.0}}]
-    dict create rise [dict create energy 0.02 table $rise] fall [dict create energy 0.01 table $fall]
+    dict create rise [dict create energy 0.02 table $rise load $rise_load] \
+        fall [dict create energy 0.01 table $fall load $fall_load]
 }
 
 proc convention_check {share convention} {
@@ -316,6 +457,13 @@ test compare-4.4 {the characteriser's energies are kept} -body {
     set energy [compare::internal [convention_figures 0.0] whole 1.8 stub]
     list [format %.5f [dict get $energy rise]] [format %.5f [dict get $energy fall]]
 } -result {0.02000 0.01000}
+
+# Half of C V^2 at 0.013 pF is 0.02106 and at 0.015 pF 0.0243, so the
+# rise goes to 0.02 - 0.02106 and the fall to 0.01 + 0.0243.
+test compare-4.6 {each edge moves by half of C V^2 at its own load} -body {
+    set energy [compare::internal [convention_figures 1.0 0.013 0.015] half 1.8 stub]
+    list [format %.5f [dict get $energy rise]] [format %.5f [dict get $energy fall]]
+} -result {-0.00106 0.03430}
 
 test compare-4.5 {the failure names the growth and the convention} -body {
     compare::internal [convention_figures 0.5] half 1.8 stub

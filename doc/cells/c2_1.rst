@@ -113,26 +113,51 @@ row of the pending list until the keeper study has set the keeper.
 ====================
 
 The C-element that users build from the kit today is maj3_1 with its
-output X fed back to B or to C, so that X follows A when A and the
-remaining input agree. c2_1 is compared with its A to X arcs.
+output X fed back to B or to C, so that X follows the two remaining
+inputs when they agree. X then carries the fed-back pin as well as the
+load, 4.87 fF for B or 5.39 fF for C in the kit's Liberty.
 
 The figures are read from the committed Liberty, tt_025C_1v80, made by
 ``make libs`` at commit 4fae3ca, and from the kit's sky130hs Liberty at
 the same corner. ``tclsh char/compare.tcl`` interpolates both at the
 kit's reference point, an input slew of 0.059 ns and a load of 0.009 pF,
-and writes the table below.
+adds the fed-back pin to the load of maj3_1, and writes the table below.
+
+Each edge is given at the slowest arc from an input that users drive. For
+maj3_1 both wirings are tried, each with its own fed-back pin on X, and
+the arcs of the fed-back pin itself are left out, because that pin only
+follows X. The slowest maj3_1 rise is C to X and the slowest fall A to
+X, both with B fed back. The cycle energy is the supply energy of one
+cycle in which both inputs rise and then fall, with the C V^2 of the
+cell's own output load counted once.
 
 .. include:: c2_1_timing.rst
 
-c2_1 is slower than maj3_1 on both edges, by 16% on the rise and 31% on
-the fall, and takes more energy for a rise and a fall together (74 fJ
-against 47 fJ). Its Y fall is the PMOS stack lifting X against the NMOS
-keeper, the weaker side of the fight, which is where the keeper study
-has most to gain.
+c2_1 is 3% faster than maj3_1 on the rise (165.2 ps against 170.1 ps)
+and 21% slower on the fall (270.7 ps against 224.2 ps). Over a cycle it
+draws 103.48 fJ against 108.40 fJ for maj3_1, with 9 fF on Y and 9 fF
+plus the fed-back pin on X. The charge of the input pins comes from
+their drivers and is not in these sums, and the input pins of c2_1 are
+the smaller ones (3.05 fF for A and 2.88 fF for B in the committed
+Liberty, against 5.35 fF for A and 4.87 fF or 5.39 fF for the other
+input of maj3_1). The Y fall of c2_1 is the PMOS stack lifting X
+against the NMOS keeper, the weaker side of the fight, which is where
+the keeper study has most to gain.
+
+Note that the two cells are not built from the same devices. Every NMOS
+gate of the kit's maj3_1 lies under the lvtn layer in the kit's GDS, so
+it is an nfet_01v8_lvt, while this library uses nfet_01v8 only. At the
+same width, an NMOS device of this library therefore pulls down more
+slowly than the kit's.
 
 The kit's delays were also worked out from the nearest grid points of
 its tables, by a bilinear interpolation written into
-``tests/compare.test``, which gives 141.88 ps rise and 205.10 ps fall for
-maj3_1. The test holds the script's figures to these within 0.5 ps. The
-reference point lies on the grid of our Liberty, so c2_1's own delays
-are table entries, 165.22 ps and 269.18 ps, which the test also checks.
+``tests/compare.test``, which gives 170.09 ps rise and 224.25 ps fall for
+maj3_1 with B fed back (13.87 fF on X). The test holds the script's
+figures to these within 0.5 ps. The reference point lies on the grid of
+our Liberty, so c2_1's own delays are table entries, 165.22 ps and
+270.67 ps, which the test also checks, together with c2_1's cycle energy
+summed from the table entries. The choice of wiring and arc, the
+fed-back pin's load and the cycle sum of maj3_1 are checked against
+figures worked out for a small stub Liberty, with the pin capacitances
+given in both orders.
