@@ -45,12 +45,15 @@ VGND   ground    met1    bottom rail, 0.48 um wide
 3. Devices
 ==========
 
-Every device has one finger. Each row is one diffusion strip in the
-order supply, B, A, X, keeper, supply, output inverter, Y, so X is an
-inner strip shared by the stack and the keeper, and Y is the right-hand
-edge strip, which has no second device on its net to share with. The
-PMOS keeper is short, so the P row is split after the stack and the
-keeper sits on a second strip beside the output inverter.
+Every device has one finger. The N row is one diffusion strip in the
+order VGND, B, A, X, keeper, VGND, output inverter, Y, so X is an inner
+strip shared by the stack and the keeper. The PMOS keeper is short, so
+the P row is split after the stack and the keeper sits on a second strip
+beside the output inverter. The first P strip runs VPWR, B, A, X and the
+second X, keeper, VPWR, output inverter, Y, so in the P row X is on two
+edge strips, the right-hand end of the first and the left-hand end of
+the second, joined in li1. Y is the right-hand edge strip of both rows,
+because no second device on its net shares it.
 
 The devices are listed in the table below, with the x extent of each
 gate.

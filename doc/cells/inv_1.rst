@@ -72,11 +72,13 @@ tpHL, tpLH at the drawn size       44.8 ps, 44.6 ps
 
 The starting ratio is checked by a second estimate, the ratio of the two
 devices' linear currents at full gate drive, which is b' itself in the
-long-channel model and gives 4.38 (``tests/cases/pn_start_linear.sp``,
-compared in the bench tests). The formula overstates the ratio by a
-factor of two, because the
-low-field mobility ratio does not hold for short devices in velocity
-saturation. The drawn size is the simulated one, rounded to 0.50 um.
+long-channel model. ``benches/run.sh tests/cases/pn_start_linear.sp``,
+run with ngspice 45 at tt, 25 C, prints -4.40565 (the two currents flow
+in opposite directions), so the second estimate is 4.41. The bench tests compare it
+with b'. The formula overstates the ratio for equal rise and fall by a
+factor of two, because the low-field mobility ratio does not hold for
+short devices in velocity saturation. The drawn size is the simulated
+one, rounded to 0.50 um.
 
 5. Area
 =======
@@ -95,6 +97,12 @@ kit's reference point, an input slew of 0.059 ns and a load of 0.009 pF,
 and writes the table below, which sets inv_1 against the kit's inv_1.
 
 .. include:: inv_1_timing.rst
+
+Note that the two inverters are not built from the same devices. The
+NMOS gate of the kit's inv_1 lies under the lvtn layer in the kit's GDS,
+so it is an nfet_01v8_lvt, while this library uses nfet_01v8 only. At
+the same width, an NMOS device of this library therefore pulls down more
+slowly than the kit's.
 
 The kit's delays were also worked out from the nearest grid points of
 its tables, by a bilinear interpolation written into
