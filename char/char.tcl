@@ -277,6 +277,15 @@ namespace eval char {
         return $low
     }
 
+    proc check_reference {slews loads} {
+        foreach {name axis values unit} [list slew slews $slews ns load loads $loads pF] {
+            set value [dict get $::grid::reference $name]
+            if {[catch {bracket $name $values $value $unit}]} {
+                error "the reference point's $name $value $unit lies outside the grid's $axis, [lindex $values 0] to [lindex $values end] $unit"
+            }
+        }
+    }
+
     # A table value at slew (ns) and load (pF), linear in each axis
     # between grid points.
     proc lookup {table slews loads slew load} {
@@ -403,8 +412,7 @@ namespace eval char {
         set step [settle_time [expr {1e-12 * [lindex $loads end]}]]
         set reference $::grid::reference
         set reference_load [expr {1e-12 * [dict get $reference load]}]
-        bracket slew $slews [dict get $reference slew] ns
-        bracket load $loads [dict get $reference load] pF
+        check_reference $slews $loads
 
         set models [file join $::env(PDK_ROOT) $char::models]
         set text {}
@@ -815,10 +823,10 @@ namespace eval char {
                 set where [describe $cell $entry $slews $loads]
                 set move [dict get $entry move]
                 final_levels $cell $corner $where $values [dict get $move after] $vdd
-                foreach key {delay transition} {
-                    if {[dict get $values $key] <= 0} {
-                        error "$name $corner: $key [dict get $values $key] s is not positive at $where"
-                    }
+                # A fast output can lead a slow input, so the delay may
+                # have either sign.
+                if {[dict get $values transition] <= 0} {
+                    error "$name $corner: transition [dict get $values transition] s is not positive at $where"
                 }
                 set energy [drawn $values $vdd]
                 if {[dict get $arc edge] eq "rise"} {
@@ -998,8 +1006,10 @@ namespace eval char {
         set slews [list {*}[dict get $options -slews]]
         set loads [list {*}[dict get $options -loads]]
 
-        # A stale data file must not stand for a run that fails.
-        set build [dict get $options -build]
+        # ngspice runs in the run folder, so every path it is given
+        # must be absolute. A stale data file must not stand for a run
+        # that fails.
+        set build [file normalize [dict get $options -build]]
         set data [file join $build $corner $name.tcl]
         set folder [file join $build run $corner $name]
         file delete -force $data $folder
@@ -1010,12 +1020,14 @@ namespace eval char {
         set cell [cell $name]
         check_axis slews $slews ns
         check_axis loads $loads pF
+        check_reference $slews $loads
         file mkdir $folder
 
         set netlist [dict get $options -netlist]
         if {$netlist eq ""} {
             set netlist [netlist $cell]
         }
+        set netlist [file normalize $netlist]
         dict set cell transistors [transistors $netlist]
         if {![info exists ::env(PDK_ROOT)] || ![file isfile [file join $::env(PDK_ROOT) $char::models]]} {
             error "the kit's models are not under PDK_ROOT"

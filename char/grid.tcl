@@ -10,9 +10,10 @@ namespace eval grid {
     # Points follow the kit's sky130hs inv_1 tables, every other slew and
     # every fourth load. 0.059 ns and 0.009 pF replace the kit's 0.0586 ns
     # and 0.00894 pF, so that the reference point is a grid point. The
-    # first load is 2.5 fF where the kit has 0, because at ff_n40C_1v95
-    # the falling output of inv_1 leads its input at 1.5 ns slew below
-    # about 2 fF, and every delay must be positive.
+    # first load is 2.5 fF where the kit has 0, just under the smallest
+    # input of the library (A of inv_1, about 2.7 fF). This does not keep
+    # every delay positive, because a fast output can still lead a slow
+    # input at a light load, and a negative delay is written as it is.
     variable slews  {0.01    0.026   0.059   0.1317  0.2963  0.6667  1.5}
     variable loads  {0.0025  0.009   0.0185  0.0385  0.0797  0.1653  0.2381}
 

@@ -6,8 +6,8 @@
 namespace eval run {
     variable here    [file dirname [file normalize [info script]]]
     variable root    [file dirname $here]
+    variable script  [file join $here char.tcl]
     variable running 0
-    variable jobs    {}
     variable failed  {}
     variable times   {}
     variable output
@@ -24,6 +24,19 @@ namespace eval run {
         return $count
     }
 
+    # Runs at a time, from JOBS when make passes it, so that a flow
+    # running beside this one keeps its share of the cores.
+    proc limit {} {
+        if {![info exists ::env(JOBS)]} {
+            return [cores]
+        }
+        set count $::env(JOBS)
+        if {![regexp {^[1-9][0-9]*$} $count]} {
+            error "JOBS is '$count', where a whole number of runs at a time, 1 or more, is needed"
+        }
+        return $count
+    }
+
     # Extraction runs once for each cell before any characterisation,
     # because two corners of one cell would otherwise both start it.
     proc extract {cells} {
@@ -33,9 +46,9 @@ namespace eval run {
     }
 
     proc start {cell corner} {
-        variable here
+        variable script
         variable running
-        set command [list [info nameofexecutable] [file join $here char.tcl] $cell $corner]
+        set command [list [info nameofexecutable] $script $cell $corner]
         set channel [open |[concat $command [list 2>@1]] r]
         fconfigure $channel -blocking 0
         set job [dict create cell $cell corner $corner start [clock milliseconds]]
@@ -87,6 +100,7 @@ namespace eval run {
                 error "unknown corner $corner (known: [join [dict keys $::grid::corners]])"
             }
         }
+        set limit [limit]
         set cells [dict keys $::cells::table]
         extract $cells
 
@@ -96,7 +110,6 @@ namespace eval run {
                 lappend queue $cell $corner
             }
         }
-        set limit [cores]
         set total [expr {[llength $queue] / 2}]
         puts "characterising $total runs, at most $limit at a time"
         set begin [clock milliseconds]
@@ -123,8 +136,13 @@ namespace eval run {
     }
 }
 
-if {[catch {run::main $argv} code]} {
-    puts stderr "run.tcl: $code"
-    exit 1
+# ----------------------------------------------------------------------
+# command line
+# ----------------------------------------------------------------------
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {run::main $argv} code]} {
+        puts stderr "run.tcl: $code"
+        exit 1
+    }
+    exit $code
 }
-exit $code

@@ -58,6 +58,11 @@ proc write_log {text folder deck log} {
 
 proc write_nothing {folder deck log} {}
 
+proc note_run {text folder deck log} {
+    set ::ran 1
+    write_log $text $folder $deck $log
+}
+
 # Characterises inv_1 on the 2 x 2 grid with a canned output. Returns
 # the error message, or "ok", and leaves the data file's path in
 # ::data. A stale data file is put in place first, so that a failed run
@@ -124,15 +129,35 @@ test char-1.7 {a load just over the grid fails} -body {
     char::lookup $table $grid::slews $grid::loads 0.059 0.23811
 } -returnCodes error -result {load 0.23811 pF is outside the grid, 0.0025 to 0.2381 pF}
 
-test char-1.8 {the reference slew just under a grid stops the run} -body {
-    set message [canned_run reference_slew [list write_log $canned] -slews {0.0591 0.1317}]
-    fails_with $message "inv_1 tt_025C_1v80: slew 0.059 ns is outside the grid, 0.0591 to 0.1317 ns"
-} -result 1
+test char-1.8 {a grid that starts just over the reference slew stops before ngspice} -body {
+    set ran 0
+    set message [canned_run reference_slew [list note_run $canned] -slews {0.0591 0.1317}]
+    list [fails_with $message "inv_1 tt_025C_1v80: the reference point's slew 0.059 ns lies outside the grid's slews, 0.0591 to 0.1317 ns"] $ran
+} -result {1 0}
 
-test char-1.9 {the reference load just over a grid stops the run} -body {
-    set message [canned_run reference_load [list write_log $canned] -loads {0.0025 0.0089}]
-    fails_with $message "inv_1 tt_025C_1v80: load 0.009 pF is outside the grid, 0.0025 to 0.0089 pF"
-} -result 1
+test char-1.9 {a grid that ends just under the reference load stops before ngspice} -body {
+    set ran 0
+    set message [canned_run reference_load [list note_run $canned] -loads {0.0025 0.0089}]
+    list [fails_with $message "inv_1 tt_025C_1v80: the reference point's load 0.009 pF lies outside the grid's loads, 0.0025 to 0.0089 pF"] $ran
+} -result {1 0}
+
+test char-1.14 {a grid that ends just under the reference slew stops before ngspice} -body {
+    set ran 0
+    set message [canned_run reference_slew_high [list note_run $canned] -slews {0.026 0.0589}]
+    list [fails_with $message "inv_1 tt_025C_1v80: the reference point's slew 0.059 ns lies outside the grid's slews, 0.026 to 0.0589 ns"] $ran
+} -result {1 0}
+
+test char-1.15 {a grid that starts just over the reference load stops before ngspice} -body {
+    set ran 0
+    set message [canned_run reference_load_low [list note_run $canned] -loads {0.0091 0.0185}]
+    list [fails_with $message "inv_1 tt_025C_1v80: the reference point's load 0.009 pF lies outside the grid's loads, 0.0091 to 0.0185 pF"] $ran
+} -result {1 0}
+
+test char-1.16 {grids whose ends are the reference point run} -body {
+    set ran 0
+    set message [canned_run reference_ends [list note_run $canned] -slews {0.026 0.059} -loads {0.009 0.0185}]
+    list $message $ran
+} -result {ok 1}
 
 test char-1.10 {a grid that does not rise fails} -body {
     set message [canned_run falling_grid [list write_log $canned] -loads {0.0185 0.0025}]
@@ -292,17 +317,22 @@ test char-3.8 {an output without its end mark fails} -body {
     fails_with $message "inv_1 tt_025C_1v80: the ngspice output has no end mark (log *)"
 } -result 1
 
-test char-3.9 {a delay of zero fails} -body {
-    set text [edit $canned "delay               =  1.440582e-10" "delay               =  0.000000e+00"]
-    set message [canned_run zero_delay [list write_log $text]]
-    fails_with $message "inv_1 tt_025C_1v80: delay 0.000000e+00 s is not positive at A->Y rise at slew 0.1317 ns, load 0.0185 pF, from A=1 Y=0"
+test char-3.9 {a transition of zero fails} -body {
+    set text [edit $canned "transition          =  2.213841e-11" "transition          =  0.000000e+00"]
+    set message [canned_run zero_transition [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: transition 0.000000e+00 s is not positive at A->Y fall at slew 0.026 ns, load 0.0025 pF, from A=0 Y=1"
 } -result 1
 
-test char-3.10 {a negative delay fails} -body {
+# The delay of A->Y fall at 0.026 ns and 0.0025 pF is made -31.94688 ps
+# and at 0.026 ns and 0.0185 pF zero, so the table's first row reads
+# -0.0319469 and 0 ns.
+test char-3.10 {a negative delay and a delay of zero are written as they are} -body {
     set text [edit $canned "delay               =  3.194688e-11" "delay               =  -3.194688e-11"]
+    set text [edit $text "delay               =  1.021155e-10" "delay               =  0.000000e+00"]
     set message [canned_run negative_delay [list write_log $text]]
-    fails_with $message "inv_1 tt_025C_1v80: delay -3.194688e-11 s is not positive at A->Y fall*"
-} -result 1
+    set arc [lindex [dict get [dataset $::data] arcs] 1]
+    list $message [dict get $arc edge] [lindex [dict get $arc delay] 0]
+} -result {ok fall {-0.0319469 0}}
 
 test char-3.11 {an error that ngspice reports inside a run fails} -body {
     set text [edit $canned "@pin 1\n" "@pin 1\nError: no such vector loads\n"]
@@ -340,6 +370,200 @@ test char-3.14 {ngspice exiting with an error fails} -setup {
 } -cleanup {
     set char::ngspice $saved
 } -result 1
+
+test char-3.15 {a negative transition fails} -body {
+    set text [edit $canned "transition          =  1.292046e-10" "transition          =  -1.292046e-10"]
+    set message [canned_run negative_transition [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: transition -1.292046e-10 s is not positive at A->Y rise at slew 0.026 ns, load 0.0185 pF, from A=1 Y=0"
+} -result 1
+
+test char-3.16 {a transition of 1 fs is written as it is} -body {
+    set text [edit $canned "transition          =  1.292046e-10" "transition          =  1.000000e-15"]
+    set message [canned_run small_transition [list write_log $text]]
+    set arc [lindex [dict get [dataset $::data] arcs] 0]
+    list $message [dict get $arc edge] [lindex [dict get $arc transition] 0]
+} -result {ok rise {0.0257102 1e-06}}
+
+test char-3.17 {a NaN delay fails} -body {
+    set text [edit $canned "delay               =  6.183758e-11" "delay               =  -nan"]
+    set message [canned_run nan_delay [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: .meas delay gave '-nan', which is no number, at A->Y rise at slew 0.1317 ns, load 0.0025 pF, from A=1 Y=0 (log *)"
+} -result 1
+
+test char-3.18 {a missing delay fails} -body {
+    set text [edit $canned "delay               =  1.021155e-10 targ=  4.973781e-09 trig=  4.871665e-09\n" ""]
+    set message [canned_run missing_delay [list write_log $text]]
+    fails_with $message "inv_1 tt_025C_1v80: ngspice printed no .meas delay at A->Y fall at slew 0.026 ns, load 0.0185 pF, from A=0 Y=1 (log *)"
+} -result 1
+
+# ngspice runs in the run folder. The stand-in fails unless the deck
+# and the netlist that the deck includes are found from there.
+test char-3.19 {a relative build path and netlist work from the run folder} -setup {
+    set saved $char::ngspice
+    set fake [file join $scratch fake-ngspice-relative]
+    set channel [open $fake w]
+    puts $channel "#!/bin/sh"
+    puts $channel {test -f "$2" || { echo "no deck $2"; exit 4; }}
+    puts $channel {netlist=$(sed -n 's/^\.include //p' "$2")}
+    puts $channel {test -f "$netlist" || { echo "no netlist $netlist"; exit 5; }}
+    puts $channel "cat '[file join $cases char_inv_1_tt_2x2.out]'"
+    close $channel
+    file attributes $fake -permissions 0755
+    set char::ngspice $fake
+    set here [pwd]
+    set relative [file join $scratch relative]
+    file mkdir $relative
+    file copy -force [file join $root build extracted inv_1.spice] [file join $relative inv_1.spice]
+    cd $relative
+} -body {
+    lassign [char::characterise inv_1 $corner -build build -netlist inv_1.spice -slews $slews -loads $loads] path runs
+    list [expr {$path eq [file join $relative build $corner inv_1.tcl]}] [file isfile $path] $runs
+} -cleanup {
+    cd $here
+    set char::ngspice $saved
+} -result {1 1 12}
+
+# ----------------------------------------------------------------------
+# energy and capacitance against hand calculations
+# ----------------------------------------------------------------------
+# A stub cell with Y = !A, where B only loads, with a rising and a
+# falling arc. Every move of B leaves Y, so B has input energy. The
+# stub's measures are made up: those that measure gives for a plan entry
+# replace the defaults.
+proc stub_plan {} {
+    set saved $cells::table
+    dict set cells::table stub {
+        inputs {A B} outputs {Y} power VPWR ground VGND legal {}
+        function {Y {!A}}
+        arcs {{related A pin Y edge rise when {}} {related A pin Y edge fall when {}}}
+        leakage {{!A&!B} {!A&B} {A&!B} {A&B}}
+    }
+    set cell [char::cell stub]
+    lassign [char::deck $cell $::corner $::slews $::loads stub.spice {A B Y VPWR VGND}] text plan
+    set cells::table $saved
+    return [list $cell $plan]
+}
+
+proc stub_data {measure} {
+    lassign [stub_plan] cell plan
+    set measured {}
+    dict for {tag entry} $plan {
+        switch -- [dict get $entry kind] {
+            arc {
+                set values {delay 1e-11 transition 2e-11 charge -1e-15 charge.window 1e-9 standing 0}
+                set y [dict get $entry move after Y]
+            }
+            pin {
+                set values {input_charge 3e-15 input_charge.window 1e-9 input_standing 0
+                            charge -1e-15 charge.window 1e-9 standing 0}
+                set y [dict get $entry move after Y]
+            }
+            leak {
+                set values {standing -1e-12}
+                set y [dict get $entry state before Y]
+            }
+        }
+        dict set values final_y [expr {1.8 * $y}]
+        dict set measured $tag [dict merge $values [{*}$measure $entry]]
+    }
+    return [char::results $cell $::corner $plan $measured $::slews $::loads]
+}
+
+# Measures of an input move, by "pin edge A=level" of its start.
+proc by_move {table entry} {
+    if {[dict get $entry kind] ne "pin"} {
+        return {}
+    }
+    set move [dict get $entry move]
+    set pin [dict get $move pin]
+    set key "$pin [expr {[dict get $move after $pin] ? "rise" : "fall"}] A=[dict get $move before A]"
+    if {[dict exists $table $key]} {
+        return [dict get $table $key]
+    }
+    return {}
+}
+
+# Supply charge of each arc (C) by load, the same at every slew.
+proc by_load {rise fall entry} {
+    if {[dict get $entry kind] ne "arc"} {
+        return {}
+    }
+    set charges [expr {[dict get $entry arc] == 0 ? $rise : $fall}]
+    return [list charge [lindex $charges [dict get $entry j]]]
+}
+
+test char-6.1 {the stub's moves of B start from A=0 and then from A=1} -body {
+    lassign [stub_plan] cell plan
+    set found {}
+    dict for {tag entry} $plan {
+        if {[dict get $entry kind] eq "pin" && [dict get $entry move pin] eq "B"} {
+            lappend found [char::describe $cell $entry $slews $loads]
+        }
+    }
+    set found
+} -result {{B rise from A=0 B=0 Y=1} {B fall from A=0 B=1 Y=1} {B rise from A=1 B=0 Y=0} {B fall from A=1 B=1 Y=0}}
+
+# At 1.8 V the supply draws -1.8 V times its charge, and a rise takes
+# off C V^2 of the load.
+#   rise, 2.5 fF:   1.8 * 1e-14 = 18 fJ,  less 2.5 fF * 3.24 V^2 = 8.1 fJ,    9.9 fJ
+#   rise, 18.5 fF:  1.8 * 4e-14 = 72 fJ,  less 18.5 fF * 3.24 V^2 = 59.94 fJ, 12.06 fJ
+#   fall, 2.5 fF:   1.8 * 2e-15 = 3.6 fJ, nothing taken off
+#   fall, 18.5 fF:  1.8 * 3e-15 = 5.4 fJ, nothing taken off
+# Half of C V^2 would give 13.95 and 42.03 fJ for the rise.
+test char-6.2 {arc energy: a rise takes off all of C V^2 of the load, a fall none} -body {
+    set data [stub_data [list by_load {-1e-14 -4e-14} {-2e-15 -3e-15}]]
+    lmap arc [dict get $data arcs] {list [dict get $arc edge] [dict get $arc energy]}
+} -result {{rise {{0.0099 0.01206} {0.0099 0.01206}}} {fall {{0.0036 0.0054} {0.0036 0.0054}}}}
+
+# Capacitance is the input charge over 1.8 V.
+#   3.6e-15 C is 2.0 fF, 2.7e-15 C 1.5 fF, 1.8e-15 C 1.0 fF,
+#   2.16e-15 C 1.2 fF and 4.5e-15 C 2.5 fF.
+test char-6.3 {pin capacitance: greatest rise first, greatest fall last, rise greater} -body {
+    set data [stub_data [list by_move {
+        {B rise A=0}  {input_charge 3.6e-15}
+        {B rise A=1}  {input_charge 2.7e-15}
+        {B fall A=0}  {input_charge -1.8e-15}
+        {B fall A=1}  {input_charge -2.16e-15}
+    }]]
+    dict get $data pins B
+} -result {direction input capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.0012}
+
+test char-6.4 {pin capacitance: greatest rise last, greatest fall first, fall greater} -body {
+    set data [stub_data [list by_move {
+        {B rise A=0}  {input_charge 2.7e-15}
+        {B rise A=1}  {input_charge 3.6e-15}
+        {B fall A=0}  {input_charge -4.5e-15}
+        {B fall A=1}  {input_charge -2.16e-15}
+    }]]
+    dict get $data pins B
+} -result {direction input capacitance 0.0025 rise_capacitance 0.002 fall_capacitance 0.0025}
+
+# The supply draws -1.8 V times its charge less the standing current
+# over the 1 ns window, -1e-6 A * 1e-9 s = -1e-15 C.
+#   charge -3e-15 C:    1.8 * 2e-15   = 3.6 fJ
+#   charge -2e-15 C:    1.8 * 1e-15   = 1.8 fJ
+#   charge -1.5e-15 C:  1.8 * 0.5e-15 = 0.9 fJ
+#   charge -2.5e-15 C:  1.8 * 1.5e-15 = 2.7 fJ
+# The least would give 1.8 fJ for the rise and 0.9 fJ for the fall.
+test char-6.5 {input energy is the greatest move's, greatest rise first, greatest fall last} -body {
+    set data [stub_data [list by_move {
+        {B rise A=0}  {charge -3e-15   standing -1e-6}
+        {B rise A=1}  {charge -2e-15   standing -1e-6}
+        {B fall A=0}  {charge -1.5e-15 standing -1e-6}
+        {B fall A=1}  {charge -2.5e-15 standing -1e-6}
+    }]]
+    dict get $data input_energy
+} -result {B {rise 0.0036 fall 0.0027}}
+
+test char-6.6 {input energy is the greatest move's, greatest rise last, greatest fall first} -body {
+    set data [stub_data [list by_move {
+        {B rise A=0}  {charge -2e-15   standing -1e-6}
+        {B rise A=1}  {charge -3e-15   standing -1e-6}
+        {B fall A=0}  {charge -2.5e-15 standing -1e-6}
+        {B fall A=1}  {charge -1.5e-15 standing -1e-6}
+    }]]
+    dict get $data input_energy
+} -result {B {rise 0.0036 fall 0.0027}}
 
 # ----------------------------------------------------------------------
 # c2_1 at tt against a second simulation
@@ -471,6 +695,84 @@ test char-5.5 {with transistors, 1 fA back into the supply fails} -body {
 test char-5.6 {with transistors, 0.99 pA drawn is kept} -body {
     leak_results 2 -0.99e-12
 } -result {{when {} value 0.001782}}
+
+# ----------------------------------------------------------------------
+# runs at a time
+# ----------------------------------------------------------------------
+source [file join $root char run.tcl]
+
+proc with_jobs {value script} {
+    set saved [array get ::env JOBS]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(JOBS)
+    } else {
+        set ::env(JOBS) $value
+    }
+    catch {uplevel 1 $script} result options
+    unset -nocomplain ::env(JOBS)
+    array set ::env $saved
+    return -options $options $result
+}
+
+proc most_running {args} {
+    if {$run::running > $::most} {
+        set ::most $run::running
+    }
+}
+
+# Runs the whole queue at tt with a stand-in for char.tcl that prints
+# its cell and corner. Returns main's code, the most runs at a time and
+# the runs started.
+proc stub_queue {jobs} {
+    set stub [file join $::scratch stub-char.tcl]
+    set channel [open $stub w]
+    puts $channel {puts "stub [lindex $argv 0] [lindex $argv 1]"}
+    close $channel
+    set saved $run::script
+    set run::script $stub
+    set run::running 0
+    set run::failed {}
+    set run::times {}
+    set ::most 0
+    trace add variable run::running write most_running
+    set failed [catch {with_jobs $jobs {run::main tt_025C_1v80}} result]
+    trace remove variable run::running write most_running
+    set run::script $saved
+    if {$failed} {
+        return [list error $result $::most]
+    }
+    return [list $result $::most [expr {[dict size $run::times] + [llength $run::failed]}]]
+}
+
+test char-7.1 {without JOBS the runs at a time are the cores} -body {
+    with_jobs unset {expr {[run::limit] == [exec nproc]}}
+} -result 1
+
+test char-7.2 {JOBS=1 and JOBS=12 are taken as they are} -body {
+    list [with_jobs 1 run::limit] [with_jobs 12 run::limit]
+} -result {1 12}
+
+test char-7.3 {JOBS=0 fails} -body {
+    with_jobs 0 run::limit
+} -returnCodes error -result {JOBS is '0', where a whole number of runs at a time, 1 or more, is needed}
+
+test char-7.4 {a garbled or empty JOBS fails} -body {
+    lmap value {2x -2 1.5 { 2} 08 {}} {
+        list [catch {with_jobs $value run::limit} message] $message
+    }
+} -result {{1 {JOBS is '2x', where a whole number of runs at a time, 1 or more, is needed}} {1 {JOBS is '-2', where a whole number of runs at a time, 1 or more, is needed}} {1 {JOBS is '1.5', where a whole number of runs at a time, 1 or more, is needed}} {1 {JOBS is ' 2', where a whole number of runs at a time, 1 or more, is needed}} {1 {JOBS is '08', where a whole number of runs at a time, 1 or more, is needed}} {1 {JOBS is '', where a whole number of runs at a time, 1 or more, is needed}}}
+
+test char-7.5 {JOBS=1 runs the cells one at a time} -body {
+    stub_queue 1
+} -result [list 0 1 [dict size $cells::table]]
+
+test char-7.6 {JOBS=3 runs the cells three at a time} -body {
+    stub_queue 3
+} -result [list 0 3 [dict size $cells::table]]
+
+test char-7.7 {a garbled JOBS stops the run before any cell starts} -body {
+    stub_queue x
+} -result {error {JOBS is 'x', where a whole number of runs at a time, 1 or more, is needed} 0}
 
 file delete -force $scratch
 cleanupTests
