@@ -87,3 +87,84 @@ namespace eval cells {
 foreach width {1 2 4 8} {
     dict set cells::table fill_$width [dict get $cells::table tap]
 }
+
+# ----------------------------------------------------------------------
+# kit cells
+# ----------------------------------------------------------------------
+# sky130hd cells that the characteriser runs from their extracted kit
+# layouts, so that its tables can be held to the kit's own. Body pins
+# are tied to the supply given under bias. The kit's Liberty has one
+# arc for each pin and edge, with no when, which the slowest side state
+# stands for here.
+namespace eval cells {
+
+    variable kit {
+
+        sky130_fd_sc_hd__inv_1 {
+            inputs    {A}
+            outputs   {Y}
+            power     VPWR
+            ground    VGND
+            bias      {VPB VPWR VNB VGND}
+            legal     {}
+            function  {Y {!A}}
+            senses    {A negative_unate}
+            arcs {
+                {related A  pin Y  edge rise  when {}}
+                {related A  pin Y  edge fall  when {}}
+            }
+            leakage {
+                {!A}
+                {A}
+            }
+        }
+
+        sky130_fd_sc_hd__buf_2 {
+            inputs    {A}
+            outputs   {X}
+            power     VPWR
+            ground    VGND
+            bias      {VPB VPWR VNB VGND}
+            legal     {}
+            function  {X {A}}
+            senses    {A positive_unate}
+            arcs {
+                {related A  pin X  edge rise  when {}}
+                {related A  pin X  edge fall  when {}}
+            }
+            leakage {
+                {!A}
+                {A}
+            }
+        }
+
+        sky130_fd_sc_hd__maj3_1 {
+            inputs    {A B C}
+            outputs   {X}
+            power     VPWR
+            ground    VGND
+            bias      {VPB VPWR VNB VGND}
+            legal     {}
+            function  {X {A&B | A&C | B&C}}
+            senses    {A positive_unate B positive_unate C positive_unate}
+            arcs {
+                {related A  pin X  edge rise  when {}}
+                {related A  pin X  edge fall  when {}}
+                {related B  pin X  edge rise  when {}}
+                {related B  pin X  edge fall  when {}}
+                {related C  pin X  edge rise  when {}}
+                {related C  pin X  edge fall  when {}}
+            }
+            leakage {
+                {!A&!B&!C}
+                {!A&!B&C}
+                {!A&B&!C}
+                {!A&B&C}
+                {A&!B&!C}
+                {A&!B&C}
+                {A&B&!C}
+                {A&B&C}
+            }
+        }
+    }
+}

@@ -75,17 +75,29 @@ namespace eval char {
     # ------------------------------------------------------------------
     # cell table
     # ------------------------------------------------------------------
+    # The library's cells are extracted under signoff/cells.toml and the
+    # kit's cells under signoff/reference.toml.
     proc cell {name} {
-        if {![dict exists $::cells::table $name]} {
+        if {[dict exists $::cells::table $name]} {
+            set cell [dict get $::cells::table $name]
+            dict set cell configuration signoff/cells.toml
+        } elseif {[dict exists $::cells::kit $name]} {
+            set cell [dict get $::cells::kit $name]
+            dict set cell configuration signoff/reference.toml
+        } else {
             error "$name is not in char/cells.tcl"
         }
-        set cell [dict get $::cells::table $name]
         foreach key {inputs outputs power ground legal function arcs leakage} {
             if {![dict exists $cell $key]} {
                 error "$name in char/cells.tcl has no $key"
             }
         }
         dict set cell name $name
+        dict for {pin supply} [bias $cell] {
+            if {$supply ni [list [dict get $cell power] [dict get $cell ground]]} {
+                error "$name in char/cells.tcl ties its body pin $pin to $supply, which is no supply of the cell"
+            }
+        }
         set pins [concat [dict get $cell inputs] [dict get $cell outputs]]
         if {[lsort [dict keys [dict get $cell function]]] ne [lsort [dict get $cell outputs]]} {
             error "$name in char/cells.tcl needs one function for each output"
@@ -357,6 +369,20 @@ namespace eval char {
         return [string tolower $pin]
     }
 
+    proc bias {cell} {
+        expr {[dict exists $cell bias] ? [dict get $cell bias] : {}}
+    }
+
+    # A body pin takes the node of the supply that it is tied to.
+    proc port_node {cell port} {
+        dict for {pin supply} [bias $cell] {
+            if {[string equal -nocase $pin $port]} {
+                return [node $supply]
+            }
+        }
+        return [node $port]
+    }
+
     proc alter_sources {cell points} {
         set lines {}
         dict for {pin list} $points {
@@ -426,7 +452,7 @@ namespace eval char {
             ".temp [dict get $setup temp]" \
             ".include $netlist" \
             "" \
-            "xdut [join [lmap port $ports {node $port}]] [dict get $cell name]" \
+            "xdut [join [lmap port $ports {port_node $cell $port}]] [dict get $cell name]" \
             "v[node $power] [node $power] 0 $vdd" \
             "v[node [dict get $cell ground]] [node [dict get $cell ground]] 0 0"
         foreach pin [dict get $cell inputs] {
@@ -579,7 +605,8 @@ namespace eval char {
             file mkdir [file dirname $path]
             set here [pwd]
             cd $root
-            set failed [catch {exec signoff extract signoff/cells.toml $name >& [file join $root build extracted $name.extract.log]} message]
+            set configuration [expr {[dict exists $cell configuration] ? [dict get $cell configuration] : "signoff/cells.toml"}]
+            set failed [catch {exec signoff extract $configuration $name >& [file join $root build extracted $name.extract.log]} message]
             cd $here
             if {$failed || ![file isfile $path]} {
                 error "$name: no extracted netlist $path, and signoff extract did not write it ($message)"
@@ -598,7 +625,7 @@ namespace eval char {
             error "$name: $path has no .subckt $name"
         }
         set ports [regexp -all -inline {\S+} $words]
-        set wanted [concat [dict get $cell inputs] [dict get $cell outputs] [dict get $cell power] [dict get $cell ground]]
+        set wanted [concat [dict get $cell inputs] [dict get $cell outputs] [dict get $cell power] [dict get $cell ground] [dict keys [bias $cell]]]
         if {[lsort [lmap port $ports {string toupper $port}]] ne [lsort [lmap pin $wanted {string toupper $pin}]]} {
             error "$name: the ports of $path ([join $ports]) are not those of char/cells.tcl ([join $wanted])"
         }
@@ -1052,13 +1079,13 @@ namespace eval char {
 # command line
 # ----------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: char/char.tcl CELL CORNER"
+    if {[llength $argv] != 2 && !([llength $argv] == 4 && [lindex $argv 2] eq "-build")} {
+        puts stderr "usage: char/char.tcl CELL CORNER ?-build FOLDER?"
         exit 2
     }
-    lassign $argv name corner
+    set options [lassign $argv name corner]
     set start [clock milliseconds]
-    if {[catch {char::characterise $name $corner} result]} {
+    if {[catch {char::characterise $name $corner {*}$options} result]} {
         puts stderr "char.tcl: $result"
         exit 1
     }

@@ -7,6 +7,7 @@ namespace eval run {
     variable here    [file dirname [file normalize [info script]]]
     variable root    [file dirname $here]
     variable script  [file join $here char.tcl]
+    variable build   {}
     variable running 0
     variable failed  {}
     variable times   {}
@@ -47,8 +48,12 @@ namespace eval run {
 
     proc start {cell corner} {
         variable script
+        variable build
         variable running
         set command [list [info nameofexecutable] $script $cell $corner]
+        if {$build ne ""} {
+            lappend command -build $build
+        }
         set channel [open |[concat $command [list 2>@1]] r]
         fconfigure $channel -blocking 0
         set job [dict create cell $cell corner $corner start [clock milliseconds]]
@@ -91,6 +96,19 @@ namespace eval run {
         variable failed
         variable times
 
+        variable build
+        variable root
+
+        # The kit's cells keep their data apart, so that the library's
+        # Liberty never meets them.
+        set table $::cells::table
+        set build {}
+        if {[lindex $arguments 0] eq "-kit"} {
+            set arguments [lrange $arguments 1 end]
+            set table $::cells::kit
+            set build [file join $root build reference char]
+        }
+
         set corners $arguments
         if {![llength $corners]} {
             set corners [dict keys $::grid::corners]
@@ -101,7 +119,7 @@ namespace eval run {
             }
         }
         set limit [limit]
-        set cells [dict keys $::cells::table]
+        set cells [dict keys $table]
         extract $cells
 
         set queue {}

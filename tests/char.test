@@ -774,5 +774,78 @@ test char-7.7 {a garbled JOBS stops the run before any cell starts} -body {
     stub_queue x
 } -result {error {JOBS is 'x', where a whole number of runs at a time, 1 or more, is needed} 0}
 
+# ----------------------------------------------------------------------
+# kit cells
+# ----------------------------------------------------------------------
+# The deck of a kit cell, written before the stand-in ngspice prints
+# nothing, ties the body pins to the supplies.
+proc kit_deck {netlist} {
+    set build [file join $::scratch kit]
+    set name sky130_fd_sc_hd__inv_1
+    set failed [catch {char::characterise $name $::corner -build $build -runner write_nothing \
+        -slews $::slews -loads $::loads -netlist [file join $::cases $netlist]} message]
+    set deck [file join $build run $::corner $name $name.sp]
+    if {![file isfile $deck]} {
+        return [list $failed $message]
+    }
+    return [lsearch -inline -regexp [split [slurp $deck] \n] {^xdut }]
+}
+
+test char-8.1 {a kit cell's body pins are tied to its supplies in the deck} -body {
+    kit_deck kit_inv_1_ports.spice
+} -result {xdut a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1}
+
+test char-8.2 {a kit netlist without a body pin fails} -body {
+    kit_deck kit_inv_1_no_vpb.spice
+} -match glob -result {1 {sky130_fd_sc_hd__inv_1 tt_025C_1v80: the ports of * (A VGND VNB VPWR Y) are not those of char/cells.tcl (A Y VPWR VGND VPB VNB)}}
+
+test char-8.3 {a body pin tied to no supply of the cell fails} -setup {
+    set saved $cells::kit
+    dict set cells::kit sky130_fd_sc_hd__inv_1 bias {VPB VPWR VNB A}
+} -body {
+    char::cell sky130_fd_sc_hd__inv_1
+} -cleanup {
+    set cells::kit $saved
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1 in char/cells.tcl ties its body pin VNB to A, which is no supply of the cell}
+
+test char-8.4 {kit cells are extracted under the reference configuration} -body {
+    list [dict get [char::cell sky130_fd_sc_hd__maj3_1] configuration] \
+        [dict get [char::cell c2_1] configuration]
+} -result {signoff/reference.toml signoff/cells.toml}
+
+test char-8.5 {a name in neither table fails} -body {
+    char::cell sky130_fd_sc_hd__nokit_1
+} -returnCodes error -result {sky130_fd_sc_hd__nokit_1 is not in char/cells.tcl}
+
+# run.tcl -kit queues the kit's cells alone, each with the reference
+# data folder, and never the library's.
+proc kit_queue {} {
+    set stub [file join $::scratch stub-kit.tcl]
+    set record [file join $::scratch kit-queue.txt]
+    file delete $record
+    set channel [open $stub w]
+    puts $channel [list set record $record]
+    puts $channel {set channel [open $record a]; puts $channel $argv; close $channel}
+    close $channel
+    set saved $run::script
+    set run::script $stub
+    set run::running 0
+    set run::failed {}
+    set run::times {}
+    set failed [catch {with_jobs 2 {run::main {-kit tt_025C_1v80}}} result]
+    set run::script $saved
+    set run::build {}
+    if {$failed} {
+        return [list error $result]
+    }
+    return [lsort [split [string trim [slurp $record]] \n]]
+}
+
+test char-8.6 {run.tcl -kit runs the kit's cells into the reference folder} -body {
+    kit_queue
+} -result [lsort [lmap cell [dict keys $cells::kit] {
+    list $cell tt_025C_1v80 -build [file join $root build reference char]
+}]]
+
 file delete -force $scratch
 cleanupTests
