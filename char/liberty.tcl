@@ -15,7 +15,7 @@ namespace eval liberty {
     variable logic {}
     dict for {name entry} $cells::table {
         set stated {}
-        foreach key {inputs outputs senses} {
+        foreach key {inputs outputs senses arcs leakage} {
             dict set stated $key [expr {[dict exists $entry $key] ? [dict get $entry $key] : {}}]
         }
         if {[dict exists $entry statetable]} {
@@ -151,6 +151,18 @@ proc liberty::check_table {where table slews loads} {
     }
 }
 
+proc liberty::check_positive {where table} {
+    set index 0
+    foreach row $table {
+        foreach value $row {
+            if {$value <= 0} {
+                fail "$where row $index holds $value, not above zero"
+            }
+        }
+        incr index
+    }
+}
+
 proc liberty::field {where data key} {
     if {![dict exists $data $key]} {
         fail "$where has no $key"
@@ -222,7 +234,10 @@ proc liberty::read_data {path cell corner} {
         }
     }
 
-    # arcs
+    # arcs against the cell's table
+    set listed [lmap arc [dict get $stated arcs] {
+        list [dict get $arc related] [dict get $arc pin] [dict get $arc edge] [dict get $arc when]
+    }]
     set seen {}
     set index 0
     foreach arc [dict get $data arcs] {
@@ -236,24 +251,32 @@ proc liberty::read_data {path cell corner} {
         set related [dict get $arc related]
         set pin     [dict get $arc pin]
         set edge    [dict get $arc edge]
+        set when    [dict get $arc when]
         if {$related ni [dict get $stated inputs] || $pin ni [dict get $stated outputs]} {
             fail "$where runs from $related to $pin, which is no input-to-output pair of $cell"
         }
         if {$edge ni {rise fall}} {
             fail "$where has edge '$edge', not rise or fall"
         }
-        set key [list $related $pin $edge [dict get $arc when]]
+        set key [list $related $pin $edge $when]
         if {$key in $seen} {
-            fail "$where repeats $related to $pin $edge when '[dict get $arc when]'"
+            fail "$where repeats $related to $pin $edge when '$when'"
+        }
+        if {$key ni $listed} {
+            fail "$where runs from $related to $pin $edge when '$when', which char/cells.tcl does not list for $cell"
         }
         lappend seen $key
         foreach table {delay transition energy} {
             check_table "$where ($related to $pin $edge) $table" [dict get $arc $table] $slews $loads
         }
+        check_positive "$where ($related to $pin $edge) transition" [dict get $arc transition]
         incr index
     }
-    if {[llength [dict get $stated outputs]] && ![llength $seen]} {
-        fail "$path has no arc, and $cell has outputs"
+    foreach key $listed {
+        if {$key ni $seen} {
+            lassign $key related pin edge when
+            fail "$path has no arc from $related to $pin $edge when '$when', which char/cells.tcl lists for $cell"
+        }
     }
 
     # input energy, where the characteriser gives it
@@ -268,17 +291,34 @@ proc liberty::read_data {path cell corner} {
         }
     }
 
-    # leakage
+    # leakage against the cell's table
     set states [dict get $data leakage]
     if {[catch {llength $states}] || ![llength $states]} {
         fail "$path has no leakage state"
     }
+    set listed [dict get $stated leakage]
+    set seen {}
     foreach state $states {
         if {[catch {dict size $state}]} {
             fail "$path: leakage state '$state' is not a dict"
         }
-        field "$path leakage" $state when
-        number "$path leakage when '[dict get $state when]'" [field "$path leakage" $state value]
+        set when [field "$path leakage" $state when]
+        set value [number "$path leakage when '$when'" [field "$path leakage" $state value]]
+        if {$when in $seen} {
+            fail "$path repeats the leakage state when '$when'"
+        }
+        if {$when ni $listed} {
+            fail "$path gives leakage when '$when', which char/cells.tcl does not list for $cell"
+        }
+        if {$value < 0} {
+            fail "$path gives leakage when '$when' of $value nW, below zero"
+        }
+        lappend seen $when
+    }
+    foreach when $listed {
+        if {$when ni $seen} {
+            fail "$path has no leakage state when '$when', which char/cells.tcl lists for $cell"
+        }
     }
     return $data
 }

@@ -75,6 +75,63 @@ proc read_file {path} {
     return $text
 }
 
+# Rewrites a data file through a command that takes its dict and
+# returns the new one.
+proc change {path command} {
+    set data [{*}$command [read_file $path]]
+    set channel [open $path w]
+    puts $channel $data
+    close $channel
+}
+
+proc cell_body {text cell} {
+    if {![regexp "cell \\(\"$cell\"\\) \\{(.*?)\n    \\}" $text -> body]} {
+        error "the Liberty has no cell $cell"
+    }
+    return $body
+}
+
+# Rows of one table in the timing or internal_power group of an arc.
+proc arc_table {text cell group related when kind} {
+    set pattern "\n            $group \\(\\) \\{(.*?)\n            \\}"
+    foreach {- body} [regexp -all -inline $pattern [cell_body $text $cell]] {
+        set stated [expr {[regexp {when : "([^"]*)";} $body -> found] ? $found : ""}]
+        if {![regexp "related_pin : \"$related\";" $body] || $stated ne $when} {
+            continue
+        }
+        set start [string first "$kind (" $body]
+        if {$start < 0} {
+            error "$cell $group of $related when '$when' has no $kind"
+        }
+        set start [string first "values (" $body $start]
+        set end [string first ");" $body $start]
+        set rows {}
+        foreach {- row} [regexp -all -inline {"([^"]*)"} [string range $body $start $end]] {
+            lappend rows [split [string map {", " " "} $row] " "]
+        }
+        return $rows
+    }
+    error "$cell has no $group group of $related when '$when'"
+}
+
+proc pin_value {text cell pin key} {
+    set pattern [string map [list PIN $pin KEY $key] {pin \("PIN"\) \{[^{}]*?\n            KEY : ([^;]+);}]
+    if {![regexp $pattern [cell_body $text $cell] -> value]} {
+        error "$cell pin $pin has no $key"
+    }
+    return $value
+}
+
+proc leakage_values {text cell} {
+    set body [cell_body $text $cell]
+    regexp {cell_leakage_power : ([^;]+);} $body -> mean
+    set states {}
+    foreach {- when value} [regexp -all -inline {when : "([^"]*)";\n\s+value : ([^;]+);} $body] {
+        lappend states $when $value
+    }
+    return [list $mean $states]
+}
+
 # ----------------------------------------------------------------------
 # Liberty from the hand-made data
 # ----------------------------------------------------------------------
@@ -121,6 +178,77 @@ test liberty-1.6 {tap has pg_pins and no signal pin} -body {
     regexp {cell \("tap"\) \{(.*?)\n    \}} $text -> body
     list [regexp -all {pg_pin} $body] [regexp -all {\mpin \(} $body]
 } -result {2 0}
+
+# The hand-made inv_1 tables are planes. Rise delay is 0.012 + 0.30 slew
+# + 6.0 load and rise transition 0.010 + 0.10 slew + 11.0 load, fall
+# delay 0.010 + 0.20 slew + 4.0 load and fall transition 0.008 + 0.08
+# slew + 7.5 load. At slew 0.16 and load 0.008 (row 4, column 4) that
+# gives delays of 0.108 and 0.074 and transitions of 0.114 and 0.0808.
+test liberty-1.7 {inv_1 transition tables are the data's, not the delays} -body {
+    set folder [inputs 1.7]
+    write_liberty $folder
+    set text [read_file $folder/out.lib]
+    lmap kind {cell_rise rise_transition cell_fall fall_transition} {
+        lindex [arc_table $text inv_1 timing A "" $kind] 4 4
+    }
+} -result {0.1080000000 0.1140000000 0.0740000000 0.0808000000}
+
+test liberty-1.8 {every table of c2_1 and inv_1 is the data's own} -body {
+    set folder [inputs 1.8]
+    write_liberty $folder
+    set text [read_file $folder/out.lib]
+    set wrong {}
+    foreach cell {c2_1 inv_1} {
+        foreach arc [dict get [read_file $folder/data/$cell.tcl] arcs] {
+            set edge [dict get $arc edge]
+            foreach {group kind key} [list timing cell_$edge delay timing ${edge}_transition transition \
+                                          internal_power ${edge}_power energy] {
+                set expected [lmap row [dict get $arc $key] {lmap value $row {format %.10f $value}}]
+                set written [arc_table $text $cell $group [dict get $arc related] [dict get $arc when] $kind]
+                if {$written ne $expected} {
+                    lappend wrong "$cell [dict get $arc related] when '[dict get $arc when]' $kind"
+                }
+            }
+        }
+    }
+    return $wrong
+} -result {}
+
+test liberty-1.9 {input capacitance is the data's, rise above fall} -body {
+    set folder [inputs 1.9]
+    write_liberty $folder
+    set text [read_file $folder/out.lib]
+    lmap {cell pin} {c2_1 A c2_1 B inv_1 A} {
+        lmap key {capacitance rise_capacitance fall_capacitance} {pin_value $text $cell $pin $key}
+    }
+} -result {{0.0021000000 0.0022000000 0.0020000000} {0.0020000000 0.0021000000 0.0019000000} {0.0017000000 0.0018000000 0.0016000000}}
+
+test liberty-1.10 {input capacitance is the data's, fall above rise} -body {
+    set folder [inputs 1.10]
+    edit $folder/data/inv_1.tcl "rise_capacitance 0.0018 fall_capacitance 0.0016" \
+                                "rise_capacitance 0.0015 fall_capacitance 0.0019"
+    write_liberty $folder
+    set text [read_file $folder/out.lib]
+    lmap key {rise_capacitance fall_capacitance} {pin_value $text inv_1 A $key}
+} -result {0.0015000000 0.0019000000}
+
+# c2_1 states sum to 0.031 + 0.052 + 0.041 + 0.039 + 0.044 + 0.036 =
+# 0.243 nW, so the mean is 0.0405. inv_1 gives (0.0021 + 0.048) / 2 =
+# 0.02505. The tap's one state is its own mean and has no when.
+test liberty-1.11 {cell leakage is the mean of the states} -body {
+    set folder [inputs 1.11]
+    write_liberty $folder
+    set text [read_file $folder/out.lib]
+    lmap cell {c2_1 inv_1 tap} {leakage_values $text $cell}
+} -result {{0.0405000000 {!A&!B&!Y 0.0310000000 A&B&Y 0.0520000000 A&!B&Y 0.0410000000 A&!B&!Y 0.0390000000 !A&B&Y 0.0440000000 !A&B&!Y 0.0360000000}} {0.0250500000 {!A 0.0021000000 A 0.0480000000}} {0.0008000000 {}}}
+
+test liberty-1.12 {limits are the last slew and the last load} -body {
+    set folder [inputs 1.12]
+    write_liberty $folder
+    set text [read_file $folder/out.lib]
+    list [regexp -inline {default_max_transition : [^;]+;} $text] \
+        [lsort -unique [regexp -all -inline {max_capacitance : [^;]+;} $text]]
+} -result {{{default_max_transition : 0.6400000000;}} {{max_capacitance : 0.0320000000;}}}
 
 # ----------------------------------------------------------------------
 # data that must fail
@@ -181,6 +309,108 @@ test liberty-2.9 {a missing data folder fails} -body {
     file delete -force $folder/data
     write_liberty $folder
 } -match regexp -result {^1\nliberty\.tcl: missing data folder [^\n]*/2\.9/data\nnone$}
+
+# ----------------------------------------------------------------------
+# data against the cell table
+# ----------------------------------------------------------------------
+test liberty-2.10 {a missing arc fails} -body {
+    set folder [inputs 2.10]
+    change $folder/data/c2_1.tcl {apply {data {dict set data arcs [lrange [dict get $data arcs] 0 2]}}}
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl has no arc from B to Y fall when '!A', which char/cells\.tcl lists for c2_1\nnone$}
+
+test liberty-2.11 {an arc that the cell table does not list fails} -body {
+    set folder [inputs 2.11]
+    change $folder/data/c2_1.tcl {apply {data {
+        set arcs [dict get $data arcs]
+        lappend arcs [dict replace [lindex $arcs 0] when !B]
+        dict set data arcs $arcs
+    }}}
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl arc 4 runs from A to Y rise when '!B', which char/cells\.tcl does not list for c2_1\nnone$}
+
+test liberty-2.12 {a missing leakage state fails} -body {
+    set folder [inputs 2.12]
+    edit $folder/data/c2_1.tcl " \{when A&B&Y value 0.0520\}" ""
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl has no leakage state when 'A&B&Y', which char/cells\.tcl lists for c2_1\nnone$}
+
+test liberty-2.13 {a leakage state that the cell table does not list fails} -body {
+    set folder [inputs 2.13]
+    edit $folder/data/c2_1.tcl "\{when A&B&Y value 0.0520\}" "\{when A&B&Y value 0.0520\} \{when A&B&!Y value 0.0500\}"
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl gives leakage when 'A&B&!Y', which char/cells\.tcl does not list for c2_1\nnone$}
+
+test liberty-2.14 {a repeated leakage state fails} -body {
+    set folder [inputs 2.14]
+    edit $folder/data/inv_1.tcl "\{when A value 0.0480\}" "\{when A value 0.0480\} \{when A value 0.0470\}"
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/inv_1\.tcl repeats the leakage state when 'A'\nnone$}
+
+test liberty-2.15 {a leakage just under zero fails} -body {
+    set folder [inputs 2.15]
+    edit $folder/data/c2_1.tcl "value 0.0360" "value -0.000001"
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl gives leakage when '!A&B&!Y' of -0\.000001 nW, below zero\nnone$}
+
+# With the 0.036 state at zero the c2_1 states sum to 0.207, so the mean
+# is 0.0345.
+test liberty-2.16 {a leakage of zero passes} -body {
+    set folder [inputs 2.16]
+    edit $folder/data/c2_1.tcl "value 0.0360" "value 0"
+    write_liberty $folder
+    lindex [leakage_values [read_file $folder/out.lib] c2_1] 0
+} -result 0.0345000000
+
+# The data of the first review: the B to Y fall arc removed and two of
+# the six states kept, one of them at -5.0 nW.
+test liberty-2.17 {the review's incomplete c2_1 data fail} -body {
+    set folder [inputs 2.17]
+    change $folder/data/c2_1.tcl {apply {data {
+        dict set data arcs [lrange [dict get $data arcs] 0 2]
+        dict set data leakage {{when A&B&Y value 0.0400} {when !A&!B&!Y value -5.0}}
+    }}}
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl has no arc from B to Y fall when '!A', which char/cells\.tcl lists for c2_1\nnone$}
+
+test liberty-2.18 {a pin without rise capacitance fails} -body {
+    set folder [inputs 2.18]
+    edit $folder/data/c2_1.tcl "capacitance 0.0020 rise_capacitance 0.0021 fall_capacitance 0.0019" \
+                               "capacitance 0.0020 fall_capacitance 0.0019"
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl pin B has no rise_capacitance\nnone$}
+
+test liberty-2.19 {a fall capacitance of zero fails} -body {
+    set folder [inputs 2.19]
+    edit $folder/data/inv_1.tcl "fall_capacitance 0.0016" "fall_capacitance 0"
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/inv_1\.tcl pin A fall_capacitance is 0, not above zero\nnone$}
+
+test liberty-2.20 {an input pin left out fails} -body {
+    set folder [inputs 2.20]
+    edit $folder/data/c2_1.tcl " B \{direction input capacitance 0.0020 rise_capacitance 0.0021 fall_capacitance 0.0019\}" ""
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl has pins \{A Y\}, and c2_1 has \{A B Y\}\nnone$}
+
+test liberty-2.21 {a transition table of six rows fails} -body {
+    set folder [inputs 2.21]
+    edit $folder/data/inv_1.tcl \
+        "\n            {0.079500 0.085000 0.096000 0.118000 0.162000 0.250000 0.426000}" ""
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/inv_1\.tcl arc 0 \(A to Y rise\) transition has 6 rows, and the grid has 7 slews\nnone$}
+
+test liberty-2.22 {a transition of zero fails} -body {
+    set folder [inputs 2.22]
+    edit $folder/data/inv_1.tcl "\{0.012550 0.016300" "\{0.012550 0.000000"
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/inv_1\.tcl arc 1 \(A to Y fall\) transition row 0 holds 0\.000000, not above zero\nnone$}
+
+test liberty-2.23 {loads in falling order fail} -body {
+    set folder [inputs 2.23]
+    edit $folder/data/c2_1.tcl "loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}" \
+                               "loads {0.032 0.016 0.008 0.004 0.002 0.001 0.0005}"
+    write_liberty $folder
+} -match regexp -result {^1\nliberty\.tcl: [^\n]*/c2_1\.tcl loads does not rise from zero or more: 0\.032 0\.016 [^\n]*\nnone$}
 
 # ----------------------------------------------------------------------
 # LEF and grid
