@@ -17,6 +17,10 @@ deck=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
 deck_dir=$(dirname "$deck")
 name=$(basename "$deck" .sp)
 
+# Runs go under build/benches unless BENCH_RUNS names another folder,
+# which the tests do so that parallel test runs never share a log.
+runs=${BENCH_RUNS:-$root/build/benches}
+
 # ----------------------------------------------------------------------
 # run folder and deck
 # ----------------------------------------------------------------------
@@ -24,7 +28,7 @@ name=$(basename "$deck" .sp)
 # .temp and vdd, each of which must appear exactly once. The copy lives
 # in the run folder, so its relative paths are made absolute first.
 if [[ $# -eq 1 ]]; then
-    run=$root/build/benches/$name/as_written
+    run=$runs/$name/as_written
     mkdir -p "$run"
     target=$deck
 else
@@ -37,7 +41,7 @@ else
 
     label=$(printf '%s_%sC_%sv%s' "$process" "${temp/-/n}" "${vdd%%.*}" \
         "$(printf '%.2f' "$vdd" | cut -d. -f2)")
-    run=$root/build/benches/$name/$label
+    run=$runs/$name/$label
     mkdir -p "$run"
     target=$run/$name.sp
 

@@ -9,17 +9,13 @@ set root      [file dirname [file dirname [file normalize [info script]]]]
 set bench_run [file join $root benches run.sh]
 set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set scratch   [file join $temporary throughfifo-benches-[pid]-[clock clicks]]
-set written   {}
 file mkdir $scratch
+set ::env(BENCH_RUNS) [file join $scratch runs]
 
 # ----------------------------------------------------------------------
 # helpers
 # ----------------------------------------------------------------------
-# run.sh names its run folder after the deck, so written decks carry the
-# process id to keep parallel test runs in folders of their own.
 proc deck {name text} {
-    set name ${name}_[pid]
-    lappend ::written $name
     set path [file join $::scratch $name.sp]
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -27,13 +23,22 @@ proc deck {name text} {
     return $path
 }
 
+# Each run loads the kit's models for some seconds, so independent runs
+# are started two at a time, each in a run folder of its own.
+proc start {args} {
+    return [open |[list $::bench_run {*}$args 2>@1] r]
+}
+
 # Returns the exit code and the whole output, one line each.
-proc bench {args} {
-    set pipe [open |[list $::bench_run {*}$args 2>@1] r]
+proc finish {pipe} {
     set output [string trimright [read $pipe] \n]
     set code [expr {[catch {close $pipe} message options]
                     ? [lindex [dict get $options -errorcode] 2] : 0}]
     return "$code\n$output"
+}
+
+proc bench {args} {
+    return [finish [start {*}$args]]
 }
 
 proc figures {run} {
@@ -137,7 +142,7 @@ test benches-1.1 {a missing deck fails} -body {
 test benches-1.2 {a garbled source line fails} -body {
     set path [deck garbled "garbled source\n${resistor}v2 a\n$resistor_control"]
     bench $path
-} -match regexp -result "^1\n.*Error in line +v2 a\n.*\nrun.sh: garbled_[pid] failed, log in \[^\n\]*/build/benches/garbled_[pid]/as_written/run.log\$"
+} -match regexp -result "^1\n.*Error in line +v2 a\n.*\nrun.sh: garbled failed, log in \[^\n\]*/runs/garbled/as_written/run.log\$"
 
 # ngspice drops a device line with too few nodes and only warns, so the
 # deck runs on without its load.
@@ -150,17 +155,17 @@ test benches-1.4 {a failing .meas card fails} -body {
     set text "meas card\n$ramp.tran 10p 20n\n"
     append text ".meas tran tcross trig v(b) val=0.5 rise=1 targ v(b) val=2.0 rise=1\n.end\n"
     bench [deck meas_card $text]
-} -match regexp -result "^1\nError: measure +tcross +trig\\(TARG\\) : out of interval\n\[^\n\]*failed!\nrun.sh: meas_card_[pid] failed, log in \[^\n\]*\$"
+} -match regexp -result "^1\nError: measure +tcross +trig\\(TARG\\) : out of interval\n\[^\n\]*failed!\nrun.sh: meas_card failed, log in \[^\n\]*\$"
 
 test benches-1.5 {a failing meas command in .control fails} -body {
     set text "meas command\n$ramp.control\nset noaskquit\ntran 10p 20n\n"
     append text "meas tran vlate find v(b) when v(b)=2\necho \"vlate = \$&vlate\"\n.endc\n.end\n"
     bench [deck meas_command $text]
-} -match regexp -result "^1\nError: measure +vlate +find\\(AT\\) : out of interval\n.*\nrun.sh: meas_command_[pid] failed, log in \[^\n\]*\$"
+} -match regexp -result "^1\nError: measure +vlate +find\\(AT\\) : out of interval\n.*\nrun.sh: meas_command failed, log in \[^\n\]*\$"
 
 test benches-1.6 {a deck that prints no figure fails} -body {
     bench [deck quiet "prints nothing\n$resistor.control\nset noaskquit\nop\n.endc\n.end\n"]
-} -result "1\nrun.sh: quiet_[pid] printed no figures"
+} -result "1\nrun.sh: quiet printed no figures"
 
 test benches-1.7 {a corner naming the nokit section fails} -body {
     bench [deck corner "nfet at W=0.42\n[format $nfet_op 0.42]"] nokit 1.8 25
@@ -168,7 +173,7 @@ test benches-1.7 {a corner naming the nokit section fails} -body {
 
 test benches-1.8 {an nfet 0.01 um narrower than its smallest bin fails} -body {
     bench [deck narrow "nfet at W=0.41\n[format $nfet_op 0.41]"]
-} -match regexp -result "^1\n(.*\n)?could not find a valid modelname\n.*\nrun.sh: narrow_[pid] failed, log in \[^\n\]*\$"
+} -match regexp -result "^1\n(.*\n)?could not find a valid modelname\n.*\nrun.sh: narrow failed, log in \[^\n\]*\$"
 
 test benches-1.9 {an nfet at its smallest bin runs} -body {
     bench [deck smallest "nfet at W=0.42\n[format $nfet_op 0.42]"]
@@ -177,8 +182,10 @@ test benches-1.9 {an nfet at its smallest bin runs} -body {
 # ----------------------------------------------------------------------
 # keeper ratio against series sources
 # ----------------------------------------------------------------------
-set keeper [bench [file join $root benches c2_1_keeper_ratio.sp]]
-set split  [bench [file join $root tests cases c2_1_keeper_split.sp]]
+set keeper [start [file join $root benches c2_1_keeper_ratio.sp]]
+set split  [start [file join $root tests cases c2_1_keeper_split.sp]]
+set keeper [finish $keeper]
+set split  [finish $split]
 
 test benches-2.1 {split deck devices have the c2_1 models, L and W} -body {
     set netlist [devices [file join $root build netlist c2_1.spice]]
@@ -207,7 +214,11 @@ test benches-2.5 {NMOS keeper ratio is the larger at tt} -body {
 # ----------------------------------------------------------------------
 # P/N ratio against a linear interpolation
 # ----------------------------------------------------------------------
-set ratio [bench [file join $root benches inv_1_ratio.sp]]
+set devices [file join $root tests cases pn_start_linear.sp]
+set ratio   [start [file join $root benches inv_1_ratio.sp]]
+set linear  [start $devices]
+set ratio   [finish $ratio]
+set linear  [finish $linear]
 
 # Fall and rise delays are taken as straight lines between the two swept
 # widths that bracket the sign change of tphl - tplh, and Wn is where
@@ -249,18 +260,44 @@ test benches-3.4 {fall is faster than rise at Wn 0.74} -body {
 
 # The formula sheet's b' against the linear-region current ratio, which
 # is b' when both devices are at full gate drive. Mobility falls off
-# differently at that field, so the two agree only to some 15%.
+# differently at that field, and the tt runs give 4.985 against 4.406,
+# 13.1% apart. The allowance is 15%, the measured gap rounded up to the
+# next 5%, so that a factor of 2 or a swapped pair still fails.
 test benches-3.5 {starting ratio agrees with the linear current ratio} -body {
-    set linear [bench [file join $root tests cases pn_start_linear.sp]]
     set second [expr {abs([figure $linear pn_ratio_linear])}]
-    near [figure $ratio pn_ratio_start] $second 0.2
+    near [figure $ratio pn_ratio_start] $second 0.15
 } -result ok
+
+# ----------------------------------------------------------------------
+# process corners
+# ----------------------------------------------------------------------
+# The deck as written loads tt. Each skewed run must move the saturated
+# currents the way its section names them (sf: fast nfet, slow pfet).
+set slow_fast [start $devices sf 1.8 25]
+set fast_slow [start $devices fs 1.8 25]
+set slow_fast [finish $slow_fast]
+set fast_slow [finish $fast_slow]
+
+proc moves {run} {
+    set moved {}
+    foreach name {nmos_sat_ua pmos_sat_ua} {
+        set value     [figure $run $name]
+        set reference [figure $::linear $name]
+        lappend moved [expr {$value > $reference ? "up" : $value < $reference ? "down" : "same"}]
+    }
+    return $moved
+}
+
+test benches-4.1 {sf run gives more nfet and less pfet current than tt} -body {
+    moves $slow_fast
+} -result {up down}
+
+test benches-4.2 {fs run gives less nfet and more pfet current than tt} -body {
+    moves $fast_slow
+} -result {down up}
 
 # ----------------------------------------------------------------------
 # cleanup
 # ----------------------------------------------------------------------
-foreach name $written {
-    file delete -force [file join $root build benches $name]
-}
 file delete -force $scratch
 cleanupTests
