@@ -131,6 +131,23 @@ foreach {case title patch pattern} $cases {
     } -match regexp -result "^1\n(compare: \[^\n\]*\n)*compare: $pattern\n(compare: \[^\n\]*\n)*compare_netlist: FAIL \\(1 differences\\)\$"
 }
 
+set cases {
+    2.5  "a port only in the netlist"
+         "    input  wire right_ack\n);"
+         "    input  wire right_ack,\n    input  wire spare_in\n);"
+         {removed port spare_in}
+    2.6  "a connection only in the database"
+         ".A(left_ack),   .Y(delay1_mid)"
+         ".A(left_ack)"
+         {changed connection delay1_a/Y: open in the netlist, delay1_mid in the database}
+}
+
+foreach {case title old new pattern} $cases {
+    test block-$case "$title fails" -body {
+        compare [need_final] [edited $case $old $new]
+    } -match regexp -result "^1\n(compare: \[^\n\]*\n)*compare: $pattern\n(compare: \[^\n\]*\n)*compare_netlist: FAIL \\(1 differences\\)\$"
+}
+
 # ----------------------------------------------------------------------
 # database faults
 # ----------------------------------------------------------------------
@@ -149,6 +166,12 @@ set cases {
     3.4  "a pin left open by the flow"
          {[[$block findInst delay3_b] findITerm Y] disconnect}
          {changed connection delay3_b/Y: stage3_req in the netlist, no net in the database}
+    3.6  "a port removed by the flow"
+         {odb::dbBTerm_destroy [$block findBTerm right_ack]}
+         {removed port right_ack}
+    3.7  "a port added by the flow"
+         {odb::dbBTerm_create [$block findNet state1] spare_out}
+         {added port spare_out}
 }
 
 foreach {case title commands pattern} $cases {
