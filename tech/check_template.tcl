@@ -153,6 +153,67 @@ namespace eval check {
     }
 
     # ------------------------------------------------------------------
+    # technology LEF layer directions
+    # ------------------------------------------------------------------
+    # A LAYER heading has no semicolon, so the LAYER statements inside
+    # VIA and VIARULE blocks are passed over.
+    proc read_directions {path} {
+        set layers [dict keys $template::tracks]
+        set found  {}
+        set layer  ""
+        set number 0
+        foreach text [read_lines $path] {
+            incr number
+            regsub {#.*} $text "" text
+            set where $path:$number
+            set heading [regexp {^\s*LAYER\s+(\S+)\s*$} $text -> name]
+
+            if {$layer eq ""} {
+                if {$heading && $name in $layers} {
+                    if {[dict exists $found $name]} {
+                        fail "$where: second LAYER $name"
+                    }
+                    set layer $name
+                    dict set found $layer start $number
+                }
+                continue
+            }
+
+            if {$heading} {
+                fail "$where: cannot parse, LAYER inside LAYER $layer"
+            } elseif {[regexp {^\s*END\M} $text]} {
+                if {!([regexp {^\s*END\s+(\S+)\s*$} $text -> name] && $name eq $layer)} {
+                    fail "$where: cannot parse END of LAYER $layer"
+                }
+                if {![dict exists $found $layer direction]} {
+                    fail "$path:[dict get $found $layer start]: cannot parse LAYER $layer, no DIRECTION"
+                }
+                set layer ""
+            } elseif {[regexp {^\s*DIRECTION\M} $text]} {
+                if {![regexp {^\s*DIRECTION\s+(HORIZONTAL|VERTICAL|DIAG45|DIAG135)\s*;\s*$} \
+                        $text -> direction]} {
+                    fail "$where: cannot parse DIRECTION"
+                }
+                if {[dict exists $found $layer direction]} {
+                    fail "$where: cannot parse, second DIRECTION in LAYER $layer"
+                }
+                dict set found $layer direction [string tolower $direction]
+                dict set found $layer line $number
+            }
+        }
+
+        if {$layer ne ""} {
+            fail "$path:[dict get $found $layer start]: cannot parse LAYER $layer, no END"
+        }
+        foreach layer $layers {
+            if {![dict exists $found $layer]} {
+                fail "$path: no LAYER $layer"
+            }
+        }
+        return $found
+    }
+
+    # ------------------------------------------------------------------
     # routing tracks
     # ------------------------------------------------------------------
     proc read_tracks {path} {
@@ -224,7 +285,6 @@ namespace eval check {
                 if {[dict exists $rails line]} {
                     fail "$where: second followpins stripe on $layer"
                 }
-                set keys {width}
             } else {
                 if {$layer ni $layers} {
                     continue
@@ -232,10 +292,9 @@ namespace eval check {
                 if {[dict exists $stripes $layer]} {
                     fail "$where: second stripe on $layer"
                 }
-                set keys {width pitch offset}
             }
             set found [dict create line $line]
-            foreach key $keys {
+            foreach key {width pitch offset} {
                 set value [option $where $words -$key]
                 if {$value eq ""} {
                     fail "$where: cannot parse add_pdn_stripe on $layer, no -$key"
@@ -310,13 +369,15 @@ namespace eval check {
         dict for {key file} $files {
             set path($key) [file join $platform $file]
         }
-        set site    [read_site    $path(lef)]
-        set tracks  [read_tracks  $path(tracks)]
+        set site        [read_site        $path(lef)]
+        set directions  [read_directions  $path(lef)]
+        set tracks      [read_tracks      $path(tracks)]
         lassign [read_grid $path(pdn)] rails stripes
-        set taps    [read_taps    $path(tapcell)]
+        set taps        [read_taps        $path(tapcell)]
 
         set lef       [dict get $files lef]
         set make      [dict get $files tracks]
+        set pdn       [dict get $files pdn]
         set symmetry  [lsort [template::get site symmetry]]
         set items [list \
             "site name"      text    [template::get site name]   [dict get $site name] \
@@ -329,6 +390,9 @@ namespace eval check {
                 $lef:[dict get $site SYMMETRY]]
 
         foreach layer [dict keys $template::tracks] {
+            set direction [dict get $directions $layer direction]
+            lappend items "$layer direction" text [template::get tracks $layer direction] \
+                $direction $lef:[dict get $directions $layer line]
             foreach key {pitch offset} {
                 lappend items "$layer $key" length \
                     [template::get tracks $layer $key] [dict get $tracks $layer $key] \
@@ -336,15 +400,19 @@ namespace eval check {
             }
         }
 
-        lappend items \
-            "rail width"     length  [template::get rails width] [dict get $rails width] \
-                [dict get $files pdn]:[dict get $rails line]
+        # Rows alternate in orientation, so each rail recurs every second
+        # row, starting at the lower edge of the core.
+        set rail_pitch [expr {2 * [template::get site height]}]
+        set rail_line  $pdn:[dict get $rails line]
+        lappend items "rail width"   length [template::get rails width] [dict get $rails width]  $rail_line
+        lappend items "rail pitch"   length $rail_pitch                 [dict get $rails pitch]  $rail_line
+        lappend items "rail offset"  length 0                           [dict get $rails offset] $rail_line
 
         foreach layer [dict keys $template::stripes] {
             foreach key {width pitch offset} {
                 lappend items "$layer stripe $key" length \
                     [template::get stripes $layer $key] [dict get $stripes $layer $key] \
-                    [dict get $files pdn]:[dict get $stripes $layer line]
+                    $pdn:[dict get $stripes $layer line]
             }
         }
 
@@ -360,7 +428,7 @@ namespace eval check {
                 set status mismatch
                 incr differences
             }
-            puts [format "%-9s %-18s template %-7s platform %-7s %s" \
+            puts [format "%-9s %-18s template %-10s platform %-10s %s" \
                 $status $label $expected $found $where]
         }
         return $differences

@@ -60,20 +60,20 @@ proc check {args} {
 # ----------------------------------------------------------------------
 test template-1.1 {the installed platform passes} -body {
     check $flow
-} -match regexp -result {^0\n(ok [^\n]*\n){24}template: PASS$}
+} -match regexp -result {^0\n(ok [^\n]*\n){32}template: PASS$}
 
 test template-1.2 {FLOW_HOME is read without an argument} -body {
     check
-} -match regexp -result {^0\n(ok [^\n]*\n){24}template: PASS$}
+} -match regexp -result {^0\n(ok [^\n]*\n){32}template: PASS$}
 
 test template-1.3 {an unchanged copy passes} -body {
     check [platform 1.3]
-} -match regexp -result {^0\n(ok [^\n]*\n){24}template: PASS$}
+} -match regexp -result {^0\n(ok [^\n]*\n){32}template: PASS$}
 
 test template-1.4 {met1 offset across its direction is not compared} -body {
     check [edit [platform 1.4] make_tracks.tcl \
         "make_tracks met1 -x_offset 0.185" "make_tracks met1 -x_offset 0.19"]
-} -match regexp -result {^0\n(ok [^\n]*\n){24}template: PASS$}
+} -match regexp -result {^0\n(ok [^\n]*\n){32}template: PASS$}
 
 # ----------------------------------------------------------------------
 # one value off
@@ -145,6 +145,26 @@ set cases {
     2.20  "met5 stripe offset 0.005 low"   pdn.tcl
           "-pitch {27.200} -offset {13.600}" "-pitch {27.200} -offset {13.595}"
           {met5 stripe offset +template 13.6 +platform 13.595 }
+    2.21  "met2 direction horizontal"  lef/sky130_fd_sc_hs.tlef
+          "LAYER met2\n  TYPE ROUTING ;\n  DIRECTION VERTICAL ;"
+          "LAYER met2\n  TYPE ROUTING ;\n  DIRECTION HORIZONTAL ;"
+          {met2 direction +template vertical +platform horizontal +lef/sky130_fd_sc_hs.tlef:126}
+    2.22  "met3 direction vertical"    lef/sky130_fd_sc_hs.tlef
+          "LAYER met3\n  TYPE ROUTING ;\n  DIRECTION HORIZONTAL ;"
+          "LAYER met3\n  TYPE ROUTING ;\n  DIRECTION VERTICAL ;"
+          {met3 direction +template horizontal +platform vertical +lef/sky130_fd_sc_hs.tlef:164}
+    2.23  "rail pitch 0.005 high"      pdn.tcl
+          "-pitch {6.66} -offset {0}"  "-pitch {6.665} -offset {0}"
+          {rail pitch +template 6.66 +platform 6.665 +pdn.tcl:22}
+    2.24  "rail pitch 0.005 low"       pdn.tcl
+          "-pitch {6.66} -offset {0}"  "-pitch {6.655} -offset {0}"
+          {rail pitch +template 6.66 +platform 6.655 }
+    2.25  "rail offset 0.005 high"     pdn.tcl
+          "-pitch {6.66} -offset {0}"  "-pitch {6.66} -offset {0.005}"
+          {rail offset +template 0 +platform 0.005 +pdn.tcl:22}
+    2.26  "rail offset 0.005 low"      pdn.tcl
+          "-pitch {6.66} -offset {0}"  "-pitch {6.66} -offset {-0.005}"
+          {rail offset +template 0 +platform -0.005 }
 }
 
 foreach {case title name old new pattern} $cases {
@@ -205,6 +225,17 @@ test template-3.11 {no make_tracks line for met4 fails} -body {
         "make_tracks met4 -x_offset 0.48 -x_pitch 0.96 -y_offset 0.48 -y_pitch 0.96\n" ""]
 } -match regexp -result {^2\ntemplate: ERROR [^\n]*/make_tracks\.tcl: no make_tracks line for met4$}
 
+test template-3.12 {no LAYER met5 fails} -body {
+    set folder [platform 3.12]
+    edit $folder $lef "LAYER met5\n" "LAYER met5x\n"
+    check [edit $folder $lef "END met5\n" "END met5x\n"]
+} -match regexp -result {^2\ntemplate: ERROR [^\n]*/sky130_fd_sc_hs\.tlef: no LAYER met5$}
+
+test template-3.13 {LAYER met4 without DIRECTION fails} -body {
+    check [edit [platform 3.13] $lef \
+        "LAYER met4\n  TYPE ROUTING ;\n  DIRECTION VERTICAL ;\n" "LAYER met4\n  TYPE ROUTING ;\n"]
+} -match regexp -result {^2\ntemplate: ERROR [^\n]*/sky130_fd_sc_hs\.tlef:197: cannot parse LAYER met4, no DIRECTION$}
+
 # ----------------------------------------------------------------------
 # garbled lines
 # ----------------------------------------------------------------------
@@ -246,6 +277,26 @@ set cases {
           "add_pdn_stripe -grid {grid} -layer {met5}"
           "add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {27.140} -offset {13.570}\nadd_pdn_stripe -grid {grid} -layer {met5}"
           {pdn\.tcl:24: second stripe on met4}
+    4.13  "malformed li1 direction"    lef/sky130_fd_sc_hs.tlef
+          "LAYER li1\n  TYPE ROUTING ;\n  DIRECTION VERTICAL ;"
+          "LAYER li1\n  TYPE ROUTING ;\n  DIRECTION VERTICL ;"
+          {sky130_fd_sc_hs\.tlef:52: cannot parse DIRECTION}
+    4.14  "second direction in met1"   lef/sky130_fd_sc_hs.tlef
+          "  DIRECTION HORIZONTAL ;\n\n  PITCH 0.37 ;"
+          "  DIRECTION HORIZONTAL ;\n  DIRECTION VERTICAL ;\n  PITCH 0.37 ;"
+          {sky130_fd_sc_hs\.tlef:87: cannot parse, second DIRECTION in LAYER met1}
+    4.15  "LAYER met2 without END"     lef/sky130_fd_sc_hs.tlef
+          "END met2\n"                    ""
+          {sky130_fd_sc_hs\.tlef:151: cannot parse, LAYER inside LAYER met2}
+    4.16  "second LAYER li1"           lef/sky130_fd_sc_hs.tlef
+          "LAYER mcon\n"                  "LAYER li1\n  DIRECTION VERTICAL ;\nEND li1\nLAYER mcon\n"
+          {sky130_fd_sc_hs\.tlef:71: second LAYER li1}
+    4.17  "rail without pitch"         pdn.tcl
+          "-pitch {6.66} -offset {0}"      "-offset {0}"
+          {pdn\.tcl:22: cannot parse add_pdn_stripe on met1, no -pitch}
+    4.18  "LAYER met3 ended by another name"  lef/sky130_fd_sc_hs.tlef
+          "END met3\n"                    "END met3x\n"
+          {sky130_fd_sc_hs\.tlef:185: cannot parse END of LAYER met3}
 }
 
 foreach {case title name old new pattern} $cases {
