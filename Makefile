@@ -17,7 +17,7 @@ CHAR     := char/char.tcl char/cells.tcl char/grid.tcl char/run.tcl
 JOBS     ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell nproc))
 export JOBS
 
-.PHONY: all cells layouts lef extract char libs models views test signoff clean
+.PHONY: all cells layouts lef extract char libs models views reference test signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -76,6 +76,21 @@ $(BUILD)/verilog/cells.done: $(BUILD)/lib/throughfifo__tt_025C_1v80.lib $(wildca
 	tclsh char/verilog.tcl
 	@touch $@
 
+# ----------------------------------------------------------------------
+# kit cells against the kit's own tables
+# ----------------------------------------------------------------------
+KIT_LEF   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+REFERENCE := $(BUILD)/reference/lib/throughfifo_reference__tt_025C_1v80.lib
+
+reference: $(REFERENCE)
+
+$(BUILD)/reference/char/cells.done: $(CHAR) signoff/reference.toml
+	tclsh char/run.tcl -kit tt_025C_1v80
+	@touch $@
+
+$(REFERENCE): $(BUILD)/reference/char/cells.done char/liberty.tcl
+	tclsh char/liberty.tcl tt_025C_1v80 -kit -lef $(KIT_LEF) -output $@
+
 # committed views, compared with the rebuilt ones by signoff
 views: lef libs models
 	@mkdir -p lib verilog
@@ -85,9 +100,9 @@ views: lef libs models
 # ----------------------------------------------------------------------
 # tests and sign-off
 # ----------------------------------------------------------------------
-# The tests read the schematic netlists, the extracted netlists and the
-# routed block.
-test: netlists extract block
+# The tests read the schematic netlists, the extracted netlists of the
+# library's and the kit's cells, and the routed block.
+test: netlists extract block reference
 	tclsh tests/all.tcl
 
 signoff: cells libs models block

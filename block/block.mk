@@ -21,8 +21,13 @@ BLOCK_FLOW := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 
 .PHONY: block
 
-block: layouts libs
+block: $(BUILD)/block/block.done
+
+# The flow reruns every step once its platform is written again, so the
+# block is remade only when one of its inputs changes.
+$(BUILD)/block/block.done: $(GDS) $(LIBS) $(wildcard lef/*.lef) $(wildcard block/*) tech/template.tcl
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set"; exit 1; }
+	@rm -f $@
 	tclsh block/platform.tcl -output $(BLOCK_PLATFORM) -liberty $(BLOCK_LIBERTY)
 	@mkdir -p $(BLOCK_WORK)
 	cd $(BLOCK_WORK) && $(BLOCK_FLOW) finish
@@ -30,4 +35,5 @@ block: layouts libs
 	  || { echo "block: no 6_final.odb or 6_final.gds in $(BLOCK_WORK)"; exit 1; }
 	BLOCK_ODB=$(BLOCK_WORK)/6_final.odb BLOCK_VERILOG=$(CURDIR)/block/muller_pipeline.v \
 	  openroad -no_init -no_splash -exit block/compare_netlist.tcl
+	@touch $@
 	@echo "block $(BLOCK_WORK)/6_final.odb $(BLOCK_WORK)/6_final.gds"

@@ -13,19 +13,25 @@ namespace eval liberty {
     # ------------------------------------------------------------------
     source [file join $root char cells.tcl]
     variable logic {}
-    dict for {name entry} $cells::table {
-        set stated {}
-        foreach key {inputs outputs senses arcs leakage} {
-            dict set stated $key [expr {[dict exists $entry $key] ? [dict get $entry $key] : {}}]
+
+    proc stated_logic {table} {
+        set logic {}
+        dict for {name entry} $table {
+            set stated {}
+            foreach key {inputs outputs senses arcs leakage bias} {
+                dict set stated $key [expr {[dict exists $entry $key] ? [dict get $entry $key] : {}}]
+            }
+            if {[dict exists $entry statetable]} {
+                dict set stated statetable [dict get $entry statetable]
+                dict set stated state_function [dict get $entry state_function]
+            } elseif {[dict exists $entry function]} {
+                dict set stated function [dict get $entry function]
+            }
+            dict set logic $name $stated
         }
-        if {[dict exists $entry statetable]} {
-            dict set stated statetable [dict get $entry statetable]
-            dict set stated state_function [dict get $entry state_function]
-        } elseif {[dict exists $entry function]} {
-            dict set stated function [dict get $entry function]
-        }
-        dict set logic $name $stated
+        return $logic
     }
+    set logic [stated_logic $cells::table]
 
     variable required {cell corner process vdd temp slews loads pins arcs leakage}
 }
@@ -99,8 +105,13 @@ proc liberty::corner_conditions {corner} {
 # ----------------------------------------------------------------------
 # LEF
 # ----------------------------------------------------------------------
+# The LEF is a folder of one file a cell, or one file of many macros,
+# as the kit gives it.
 proc liberty::lef_area {folder cell} {
     set path [file join $folder $cell.lef]
+    if {[file isfile $folder]} {
+        set path $folder
+    }
     if {![file isfile $path]} {
         fail "cell $cell has no LEF ($path)"
     }
@@ -352,6 +363,7 @@ proc liberty::scalar_group {indent kind value} {
 
 proc liberty::header {corner conditions slews loads data_folder lef_folder} {
     variable library
+    variable logic
     set name ${library}__$corner
     set last_slew [lindex $slews end]
     set size [llength $slews]x[llength $loads]
@@ -394,6 +406,14 @@ proc liberty::header {corner conditions slews loads data_folder lef_folder} {
     line 1 "\}"
     line 1 "voltage_map (\"VPWR\", [format_number [dict get $conditions vdd]]);"
     line 1 "voltage_map (\"VGND\", 0.0000000000);"
+    set bodies {}
+    dict for {cell stated} $logic {
+        set bodies [dict merge $bodies [dict get $stated bias]]
+    }
+    dict for {pin supply} $bodies {
+        set volts [expr {$supply eq "VPWR" ? [dict get $conditions vdd] : 0.0}]
+        line 1 "voltage_map (\"$pin\", [format_number $volts]);"
+    }
 
     # thresholds
     foreach edge {rise fall} {
@@ -433,8 +453,13 @@ proc liberty::arc_groups {arcs} {
     return $groups
 }
 
-proc liberty::pg_pins {indent} {
-    foreach {pin type} {VPWR primary_power VGND primary_ground} {
+# A body pin tied to VPWR is an N-well, one tied to VGND a P-well.
+proc liberty::pg_pins {indent bias} {
+    set pins {VPWR primary_power VGND primary_ground}
+    dict for {pin supply} $bias {
+        lappend pins $pin [dict get {VPWR nwell VGND pwell} $supply]
+    }
+    foreach {pin type} $pins {
         line $indent "pg_pin (\"$pin\") \{"
         line [expr {$indent + 1}] "pg_type : \"$type\";"
         line [expr {$indent + 1}] "voltage_name : \"$pin\";"
@@ -470,7 +495,7 @@ proc liberty::cell {data area size} {
         line 2 "\}"
     }
 
-    pg_pins 2
+    pg_pins 2 [dict get $stated bias]
 
     # state
     if {[dict exists $stated statetable]} {
@@ -604,14 +629,33 @@ proc liberty::build {corner data_folder lef_folder} {
 # longer match the data.
 proc liberty::main {arguments} {
     variable root
+    variable library
+    variable logic
+
+    # The kit's cells make a library of their own.
+    set kit [lsearch -exact $arguments -kit]
+    if {$kit >= 0} {
+        set arguments [lreplace $arguments $kit $kit]
+        set library throughfifo_reference
+        set logic [stated_logic $cells::kit]
+        if {![info exists ::env(PDK_ROOT)]} {
+            fail "PDK_ROOT is not set, so the kit's LEF cannot be found"
+        }
+        set build [file join $root build reference]
+        set lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    } else {
+        set build [file join $root build]
+        set lef [file join $root lef]
+    }
+
     if {![llength $arguments] || [llength $arguments] % 2 == 0} {
-        fail "usage: liberty.tcl CORNER ?-data FOLDER? ?-lef FOLDER? ?-output FILE?"
+        fail "usage: liberty.tcl CORNER ?-kit? ?-data FOLDER? ?-lef FOLDER? ?-output FILE?"
     }
     set corner [lindex $arguments 0]
     set options [dict create \
-        -data   [file join $root build char $corner] \
-        -lef    [file join $root lef] \
-        -output [file join $root build lib throughfifo__$corner.lib]]
+        -data   [file join $build char $corner] \
+        -lef    $lef \
+        -output [file join $build lib ${library}__$corner.lib]]
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} {
             fail "unknown option $key"

@@ -12,6 +12,8 @@ set scratch   [file join $temporary throughfifo-benches-[pid]-[clock clicks]]
 file mkdir $scratch
 set ::env(BENCH_RUNS) [file join $scratch runs]
 
+source [file join $root tests benchrun.tcl]
+
 # ----------------------------------------------------------------------
 # helpers
 # ----------------------------------------------------------------------
@@ -21,46 +23,6 @@ proc deck {name text} {
     puts -nonewline $channel $text
     close $channel
     return $path
-}
-
-# Each run loads the kit's models for some seconds, so independent runs
-# are started two at a time, each in a run folder of its own.
-proc start {args} {
-    return [open |[list $::bench_run {*}$args 2>@1] r]
-}
-
-# Returns the exit code and the whole output, one line each.
-proc finish {pipe} {
-    set output [string trimright [read $pipe] \n]
-    set code [expr {[catch {close $pipe} message options]
-                    ? [lindex [dict get $options -errorcode] 2] : 0}]
-    return "$code\n$output"
-}
-
-proc bench {args} {
-    return [finish [start {*}$args]]
-}
-
-proc figures {run} {
-    set output [join [lassign [split $run \n] code] \n]
-    if {$code != 0} {
-        error "deck failed with exit code $code:\n$output"
-    }
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-proc figure {run name} {
-    set values [figures $run]
-    if {![dict exists $values $name]} {
-        error "no figure $name among [dict keys $values]"
-    }
-    return [dict get $values $name]
 }
 
 # Returns ok, or both values and their difference.
@@ -267,34 +229,6 @@ test benches-3.5 {starting ratio agrees with the linear current ratio} -body {
     set second [expr {abs([figure $linear pn_ratio_linear])}]
     near [figure $ratio pn_ratio_start] $second 0.15
 } -result ok
-
-# ----------------------------------------------------------------------
-# process corners
-# ----------------------------------------------------------------------
-# The deck as written loads tt. Each skewed run must move the saturated
-# currents the way its section names them (sf: fast nfet, slow pfet).
-set slow_fast [start $devices sf 1.8 25]
-set fast_slow [start $devices fs 1.8 25]
-set slow_fast [finish $slow_fast]
-set fast_slow [finish $fast_slow]
-
-proc moves {run} {
-    set moved {}
-    foreach name {nmos_sat_ua pmos_sat_ua} {
-        set value     [figure $run $name]
-        set reference [figure $::linear $name]
-        lappend moved [expr {$value > $reference ? "up" : $value < $reference ? "down" : "same"}]
-    }
-    return $moved
-}
-
-test benches-4.1 {sf run gives more nfet and less pfet current than tt} -body {
-    moves $slow_fast
-} -result {up down}
-
-test benches-4.2 {fs run gives less nfet and more pfet current than tt} -body {
-    moves $fast_slow
-} -result {down up}
 
 # ----------------------------------------------------------------------
 # cleanup

@@ -84,17 +84,42 @@ proc change {path command} {
     close $channel
 }
 
+# Plain string searches, because Tcl's non-greedy regexps are slow over
+# a whole library.
 proc cell_body {text cell} {
-    if {![regexp "cell \\(\"$cell\"\\) \\{(.*?)\n    \\}" $text -> body]} {
+    set head "cell (\"$cell\") \{"
+    set start [string first $head $text]
+    if {$start < 0} {
         error "the Liberty has no cell $cell"
     }
-    return $body
+    incr start [string length $head]
+    set end [string first "\n    \}" $text $start]
+    if {$end < 0} {
+        error "the Liberty's cell $cell has no end"
+    }
+    return [string range $text $start $end-1]
+}
+
+# Bodies of the groups of one kind at the arcs' depth in a cell.
+proc groups {body group} {
+    set head "\n            $group () \{"
+    set found {}
+    set start 0
+    while {[set start [string first $head $body $start]] >= 0} {
+        incr start [string length $head]
+        set end [string first "\n            \}" $body $start]
+        if {$end < 0} {
+            error "a $group group has no end"
+        }
+        lappend found [string range $body $start $end-1]
+        set start $end
+    }
+    return $found
 }
 
 # Rows of one table in the timing or internal_power group of an arc.
 proc arc_table {text cell group related when kind} {
-    set pattern "\n            $group \\(\\) \\{(.*?)\n            \\}"
-    foreach {- body} [regexp -all -inline $pattern [cell_body $text $cell]] {
+    foreach body [groups [cell_body $text $cell] $group] {
         set stated [expr {[regexp {when : "([^"]*)";} $body -> found] ? $found : ""}]
         if {![regexp "related_pin : \"$related\";" $body] || $stated ne $when} {
             continue
@@ -647,6 +672,69 @@ test liberty-7.4 {a cell with no model source fails} -body {
     run [list [info nameofexecutable] $modeller -lib $folder/out.lib -models $folder/models \
              -output $folder/verilog inv_1]
 } -match regexp -result {^1\nverilog\.tcl: missing file [^\n]*/7\.4/models/inv_1/inv_1\.v$}
+
+# ----------------------------------------------------------------------
+# the kit's cells
+# ----------------------------------------------------------------------
+# The data of the kit's cells were written by char/run.tcl -kit at tt.
+# Their areas come from the kit's own LEF, where it lies under PDK_ROOT.
+set kit_data [file join $root tests cases lib_char_kit tt_025C_1v80]
+
+proc write_kit {case args} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    set output [file join $folder out.lib]
+    set result [run [list [info nameofexecutable] $::writer tt_025C_1v80 -kit \
+                         -data $::kit_data -output $output {*}$args]]
+    return [list $result $output]
+}
+
+# Matching lines, trimmed and without quotes, braces and parentheses.
+proc lines_like {path pattern} {
+    set found {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {[regexp $pattern $line]} {
+            lappend found [string trim [string map {\" "" \{ "" ( "" ) "" ; ""} $line]]
+        }
+    }
+    return $found
+}
+
+test liberty-8.1 {the kit's cells make a library of their own, with the kit's areas} -body {
+    lassign [write_kit 8.1] result output
+    list [lindex [split $result \n] 0] [lines_like $output {^(library|cell|area) }]
+} -result {0 {{library throughfifo_reference__tt_025C_1v80} {cell sky130_fd_sc_hd__buf_2} {area : 5.0048000000} {cell sky130_fd_sc_hd__inv_1} {area : 3.7536000000} {cell sky130_fd_sc_hd__maj3_1} {area : 10.0096000000}}}
+
+test liberty-8.2 {body pins are wells, mapped to their supplies} -body {
+    lassign [write_kit 8.2] result output
+    set body [cell_body [read_file $output] sky130_fd_sc_hd__inv_1]
+    set pins {}
+    foreach {- pin type} [regexp -all -inline {pg_pin \("(\w+)"\) \{\s*pg_type : "(\w+)"} $body] {
+        lappend pins $pin $type
+    }
+    list [lines_like $output {^voltage_map }] $pins
+} -result {{{voltage_map VPWR, 1.8000000000} {voltage_map VGND, 0.0000000000} {voltage_map VPB, 1.8000000000} {voltage_map VNB, 0.0000000000}} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}}
+
+test liberty-8.3 {the library's own cells have no body pins} -body {
+    set folder [inputs 8.3]
+    write_liberty $folder
+    list [lines_like $folder/out.lib {^voltage_map }] [llength [lines_like $folder/out.lib {^pg_type : "(nwell|pwell)"}]]
+} -result {{{voltage_map VPWR, 1.8000000000} {voltage_map VGND, 0.0000000000}} 0}
+
+test liberty-8.4 {a kit LEF without one of the cells fails} -body {
+    lassign [write_kit 8.4 -lef [file join $root tests cases kit_lef_without_maj3.lef]] result output
+    list $result [file exists $output]
+} -match glob -result {{1
+liberty.tcl: */tests/cases/kit_lef_without_maj3.lef has no MACRO sky130_fd_sc_hd__maj3_1} 0}
+
+test liberty-8.5 {the kit's library without PDK_ROOT fails} -body {
+    set folder [file join $scratch 8.5]
+    file mkdir $folder
+    run [list env -u PDK_ROOT [info nameofexecutable] $writer tt_025C_1v80 -kit \
+             -data $kit_data -output $folder/out.lib]
+} -result {1
+liberty.tcl: PDK_ROOT is not set, so the kit's LEF cannot be found}
 
 file delete -force $scratch
 cleanupTests
