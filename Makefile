@@ -105,7 +105,8 @@ views: lef libs models
 test: netlists extract block reference
 	tclsh tests/all.tcl
 
-signoff: cells libs models block
+signoff: cells libs models block reference
+	signoff run signoff/reference.toml
 	signoff run signoff/cells.toml
 
 clean:

@@ -11,8 +11,10 @@ review worked concrete cases through the plan and reported eleven
 findings, R1 to R11, each of which was fixed in the plan. Issue 6 holds
 five cases from a second review. The changes that followed are entered
 in the Changes to the plan, whose numbered sections are cited here as
-changes 1 to 8. This document carries every finding and case with its
-fix and with the test or run that covers it.
+changes 1 to 8. The first release was then reviewed from two CI runs
+on clean clones and from probes of the tests and datasheets (issue 8).
+This document carries every finding and case with its fix and with the
+test or run that covers it.
 
 Most tests come with a later part of the plan's order of work (the
 architecture plan, section 15). The last column of each table gives the
@@ -462,3 +464,79 @@ the changes and the configuration, and ran short ngspice decks on c2_1.
      - The block has a schematic of its own for that comparison, and the sizing repeats at most three times (change 5).
      - The netlist comparison test of the block (part 3).
      - plan:review:C8
+
+4. Review of the first release
+==============================
+
+The review of the first release ran CI twice on clean clones, changed
+one line of product code at a time in a copy, and read the datasheets
+against their runs. Its findings are entered in the table below. F1 to
+F9 follow the review's numbering. The planted mutations are patches in
+tests/faults, each applied to a copy of the project by
+tests/mutations.test, which requires a failed test in the named file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending key
+   * - F1
+     - CI failed on one of two clean clones: under an empty HOME the netlist step logged a fontconfig cache error and a failed xschem temporary folder, which the log check matches.
+     - high
+     - Each xschem run has its own HOME, font cache and temporary folder (XSCHEM_TMP_DIR) in its run folder. The log check is unchanged.
+     - Twenty runs of the netlist step from a fresh HOME, given in the issue's closing note. The old rule also passed twenty runs on this machine, so the runs show no failure of the new rule and do not reproduce the old one.
+     - none
+   * - F2
+     - make test failed on a fresh clone, because the block test reads the routed database.
+     - high
+     - make test builds the netlists, the extracted netlists of the library's and the kit's cells and the block first.
+     - make test on a fresh clone (CI's tests stage runs it).
+     - none
+   * - F3
+     - Eleven one-line mutations survived the whole suite: in the Liberty writer (transition from delay, capacitance swapped, leakage summed), the characteriser (half of C V^2, least input energy, last rise capacitance), the bench runner (models forced to tt), the netlist comparison (removed port, database-only connection) and the template check (direction, followpins pitch and offset).
+     - high
+     - Tests against hand calculations and with unequal values in both orders; the template check now compares each track direction with the technology LEF and the followpins pitch and offset.
+     - mutations-3.1 to 3.13, one a patch; the catching tests are char-6.2 to 6.6, liberty-1.7 to 1.11, corners-1.1 and 1.2, block-2.5, 2.6 and 3.6, template-2.21 to 2.26.
+     - none
+   * - F4
+     - The Liberty writer took c2_1 data without its B to Y fall arc and with two of six leakage states, one of them negative, and wrote a negative cell leakage.
+     - high
+     - Arcs and leakage states are held to the cell table, and a negative leakage fails, each with its own message.
+     - liberty-2.10 to 2.23.
+     - none
+   * - F5
+     - The characteriser stopped on a negative 50% delay, which is a true figure at a slow input and a light load.
+     - medium
+     - A delay of any sign is written as measured; a missing, NaN or unparsed measure and a transition of zero or less still fail. A reference point outside the grid fails before any run, and a relative build path works.
+     - char-3.9, 3.10, 3.15 to 3.19, char-1.8, 1.9, 1.14 to 1.16.
+     - none
+   * - F6
+     - The characteriser was never held to a foundry's tables.
+     - medium
+     - signoff/reference.toml, of kind models with kit sky130hd, has the characteriser run sky130_fd_sc_hd__inv_1, buf_2 and maj3_1 at tt_025C_1v80 from their extracted kit layouts. Its reference check runs in CI.
+     - signoff run signoff/reference.toml; char-8.1 to 8.6 and liberty-8.1 to 8.5 for the kit cells' decks and Liberty.
+     - none
+   * - F7
+     - The maj3_1 comparison left out the pin that X is fed back to, so c2_1 read as slower on both edges.
+     - medium
+     - maj3_1 is loaded with the outside load plus its fed-back pin, for each wiring, and the slowest arc is kept; the energy per full cycle is given for both cells.
+     - compare-1.2, 1.7, 2.1 to 2.17, 4.6.
+     - none
+   * - F8
+     - Three small claims did not match their runs (4.38 against 4.41, a 20% allowance described as 15%, X on inner strips in both rows of c2_1).
+     - low
+     - Each claim now states what the run or the layout shows; the allowance is 15% against a measured 13.1%.
+     - benches-3.5; the datasheets of inv_1 and c2_1.
+     - none
+   * - F9
+     - The characteriser started one run a core whatever make's job count was.
+     - low
+     - char/run.tcl takes its count from JOBS, which the Makefile passes from -j, and fails on a count that is no whole number of 1 or more.
+     - char-7.1 to 7.7.
+     - none
+

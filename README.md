@@ -20,7 +20,8 @@ and Liberty from the project's own ngspice runs on the extracted netlist.
 ## 1. Set-up and use
 
 The two commands below set up a fresh machine. The first builds every
-cell and signs off the library, and the second runs the tests.
+cell and signs off the library, and the second builds what the tests
+read (netlists, extracted netlists and the routed block) and runs them.
 
     make signoff
     make test
@@ -42,6 +43,14 @@ signoff/pending. CI prints that list before it runs signoff.
 The configuration is signoff/cells.toml. It lists every cell of the
 library from the start, so a cell that is not drawn yet fails and stands
 on the pending list.
+
+A second configuration, signoff/reference.toml, holds the characteriser
+to the kit's own tables. The characteriser runs three sky130hd cells
+(inv_1, buf_2 and maj3_1) from their extracted kit layouts at
+tt_025C_1v80, and signoff's reference check bounds the median error of
+their delays and slews against the kit's Liberty at 10%. `make signoff`
+and CI run it ahead of the library. The Liberty of these cells stays in
+build/reference.
 
 ## 3. Cells
 
