@@ -100,25 +100,6 @@ namespace eval cells {
 
     variable kit {
 
-        sky130_fd_sc_hd__inv_1 {
-            inputs    {A}
-            outputs   {Y}
-            power     VPWR
-            ground    VGND
-            bias      {VPB VPWR VNB VGND}
-            legal     {}
-            function  {Y {!A}}
-            senses    {A negative_unate}
-            arcs {
-                {related A  pin Y  edge rise  when {}}
-                {related A  pin Y  edge fall  when {}}
-            }
-            leakage {
-                {!A}
-                {A}
-            }
-        }
-
         sky130_fd_sc_hd__buf_2 {
             inputs    {A}
             outputs   {X}
@@ -168,3 +149,7 @@ namespace eval cells {
         }
     }
 }
+
+# The kit's inv_1 has the pins, function and states of the library's own.
+dict set cells::kit sky130_fd_sc_hd__inv_1 \
+    [dict merge [dict get $cells::table inv_1] {bias {VPB VPWR VNB VGND}}]

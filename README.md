@@ -74,30 +74,62 @@ table in doc/design_review.rst.
 
 The time of each CI stage on this machine (8 cores) is given in the
 table below, from a run of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit 982e567.
+clone of commit ba6fd26.
 
 | stage                                           | time (s) |
 |-------------------------------------------------|----------|
 | install                                         | 0        |
 | schematics, layouts, LEF                        | 1        |
-| extraction, characterisation, Liberty, models   | 18       |
-| OpenROAD block                                  | 28       |
-| tests                                           | 47       |
-| signoff run                                     | 8        |
-| whole run                                       | 102      |
+| extraction, characterisation, Liberty, models   | 31       |
+| kit cells against the kit's tables              | 30       |
+| OpenROAD block                                  | 37       |
+| tests                                           | 76       |
+| signoff run, kit cells                          | 4        |
+| signoff run, library                            | 11       |
+| whole run                                       | 190      |
+
+The tests include tests/mutations.test, which plants each deliberate
+bug of tests/faults (mutation_*.patch) in a copy of the project and
+runs the test file that must catch it, up to JOBS copies at a time.
 
 ## 5. Characterisation time
 
 Each cell is characterised at each corner by one ngspice process with
-one thread, and the runs go in parallel up to the core count. The time
-of each run in the same CI run is given in the table below. The goal is
-at most 30 s for a cell at a corner.
+one thread. The runs go in parallel up to JOBS, which the Makefile takes
+from make's -j, or from the core count without one. The time of each run
+in the same CI run is given in the table below. The goal is at most
+30 s for a cell at a corner.
 
 | cell                     | tt_025C_1v80 (s) | ss_125C_1v60 (s) | ff_n40C_1v95 (s) |
 |--------------------------|------------------|------------------|------------------|
-| inv_1                    | 5.8              | 6.2              | 7.3              |
-| c2_1                     | 11.4             | 11.0             | 8.6              |
-| tap                      | 3.8              | 5.1              | 4.3              |
-| fill_1, fill_2, fill_4, fill_8 | 4.2 to 4.9 | 4.3 to 5.2       | 4.3 to 5.2       |
+| inv_1                    | 9.0              | 8.4              | 14.1             |
+| c2_1                     | 24.0             | 19.1             | 16.8             |
+| tap                      | 6.5              | 7.3              | 7.5              |
+| fill_1, fill_2, fill_4, fill_8 | 5.6 to 6.5 | 6.0 to 6.6       | 6.0 to 8.3       |
 
-With 21 runs on 8 cores the whole stage took 18 s.
+With 21 runs on 8 cores the whole stage took 29.0 s. The runs slow each
+other: c2_1 alone at tt takes 12.7 s on the same machine.
+
+## 6. Characteriser against the kit's tables
+
+In the same CI run, signoff's reference check gave a median error of
+6.1% over the delays and slews of the three sky130hd cells, against its
+limit of 10%. The median of the signed error of each table is given
+below (positive where the characteriser is slower than the kit's
+Liberty).
+
+| cell   | cell_rise | cell_fall | rise_transition | fall_transition |
+|--------|-----------|-----------|-----------------|-----------------|
+| inv_1  | +26.1%    | -3.4%     | +30.1%          | -3.8%           |
+| buf_2  | +4.7%     | +8.1%     | +11.0%          | +1.3%           |
+| maj3_1 | +5.8%     | +4.8%     | +10.3%          | +0.2%           |
+
+The rise of inv_1 is the one real difference. The kit's netlist and its
+layout give inv_1 a pfet_01v8_hvt of 1.00/0.15 um. At a 0.01 ns input
+and a 165 fF load the kit's table gives 949 ps and the characteriser
+1243 ps. benches/kit_inv_1_rise.sp (run by benches/run.sh at tt) drives
+two inverters of inv_1's sizes without wiring and gives 1233 ps with the
+pfet_01v8_hvt and 923 ps with a pfet_01v8, so the kit's inv_1 tables
+match a standard-threshold PMOS and not the device that its netlist
+holds. buf_2 and maj3_1, whose output stages are also pfet_01v8_hvt,
+agree within about 6% on the rise.
