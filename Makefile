@@ -25,6 +25,7 @@ all: signoff
 
 include cells/netlist.mk
 include block/block.mk
+include benches/study/study.mk
 
 cells: netlists layouts
 

@@ -1,0 +1,193 @@
+# ======================================================================
+# study.test    keeper study driver: variants, parsing, picks, marks
+# ======================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases study]
+
+source [file join $root benches study study.tcl]
+
+# ----------------------------------------------------------------------
+# helpers
+# ----------------------------------------------------------------------
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The text must occur exactly once, so that a case can never pass
+# because its edit missed.
+proc edit {text old new} {
+    set shorter [string map [list $old ""] $text]
+    set count [expr {([string length $text] - [string length $shorter]) / [string length $old]}]
+    if {$count != 1} {
+        error "edit: '$old' found $count times"
+    }
+    return [string map [list $old $new] $text]
+}
+
+set schematic [slurp [file join $cases c2_1.spice]]
+set recorded  [slurp [file join $cases tt_025C_1v80.log]]
+
+# ----------------------------------------------------------------------
+# variants
+# ----------------------------------------------------------------------
+test variant-long {every size becomes a parameter with the schematic's default} -body {
+    set text [study::variant $schematic c2_1_long long 0]
+    list [regexp -line {^\.subckt c2_1_long A B Y VPWR VGND .*lmnk=2\.0 .*} $text] \
+         [regexp -line {^XMNK X Y VGND VGND sky130_fd_pr__nfet_01v8 L=\{lmnk\} W=\{wmnk\} nf=\{nfmnk\} } $text] \
+         [regexp -all -line {=\{} $text]
+} -result {1 1 24}
+
+test variant-lifted {a lifted keeper has its drains on its own sources, gates on Y} -body {
+    set text [study::variant $schematic c2_1_long_lifted long 1]
+    list [regexp -line {^XMNK VGND Y VGND VGND } $text] [regexp -line {^XMPK VPWR Y VPWR VPWR } $text] \
+         [regexp -line {^XMNK X } $text]
+} -result {1 1 0}
+
+test variant-series {a series keeper chains its devices from X to the rail} -body {
+    set text [study::variant $schematic c2_1_series_3_2 {series 3 2} 0]
+    list [regexp -all -line {^XMNK[0-9] } $text] [regexp -all -line {^XMPK[0-9] } $text] \
+         [regexp -line {^XMNK1 X Y mnk1 VGND } $text] [regexp -line {^XMNK3 mnk2 Y VGND VGND } $text] \
+         [regexp -line {^XMPK2 mpk1 Y VPWR VPWR } $text]
+} -result {3 2 1 1 1}
+
+test variant-series-lifted {a lifted series keeper moves the first drain only} -body {
+    set text [study::variant $schematic c2_1_series_3_2_lifted {series 3 2} 1]
+    list [regexp -line {^XMNK1 VGND Y mnk1 VGND } $text] [regexp -line {^XMPK1 VPWR Y mpk1 VPWR } $text]
+} -result {1 1}
+
+test variant-missing-keeper {a schematic without the NMOS keeper line fails} -body {
+    set broken [edit $schematic "XMNK X Y VGND VGND" "XMNQ X Y VGND VGND"]
+    study::variant $broken c2_1_long long 0
+} -returnCodes error -result {no sized line for XMNK in the schematic netlist}
+
+test variant-two-keepers {a schematic with a second NMOS keeper line fails} -body {
+    set line [lindex [regexp -inline -line {^XMNK .*$} $schematic] 0]
+    set doubled [edit $schematic $line "$line\n$line"]
+    study::variant $doubled c2_1_long long 0
+} -returnCodes error -result {variant edit 'size of XMNK' matched 2 lines, not 1}
+
+# ----------------------------------------------------------------------
+# parsing of ngspice output
+# ----------------------------------------------------------------------
+# From the recorded lines: Y rise 111.022 / 97.1126 ps = 1.143 from B
+# (A gives 1.104), Y fall 198.171 / 139.184 ps = 1.424 from B (A gives
+# 1.360), and 25.542 / 89.8531 uA = 0.284, 46.491 / 186.964 uA = 0.249.
+test parse-recorded {the recorded run gives the drawn keeper's figures} -body {
+    set values [study::keeper_figures [study::parse $recorded] today {ratio margin flip}]
+    format "%.3f %.3f %.3f %.3f" [dict get $values ratio_n] [dict get $values ratio_p] \
+        [dict get $values slow_rise] [dict get $values slow_fall]
+} -result {0.284 0.249 1.143 1.424}
+
+test parse-missing {a missing figure fails} -body {
+    set text [edit $recorded "\nsp_today = " "\nsq_today = "]
+    study::keeper_figures [study::parse $text] today {ratio}
+} -returnCodes error -result {figure sp_today is missing}
+
+test parse-garbled {a garbled figure fails} -body {
+    set text [regsub -line {^in_today = .*$} $recorded {in_today = 25.5u}]
+    study::parse $text
+} -returnCodes error -result {figure in_today is garbled: '25.5u'}
+
+test parse-twice {a figure given twice fails} -body {
+    set line [lindex [regexp -inline -line {^in_today = .*$} $recorded] 0]
+    study::parse [edit $recorded $line "$line\n$line"]
+} -returnCodes error -result {figure in_today given twice}
+
+test parse-unfinished {a run without its last line fails} -body {
+    study::parse [edit $recorded "done = 1" "done = 0"]
+} -returnCodes error -result {ngspice did not finish the deck}
+
+test parse-model-error {a size outside every model bin fails} -body {
+    study::parse "$recorded\nError: could not find a valid modelname\n"
+} -returnCodes error -match glob -result {ngspice error: Error: could not find*}
+
+test parse-noflip-lifted {a lifted cell that never flips fails} -body {
+    set text [regsub -line {^dfall_la_today = .*$} $recorded {dfall_la_today = noflip}]
+    study::keeper_figures [study::parse $text] today {flip}
+} -returnCodes error -result {figure dfall_la_today has no crossing}
+
+test parse-noflip-fight {a flip against the keeper that never crosses is an infinite slowdown} -body {
+    set text [regsub -line {^dfall_fb_today = .*$} $recorded {dfall_fb_today = noflip}]
+    set values [study::keeper_figures [study::parse $text] today {flip}]
+    list [dict get $values slow_fall] [dict get $values slowdown]
+} -result {Inf Inf}
+
+test parse-larger-input {the slowdown is the larger over the two inputs} -body {
+    set text [regsub -line {^drise_fb_today = .*$} $recorded {drise_fb_today = 2.0E-10}]
+    set values [study::keeper_figures [study::parse $text] today {flip}]
+    set lifted [study::figure [study::parse $text] drise_lb_today]
+    expr {abs([dict get $values slow_rise] - 2.0e-10 / $lifted) < 1e-9}
+} -result 1
+
+# ----------------------------------------------------------------------
+# binding corner
+# ----------------------------------------------------------------------
+test binding-first {the larger ratio binds, first in order} -body {
+    study::binding {sf_n40C_1v60 0.63 ss_n40C_1v60 0.41}
+} -result sf_n40C_1v60
+
+test binding-second {the larger ratio binds, second in order} -body {
+    study::binding {ss_n40C_1v60 0.41 sf_n40C_1v60 0.63}
+} -result sf_n40C_1v60
+
+test binding-empty {no values gives no binding corner} -body {
+    study::binding {}
+} -returnCodes error -result {no values to pick a binding corner from}
+
+# ----------------------------------------------------------------------
+# marks
+# ----------------------------------------------------------------------
+test mark-past-limit {a step just past the limit is not taken} -body {
+    study::mark {{k1 0.40 1.501} {k2 0.30 1.40}} 1.5 0.1
+} -result {k2 0.30 0.27}
+
+test mark-at-limit {a step exactly at the limit is taken} -body {
+    lrange [study::mark {{k1 0.40 1.5} {k2 0.30 1.40}} 1.5 0.1] 0 1
+} -result {k1 0.40}
+
+test mark-order {the largest passing ratio is taken in either order} -body {
+    list [lindex [study::mark {{k1 0.20 1.2} {k2 0.30 1.4}} 1.5 0.1] 0] \
+         [lindex [study::mark {{k2 0.30 1.4} {k1 0.20 1.2}} 1.5 0.1] 0]
+} -result {k2 k2}
+
+test mark-noflip {a keeper that stops the flip is never taken} -body {
+    study::mark {{k1 0.90 Inf}} 1.5 0.1
+} -result {}
+
+test mark-guard {the guard is taken off the ratio} -body {
+    format %.4f [lindex [study::mark {{k1 0.50 1.3}} 1.5 0.1] 2]
+} -result 0.4500
+
+# ----------------------------------------------------------------------
+# rule calibration
+# ----------------------------------------------------------------------
+# Between 1 um (ratio 0.4) and 4 um (0.1) the log-log line gives 2 um
+# for 0.2, since 0.2 is the geometric mean of the two ratios.
+test length-interpolated {the length for a ratio is interpolated in log-log} -body {
+    list [study::length_for {{4.0 0.1} {1.0 0.4}} 0.2] [study::length_for {{1.0 0.4} {4.0 0.1}} 0.2]
+} -result {2.00 2.00}
+
+test length-outside {a ratio outside the grid fails} -body {
+    study::length_for {{1.0 0.4} {4.0 0.1}} 0.05
+} -returnCodes error -result {ratio 0.05 lies outside the calibration grid}
+
+# ----------------------------------------------------------------------
+# second simulation
+# ----------------------------------------------------------------------
+# The keeper ratio bench (benches/c2_1_keeper_ratio.sp) gives 25.5 and
+# 89.9 uA for the NMOS keeper and PMOS stack, 46.5 and 187.0 uA for the
+# PMOS keeper and NMOS stack, at tt, 25 C, 1.80 V.
+test ratio-second-simulation {the study's currents agree with the ratio bench} -body {
+    set figures [study::parse $recorded]
+    list [format %.1f [study::figure $figures in_today]] [format %.1f [study::figure $figures sp_today]] \
+         [format %.1f [study::figure $figures ip_today]] [format %.1f [study::figure $figures sn_today]]
+} -result {25.5 89.9 46.5 187.0}
+
+cleanupTests
