@@ -127,6 +127,69 @@ test parse-larger-input {the slowdown is the larger over the two inputs} -body {
 } -result 1
 
 # ----------------------------------------------------------------------
+# hold, noise margin and merged runs
+# ----------------------------------------------------------------------
+# At 1.60 V a high state at 1.52 V is 5% down and a low state at
+# 0.096 V is 6% up, so the droop is 6%. A trip point of 0.70 V is 43.75%
+# from the low rail and 56.25% from the high one, so the margin is
+# 43.75%, and the held current is the smaller of 12 and 9 uA.
+set static "vdd = 1.60
+in_k = 10
+sp_k = 40
+ip_k = 5
+sn_k = 100
+trip_k = 0.70
+hlo_k = 12
+hhi_k = 9
+hab1_k = 1.52
+hab0_k = 0.001
+hba1_k = 1.59
+hba0_k = 0.096
+done = 1
+"
+
+test hold-droop {the droop is the larger distance from the rail over vectors and states} -body {
+    set values [study::keeper_figures [study::parse $static] k {ratio margin hold}]
+    format "%.2f %.2f %.1f %.2f %.2f" [dict get $values droop] [dict get $values margin] \
+        [dict get $values held] [dict get $values ratio_n] [dict get $values ratio_p]
+} -result {6.00 43.75 9.0 0.25 0.05}
+
+test hold-droop-high {a high state further from its rail sets the droop, in either vector} -body {
+    set first  [regsub -line {^hab1_k = .*$} $static {hab1_k = 1.40}]
+    set second [regsub -line {^hba1_k = .*$} $static {hba1_k = 1.40}]
+    list [format %.2f [dict get [study::keeper_figures [study::parse $first] k {hold}] droop]] \
+         [format %.2f [dict get [study::keeper_figures [study::parse $second] k {hold}] droop]]
+} -result {12.50 12.50}
+
+test margin-no-trip {a loop with no trip point fails} -body {
+    set text [regsub -line {^trip_k = .*$} $static {trip_k = -1}]
+    study::keeper_figures [study::parse $text] k {margin}
+} -returnCodes error -result {no trip point for k}
+
+test merge-twice {a figure given by both runs of a point fails} -body {
+    study::merge {vdd 1.60 in_k 10} {vdd 1.60 in_k 11}
+} -returnCodes error -result {figure in_k given by both runs}
+
+test merge-supply {two runs of a point at different supplies fail} -body {
+    study::merge {vdd 1.60} {vdd 1.95}
+} -returnCodes error -result {figure vdd given by both runs}
+
+# ----------------------------------------------------------------------
+# site estimate
+# ----------------------------------------------------------------------
+# c2_1's NMOS row: 0.40 + 0.15 + 0.21 + 0.15 + 0.42 + 2.00 + 0.42 +
+# 0.15 + 0.42 = 4.32 um, nine sites; 0.01 um more takes a tenth.
+test sites-drawn {the drawn NMOS row gives the cell's nine sites} -body {
+    list [study::sites {{0.15 plain 0.15 contact 2.00 contact 0.15}}] \
+         [study::sites {{0.15 plain 0.15 contact 2.01 contact 0.15}}] \
+         [study::sites {{0.15} {0.15 plain 0.15 contact 2.01 contact 0.15}}]
+} -result {9 10 10}
+
+test sites-unknown {an unknown row item fails} -body {
+    study::sites {{0.15 gap 0.15}}
+} -returnCodes error -result {unknown row item 'gap'}
+
+# ----------------------------------------------------------------------
 # binding corner
 # ----------------------------------------------------------------------
 test binding-first {the larger ratio binds, first in order} -body {
@@ -189,5 +252,16 @@ test ratio-second-simulation {the study's currents agree with the ratio bench} -
     list [format %.1f [study::figure $figures in_today]] [format %.1f [study::figure $figures sp_today]] \
          [format %.1f [study::figure $figures ip_today]] [format %.1f [study::figure $figures sn_today]]
 } -result {25.5 89.9 46.5 187.0}
+
+# The held current on each side peaks just short of the trip point, with
+# Y already a little off its rail, so it must come out a little under the
+# keeper current of the ratio fixture (X at VDD/2, Y on its rail): 22.97
+# against 25.54 uA for the NMOS keeper and 40.79 against 46.49 uA for the
+# PMOS keeper. A swapped side or a factor of 2 falls outside 0.8 to 1.
+test margin-second-simulation {the held currents agree with the keeper currents of the ratio fixture} -body {
+    set figures [study::parse $recorded]
+    list [expr {[study::figure $figures hlo_today] / [study::figure $figures in_today]}] \
+         [expr {[study::figure $figures hhi_today] / [study::figure $figures ip_today]}]
+} -match glob -result {0.[89]* 0.[89]*}
 
 cleanupTests

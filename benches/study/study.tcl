@@ -380,9 +380,11 @@ proc study::run_all {runs jobs} {
     }
 }
 
+# The shell stays until ngspice ends and then writes its status, so the
+# pipe closes exactly when the run is over.
 proc study::start {folder} {
     variable running
-    set command "cd [list $folder] && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > run.log 2>&1"
+    set command "cd [list $folder] && OMP_NUM_THREADS=1 ngspice -b deck.sp > run.log 2>&1; echo status \$?"
     set channel [open [list | sh -c $command 2>@1] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list study::finish $channel $folder]
@@ -393,12 +395,17 @@ proc study::finish {channel folder} {
     variable running
     variable failed
     variable finished
-    read $channel
+    variable output
+    append output($folder) [read $channel]
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel}]
+    if {![regexp {status 0\n$} $output($folder)]} {
+        set status 1
+    }
+    unset output($folder)
     incr running -1
     if {$status || [catch {check_log [read_file [file join $folder run.log]]} message]} {
         lappend failed "$folder ([expr {$status ? "exit status" : $message}])"
@@ -462,10 +469,10 @@ proc study::parse {text} {
     return $figures
 }
 
-# Figures of a point's two runs; the supply is given by both.
+# Figures of a point's runs; the supply and the last line are in each.
 proc study::merge {first second} {
     dict for {name value} $second {
-        if {[dict exists $first $name] && ($name ne "vdd" || [dict get $first $name] != $value)} {
+        if {[dict exists $first $name] && ($name ni {vdd done} || [dict get $first $name] != $value)} {
             error "figure $name given by both runs"
         }
         dict set first $name $value
@@ -492,8 +499,8 @@ proc study::figure {figures name {allow_noflip 0}} {
 proc study::keeper_figures {figures key parts} {
     set vdd [figure $figures vdd]
     set result {}
-    foreach {name value} [list ratio_n [expr {[figure $figures in_$key] / [figure $figures sp_$key]}] \
-                               ratio_p [expr {[figure $figures ip_$key] / [figure $figures sn_$key]}]] {
+    foreach {name value} [list ratio_n [expr {double([figure $figures in_$key]) / [figure $figures sp_$key]}] \
+                               ratio_p [expr {double([figure $figures ip_$key]) / [figure $figures sn_$key]}]] {
         dict set result $name $value
     }
     if {"flip" in $parts} {
@@ -505,7 +512,7 @@ proc study::keeper_figures {figures key parts} {
                 if {$lifted <= 0} {
                     error "lifted delay d${edge}_l${input}_$key is not positive"
                 }
-                set slowdown [expr {$fight eq "noflip" ? "Inf" : $fight / $lifted}]
+                set slowdown [expr {$fight eq "noflip" ? "Inf" : double($fight) / $lifted}]
                 if {$slowdown ne "Inf" && $slowdown <= 0} {
                     error "flip delay d${edge}_f${input}_$key is not positive"
                 }
@@ -563,6 +570,19 @@ proc study::binding {values} {
         error "no values to pick a binding corner from"
     }
     return $best
+}
+
+# Binding corners of the two directions, from the drawn keeper over the
+# twenty points.
+proc study::binding_corners {results} {
+    set ratios_n {}
+    set ratios_p {}
+    foreach point [points] {
+        set name [lindex $point 0]
+        dict set ratios_n $name [dict get $results $name today ratio_n]
+        dict set ratios_p $name [dict get $results $name today ratio_p]
+    }
+    return [list [binding $ratios_n] [binding $ratios_p]]
 }
 
 # steps is a list of {name ratio worst_slowdown}, with the ratio at the
@@ -717,16 +737,17 @@ proc study::flip_chunks {keepers} {
     return $result
 }
 
-proc study::sweep {schematic keepers jobs} {
+proc study::sweep {schematic keepers jobs {base ""}} {
+    set base [expr {$base eq "" ? [build] : $base}]
     set folders {}
     foreach point [concat [list {tt_025C_1v80 tt 25 1.80}] [points]] {
         lassign [point_parts $point] flip static
-        set folder [file join [build] [lindex $point 0] static]
+        set folder [file join $base [lindex $point 0] static]
         write_file [file join $folder deck.sp] [deck $point $keepers $schematic $static]
         lappend folders $folder
         set index 0
         foreach part [flip_chunks $keepers] {
-            set folder [file join [build] [lindex $point 0] flip$index]
+            set folder [file join $base [lindex $point 0] flip$index]
             write_file [file join $folder deck.sp] [deck $point $part $schematic $flip]
             lappend folders $folder
             incr index
@@ -741,15 +762,16 @@ proc study::point_parts {point} {
 }
 
 # Figures of every keeper at every point, as a dict point key figures.
-proc study::collect {keepers} {
+proc study::collect {keepers {base ""}} {
+    set base [expr {$base eq "" ? [build] : $base}]
     set result {}
     foreach point [concat [list {tt_025C_1v80 tt 25 1.80}] [points]] {
         set name [lindex $point 0]
         lassign [point_parts $point] flip static
         set parts [concat $flip $static]
-        set figures [parse [read_file [file join [build] $name static run.log]]]
+        set figures [parse [read_file [file join $base $name static run.log]]]
         for {set index 0} {$index < [llength [flip_chunks $keepers]]} {incr index} {
-            set figures [merge $figures [parse [read_file [file join [build] $name flip$index run.log]]]]
+            set figures [merge $figures [parse [read_file [file join $base $name flip$index run.log]]]]
         }
         foreach keeper $keepers {
             dict set result $name [lindex $keeper 0] \
@@ -766,7 +788,7 @@ proc study::main {arguments} {
     file mkdir [build]
 
     # calibration and sweep
-    if {$arguments ne "report"} {
+    if {$arguments ni {report constructions}} {
         set rules [calibrate $schematic $jobs]
         write_file [file join [build] rules.tcl] "$rules\n"
         set keepers [sweep_keepers $rules]
@@ -779,27 +801,25 @@ proc study::main {arguments} {
     set keepers [sweep_keepers $rules]
     set results [collect $keepers]
 
-    # constructions at tt
+    # constructions at every point, and their timing at tt
     variable constructions
+    set built_keepers [lmap construction $constructions {lrange $construction 0 2}]
+    set base [file join [build] constructions]
     set folder [file join [build] timing]
     if {$arguments ne "report"} {
-        write_file [file join $folder deck.sp] [timing_deck $constructions $schematic]
+        sweep $schematic $built_keepers $jobs $base
+        write_file [file join $folder deck.sp] [timing_deck [concat [list {today long {}}] $built_keepers] $schematic]
         run_all [list $folder] $jobs
     }
+    set built [collect $built_keepers $base]
     set timing [parse [read_file [file join $folder run.log]]]
 
     set text [report $results $keepers $rules]
-    append text [construction_report $results $timing]
+    append text [construction_report $results $built $timing]
     write_file [file join [build] report.txt] $text
     puts -nonewline $text
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {study::main $argv} message]} {
-        puts stderr "error: $message"
-        exit 1
-    }
-}
 
 # ----------------------------------------------------------------------
 # timing and energy of the constructions at tt
@@ -920,11 +940,15 @@ proc study::table {header rows} {
     return [join $lines \n]\n
 }
 
-# Worst value of one figure over the twenty points, and where.
-proc study::worst {results key figure} {
+# Worst value of one figure over the twenty points, or over the 125 C
+# points for the hold droop, and where.
+proc study::worst {results key figure {hot_only 0}} {
     set values {}
     foreach point [points] {
         set name [lindex $point 0]
+        if {$hot_only && [lindex $point 2] != 125} {
+            continue
+        }
         set value [dict get $results $name $key $figure]
         dict set values $name [expr {$value eq "Inf" ? 1e99 : $value}]
     }
@@ -939,16 +963,7 @@ proc study::report {results keepers rules} {
     variable families
     set text ""
 
-    # binding corners from the drawn keeper
-    set ratios_n {}
-    set ratios_p {}
-    foreach point [points] {
-        set name [lindex $point 0]
-        dict set ratios_n $name [dict get $results $name today ratio_n]
-        dict set ratios_p $name [dict get $results $name today ratio_p]
-    }
-    set bind_n [binding $ratios_n]
-    set bind_p [binding $ratios_p]
+    lassign [binding_corners $results] bind_n bind_p
     append text "binding_n $bind_n\nbinding_p $bind_p\n\n"
 
     # drawn keeper and the two rules at every point
@@ -1045,20 +1060,90 @@ proc study::sites {rows} {
 # gates in pairs on uncontacted diffusion between VPWR and X strips,
 # and its last X strip is shared with the PMOS keeper's drain.
 namespace eval study {
-    variable constructions {}
+    variable folded_pmos  {0.15 plain 0.15 contact 0.15 plain 0.15 contact 0.15 plain 0.15 contact}
 }
 
-proc study::construction_report {results timing} {
+# Gates of a series keeper on uncontacted diffusion.
+proc study::chain_row {count length} {
+    set row [list $length]
+    for {set index 1} {$index < $count} {incr index} {
+        lappend row plain $length
+    }
+    return $row
+}
+
+proc study::define_constructions {} {
+    variable strong
+    variable folded_pmos
     variable constructions
+    set stack_n {0.15 plain 0.15 contact}
+    set stack_p {0.15 plain 0.15 contact}
+    set constructions [list \
+        [list ka long {lmnk 4.00 lmpk 0.40} "(a) long-channel keeper 0.42/4.00, 0.42/0.40" \
+             [concat $stack_n {4.00 contact 0.15}] [concat $stack_p {0.40 contact 0.15}]] \
+        [list kb {series 24 4} {lmnk 0.15 lmpk 0.15} "(b) series keeper, 24 and 4 of 0.42/0.15" \
+             [concat $stack_n [chain_row 24 0.15] {contact 0.15}] [concat $stack_p [chain_row 4 0.15] {contact 0.15}]] \
+        [list kc long [concat $strong {lmnk 2.00 lmpk 0.20}] "(c) PMOS stack 3 x 0.84, keeper 0.42/2.00, 0.42/0.20" \
+             [concat $stack_n {2.00 contact 0.15}] [concat $folded_pmos {0.20 contact 0.15}]] \
+        [list kd {series 8 2} [concat $strong {lmnk 0.15 lmpk 0.15}] "(c) PMOS stack 3 x 0.84, series keeper 8 and 2 of 0.42/0.15" \
+             [concat $stack_n [chain_row 8 0.15] {contact 0.15}] [concat $folded_pmos [chain_row 2 0.15] {contact 0.15}]] \
+        [list ke {series 6 2} [concat $strong {lmnk 0.15 lmpk 0.15}] "(c) PMOS stack 3 x 0.84, series keeper 6 and 2 of 0.42/0.15" \
+             [concat $stack_n [chain_row 6 0.15] {contact 0.15}] [concat $folded_pmos [chain_row 2 0.15] {contact 0.15}]] \
+        [list kf {series 7 2} [concat $strong {lmnk 0.15 lmpk 0.15}] "(c) PMOS stack 3 x 0.84, series keeper 7 and 2 of 0.42/0.15" \
+             [concat $stack_n [chain_row 7 0.15] {contact 0.15}] [concat $folded_pmos [chain_row 2 0.15] {contact 0.15}]]]
+}
+study::define_constructions
+
+# Delays and energy are of the schematic netlist. The estimate for the
+# extracted cell scales them by the drawn cell's extracted (Liberty)
+# over schematic figures, from the doc's Liberty and this deck's today.
+namespace eval study {
+    variable extracted {rise 165.22 fall 270.67 energy 103.48}
+    variable maj3 {rise 170.1 fall 224.2}
+}
+
+proc study::construction_report {results built timing} {
+    variable constructions
+    variable extracted
     variable limit
-    set rows {}
+    set today [timing_figures $timing today]
+    set scale {}
+    foreach figure {rise fall energy} {
+        dict set scale $figure [expr {[dict get $extracted $figure] / [dict get $today $figure]}]
+    }
+    lassign [binding_corners $results] bind_n bind_p
+
+    set drawn [sites {{0.15 plain 0.15 contact 2.00 contact 0.15} {0.15 plain 0.15 contact 0.20 contact 0.15}}]
+    set rows [list [list today "drawn keeper 0.42/2.00, 0.42/0.20" $drawn \
+        [format %.1f [dict get $today rise]] [format %.1f [dict get $today fall]] [format %.2f [dict get $today energy]] \
+        "[format %.1f [dict get $extracted rise]] / [format %.1f [dict get $extracted fall]]" \
+        "[number [lindex [worst $results today slowdown] 0]] [lindex [worst $results today slowdown] 1]"]]
+    set details {}
     foreach construction $constructions {
         lassign $construction key kind parameters label rows_n rows_p
         set figures [timing_figures $timing $key]
-        lassign [worst $results $key slowdown] slowdown where
+        lassign [worst $built $key slowdown] slowdown where
+        lassign [worst $built $key droop 1] droop
+        set margins [lmap point [points] {dict get $built [lindex $point 0] $key margin}]
+        set helds   [lmap point [points] {dict get $built [lindex $point 0] $key held}]
         lappend rows [list $key $label [sites [list $rows_n $rows_p]] \
-                          [format %.1f [dict get $figures rise]] [format %.1f [dict get $figures fall]] \
-                          [format %.2f [dict get $figures energy]] "[number $slowdown] $where"]
+            [format %.1f [dict get $figures rise]] [format %.1f [dict get $figures fall]] \
+            [format %.2f [dict get $figures energy]] \
+            "[format %.1f [expr {[dict get $figures rise] * [dict get $scale rise]}]] / [format %.1f [expr {[dict get $figures fall] * [dict get $scale fall]}]]" \
+            "[number $slowdown] $where"]
+        lappend details [list $key [format %.3f [dict get $built $bind_n $key ratio_n]] \
+            [format %.3f [dict get $built $bind_p $key ratio_p]] [format %.2f $droop] \
+            [format %.1f [tcl::mathfunc::min {*}$margins]] [format %.1f [tcl::mathfunc::min {*}$helds]]]
     }
-    return "constructions\n[table {key construction sites "rise ps" "fall ps" "energy fJ" "worst slowdown"} $rows]"
+    set text "constructions\n"
+    append text [table {key construction sites "rise ps" "fall ps" "energy fJ" "extracted estimate ps" "worst slowdown"} $rows]
+    append text [table [list key "ratio_n $bind_n" "ratio_p $bind_p" "worst droop %" "least margin %" "least held uA"] $details]
+    return $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {study::main $argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
 }
