@@ -246,8 +246,8 @@ NMOS      series         none (best 1.646, step b7)       sf_n40C_1v60   none
 NMOS      strong         0.383 (c3, 1.464)                sf_n40C_1v60   0.344
 NMOS      strongseries   0.441 (d1, 1.454)                sf_n40C_1v60   0.397
 PMOS      long, series   0.602 (a0 and b0, 1.345)         fs_125C_1v60   0.542
-PMOS      strong         0.450 (c0 to c5, 1.235)          fs_125C_1v60   0.405
-PMOS      strongseries   0.294 (d0 to d4, 1.173)          fs_125C_1v60   0.265
+PMOS      strong         not stepped (0.450, 1.235)       fs_125C_1v60   -
+PMOS      strongseries   not stepped (0.294, 1.173)       fs_125C_1v60   -
 ========= ============== ================================ ============== ======
 
 The NMOS mark depends on the construction, because the slowdown is not
@@ -258,9 +258,97 @@ stepped keeper meets the limit at sf_n40C_1v60. The long-channel family
 has a floor of 1.885 there, and the series family improves only slowly,
 to 1.646 with 24 devices.
 
+The two strong families hold the PMOS keeper at one size, so they give
+no PMOS mark of their own. The PMOS keeper fights the NMOS stack, which
+every family shares, so the mark of the long and series families,
+0.542, holds for them too.
+
 The PMOS direction never reaches the limit. Every PMOS keeper stepped,
 down to a single 0.42/0.15 device (ratio_p 0.602 at fs_125C_1v60),
 flips the Y rise within 1.35, so the PMOS mark is set by the strongest
 keeper stepped and not by the limit. A stronger PMOS keeper would need
 a width above the bin's least width, which the weak-device rule rules
 out.
+
+7. Constructions
+================
+
+Keeper constructions are compared at about equal slowdown at
+sf_n40C_1v60, each with the weak-feedback topology of c2_1 (both keepers
+are inverters from Y that fight the stacks). Every construction is run
+again at all twenty points with every figure, and once more at tt,
+25 C, 1.80 V for its delays and energy. The constructions are these:
+
+- (a) today's cell with the long-channel keeper lengthened to the
+  long family's best step, MNK 0.42/4.00 and MPK 0.42/0.40.
+- (b) today's stack with series keepers of 0.42/0.15 devices, 24 NMOS
+  and 4 PMOS, the series family's best step.
+- (c) the PMOS stack folded into three fingers (MPB and MPA 2.52/0.15,
+  nf 3, 0.84 um a finger) against shorter keepers: the drawn
+  long-channel keepers (kc), or series keepers of 0.42/0.15 devices,
+  8, 7 or 6 NMOS and 2 PMOS (kd, kf, ke).
+
+Neither (a) nor (b) reaches the slowdown of (c) at any stepped size, so
+they are shown at their best.
+
+The delays are the slower of the arcs from A and from B (the other input
+settled 1 ns before) with a 59 ps input ramp (20% to 80%) and 9 fF on Y.
+The energy is the supply energy of one cycle in which both inputs rise
+and then fall, the C V^2 of the load counted once, as in the c2_1
+datasheet. These figures come from the schematic netlist, which has no
+junction or wiring capacitance. To compare with maj3_1, whose figures
+come from the kit's Liberty, each delay is scaled by the drawn cell's
+ratio of its Liberty delay (made from the extracted netlist) to its
+schematic delay in the same deck: 165.22 / 135.2 ps on the rise and
+270.67 / 219.4 ps on the fall. That scaled figure is an estimate only,
+and the redrawn cell's Liberty replaces it.
+
+The sites are estimated from the pitches of c2_1's drawing, which give
+its NMOS row exactly: 0.40 um from the cell edge to the first gate over
+the rail contact, 0.21 um between series gates on uncontacted diffusion,
+0.42 um across a contact strip, the gate lengths, and 0.42 um from the
+last gate over the Y strip to the edge. The wider of the N and P rows,
+rounded up to whole 0.48 um sites, is the cell width. The folded PMOS
+stack is placed as VPWR, B, A, X, A, B, VPWR, B, A, X, so the B and A
+fingers pair on uncontacted diffusion, one X strip is inner and the
+other is shared with the PMOS keeper's drain, and the output inverter
+shares the next VPWR strip. The estimate does not check that the N and
+P gates of A and B line up, nor the li1 routing, so a drawn cell can
+need one site more.
+
+The constructions are compared in the table below.
+
+CONSTRUCTIONS
+
+Their ratios at the binding corners and their hold and noise figures
+are given in the table below.
+
+DETAILS
+
+8. Recommendation
+=================
+
+RECOMMENDATION
+
+9. Limits of the study
+======================
+
+The study runs on the schematic netlist, whose devices carry no junction
+areas and whose nets carry no wiring. X is therefore a small node, and
+the keeper's own capacitance on it weighs more here than in the
+extracted cell, while the extracted cell's added load slows both the
+flip and its reference. The keeper signoff bench judges the redrawn
+cell's extracted netlist against the same limit, and the 10% guard is
+the allowance for that difference. The size of the difference has not
+been measured in this study.
+
+The PMOS stack folded into three fingers of 1.25 um (2 x 3.75 um) was
+tried as a further construction, and ngspice stopped at every ff point
+with a fatal BSIM4 parameter check of the kit's pshort_model.24 for
+that finger width and count. It is left out of the comparison, and the
+cause was not looked into.
+
+The PMOS mark is bounded by the strongest PMOS keeper that the
+weak-device rule allows, not by the limit. The NMOS mark holds for
+keepers built like those of its family, that is a series keeper of
+0.42/0.15 devices against the folded stack.

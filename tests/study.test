@@ -32,7 +32,7 @@ proc edit {text old new} {
 }
 
 set schematic [slurp [file join $cases c2_1.spice]]
-set recorded  [slurp [file join $cases tt_025C_1v80.log]]
+set recorded  [slurp [file join $cases tt_025C_1v80.out]]
 
 # ----------------------------------------------------------------------
 # variants
@@ -263,5 +263,32 @@ test margin-second-simulation {the held currents agree with the keeper currents 
     list [expr {[study::figure $figures hlo_today] / [study::figure $figures in_today]}] \
          [expr {[study::figure $figures hhi_today] / [study::figure $figures ip_today]}]
 } -match glob -result {0.[89]* 0.[89]*}
+
+# The drawn cell's Liberty at tt, made from the extracted netlist, gives
+# 165.22 ps rise, 270.67 ps fall and 103.48 fJ a cycle at this point.
+# The schematic has no junction or wiring capacitance, so its figures
+# must lie a little under those: between 0.7 and 1 of each. Swapped
+# edges give 0.50 and 1.33, and a halved or doubled figure falls out too.
+# The cycle also holds at least the load's C V^2, 9 fF x 1.8^2 = 29.16 fJ.
+test timing-second-simulation {the drawn cell's delays and energy agree with its Liberty} -body {
+    set values [study::timing_figures [study::parse [slurp [file join $cases timing_today.out]]] today]
+    set result {}
+    foreach {figure liberty} {rise 165.22 fall 270.67 energy 103.48} {
+        set share [expr {[dict get $values $figure] / $liberty}]
+        lappend result [expr {$share > 0.7 && $share < 1.0}]
+    }
+    lappend result [expr {[dict get $values energy] > 29.16}]
+} -result {1 1 1 1}
+
+test timing-slower-input {the delay is the slower of the arcs from A and from B} -body {
+    set text [slurp [file join $cases timing_today.out]]
+    set text [regsub -line {^trise_b_today = .*$} $text {trise_b_today = 2.0E-10}]
+    dict get [study::timing_figures [study::parse $text] today] rise
+} -result 200.0
+
+test timing-missing {a missing delay fails} -body {
+    set text [regsub -line {^tfall_a_today = .*\n} [slurp [file join $cases timing_today.out]] {}]
+    study::timing_figures [study::parse $text] today
+} -returnCodes error -result {figure tfall_a_today is missing}
 
 cleanupTests
