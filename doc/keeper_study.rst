@@ -79,7 +79,10 @@ missing last line, and the tables fail on a missing or garbled figure.
 A point at tt, 25 C, 1.80 V is run as well, outside the twenty, because
 the rules of thumb are sized there.
 
-The figures below are from ``JOBS=3 make study`` at commit COMMIT.
+Every figure below is from one run, ``JOBS=3 make study`` at commit
+f4b7422, which took 16 min 3 s with three parallel jobs and wrote the
+tables to build/study/report.txt. The energies are of the schematic
+netlist and are not scaled.
 
 4. Binding corners
 ==================
@@ -318,17 +321,96 @@ need one site more.
 
 The constructions are compared in the table below.
 
-CONSTRUCTIONS
+===== =========================================================== ===== ======= ======= ========= ===================== ==================
+key   construction                                                sites rise ps fall ps energy fJ extracted estimate ps worst slowdown
+===== =========================================================== ===== ======= ======= ========= ===================== ==================
+today drawn keeper 0.42/2.00, 0.42/0.20                           9     135.2   219.4   86.40     165.2 / 270.7         2.126 sf_n40C_1v60
+ka    (a) long-channel keeper 0.42/4.00, 0.42/0.40                14    153.3   269.3   108.22    187.3 / 332.2         1.885 sf_n40C_1v60
+kb    (b) series keeper, 24 and 4 of 0.42/0.15                    23    143.4   229.3   111.31    175.1 / 282.9         1.646 sf_n40C_1v60
+kc    (c) PMOS stack 3 x 0.84, keeper 0.42/2.00, 0.42/0.20        10    142.9   169.1   89.43     174.5 / 208.6         1.436 sf_n40C_1v60
+kd    (c) PMOS stack 3 x 0.84, series keeper 8 and 2 of 0.42/0.15 11    131.3   153.8   82.11     160.4 / 189.8         1.397 sf_n40C_1v60
+ke    (c) PMOS stack 3 x 0.84, series keeper 6 and 2 of 0.42/0.15 10    129.1   150.5   78.63     157.7 / 185.7         1.454 sf_n40C_1v60
+kf    (c) PMOS stack 3 x 0.84, series keeper 7 and 2 of 0.42/0.15 10    130.2   152.0   80.30     159.0 / 187.6         1.418 sf_n40C_1v60
+===== =========================================================== ===== ======= ======= ========= ===================== ==================
 
 Their ratios at the binding corners and their hold and noise figures
 are given in the table below.
 
-DETAILS
+=== ==================== ==================== ============= ============== =============
+key ratio_n sf_n40C_1v60 ratio_p fs_125C_1v60 worst droop % least margin % least held uA
+=== ==================== ==================== ============= ============== =============
+ka  0.318                0.238                0.55          40.4           5.8
+kb  0.233                0.145                0.67          41.5           3.9
+kc  0.308                0.450                0.55          40.9           10.7
+kd  0.335                0.294                0.44          41.3           11.6
+ke  0.441                0.294                0.33          41.2           11.8
+kf  0.381                0.294                0.38          41.3           11.8
+=== ==================== ==================== ============= ============== =============
 
 8. Recommendation
 =================
 
-RECOMMENDATION
+The redrawn c2_1 should take construction kf: the PMOS stack folded into
+three fingers against series keepers of minimum-length devices. Its
+devices are given in the table below. Every device is of a model bin,
+and the keepers are weak by their series count, at the bin's least
+width.
+
+=============== ===== =========== ======= ==============================================
+device          type  W/L (um)    fingers place and reason
+=============== ===== =========== ======= ==============================================
+MPB             pfet  2.52 / 0.15 3       stack, B; fingers pair with MPA's on
+                                          uncontacted diffusion between VPWR strips
+MPA             pfet  2.52 / 0.15 3       stack, A; drains on the X strips, one inner
+                                          and one shared with MPK1
+MNA             nfet  0.74 / 0.15 1       stack, A, drain on X
+MNB             nfet  0.74 / 0.15 1       stack, B, source on VGND
+MPO             pfet  1.25 / 0.15 1       output inverter, as drawn
+MNO             nfet  0.50 / 0.15 1       output inverter, as drawn
+MPK1, MPK2      pfet  0.42 / 0.15 1 each  PMOS keeper, two in series from X to VPWR,
+                                          gates on Y, MPK1's drain on X
+MNK1 to MNK7    nfet  0.42 / 0.15 1 each  NMOS keeper, seven in series from X to VGND,
+                                          gates on Y, MNK1's drain on X
+=============== ===== =========== ======= ==============================================
+
+Its figures against the marks and aims are given in the table below,
+from the construction runs of ``make study``.
+
+============================== ====================== ============= ===============
+figure                         kf                     mark or aim   margin
+============================== ====================== ============= ===============
+ratio_n at sf_n40C_1v60        0.381                  0.397         4% under
+ratio_p at fs_125C_1v60        0.294                  0.542         46% under
+worst slowdown                 1.418 (sf_n40C_1v60)   1.5           0.082
+worst hold droop               0.38%                  10%           9.62 points
+least noise margin             41.3% of VDD           none set
+least held current             11.8 uA                none set
+rise, extracted estimate       159.0 ps               170.1 ps      11.1 ps
+fall, extracted estimate       187.6 ps               224.2 ps      36.6 ps
+sites, estimate                10                     8             2 over
+============================== ====================== ============= ===============
+
+The reasons are these. A long-channel keeper cannot meet the limit with
+today's stack at any length, because its channel couples X to Y, and a
+series keeper with today's stack needs more than 24 devices. Folding
+the PMOS stack into three fingers doubles its current, so the same
+slowdown is met by a keeper with less capacitance on X. A series keeper
+loads Y and X less than a long-channel keeper of the same ratio, so kf
+is faster than kc on both edges (159.0 against 174.5 ps rise, estimated)
+and meets both of maj3_1's delays, where kc misses the rise by 4.4 ps.
+Against the drawn cell it is 3.8% faster on the rise and 30.7% faster on
+the fall, and it draws less energy a cycle (80.30 against 86.40 fJ on
+the schematic netlist). The input pins are larger, because MPB and MPA
+are twice as wide, and that charge is drawn from the drivers, outside
+the cycle energy.
+
+kf does not meet the aim of eight sites. No construction in the study
+does, because the folded stack alone makes the PMOS row 4.38 um long
+before its keeper is added, and with today's stack no keeper that fits
+meets the limit. kf is one site wider than the drawn cell. Its ratio_n
+is only 4% under the mark, so if the extracted cell's ratio comes out
+over the mark, kd (eight NMOS keeper devices, ratio_n 0.335, slowdown
+1.397) is the next choice, at 11 sites.
 
 9. Limits of the study
 ======================

@@ -86,7 +86,7 @@ proc study::sizes {text} {
 }
 
 # kind is long (one keeper device each way) or series N M (N NMOS and
-# M PMOS keeper devices in series, each of length lnk and lpk). A lifted
+# M PMOS keeper devices in series, each of length lmnk and lmpk). A lifted
 # variant has its keeper drains on their own sources, gates left on Y.
 proc study::variant {text name kind lifted} {
     variable devices
@@ -288,44 +288,44 @@ proc study::deck {point keepers schematic {parts {ratio margin flip hold}}} {
 
     # noise margin: trip point of the loop and the largest current held
     if {"margin" in $parts} {
-    set step [format %.4f [expr {$vdd / 400.0}]]
-    set low  [format %.4f [expr {0.02 * $vdd}]]
-    set high [format %.4f [expr {0.98 * $vdd}]]
-    lappend lines "dc vnm $low $high $step"
-    foreach keeper $keepers {
-        set key [lindex $keeper 0]
-        if {"margin" ni [keeper_parts $keeper $parts]} {
-            continue
+        set step [format %.4f [expr {$vdd / 400.0}]]
+        set low  [format %.4f [expr {0.02 * $vdd}]]
+        set high [format %.4f [expr {0.98 * $vdd}]]
+        lappend lines "dc vnm $low $high $step"
+        foreach keeper $keepers {
+            set key [lindex $keeper 0]
+            if {"margin" ni [keeper_parts $keeper $parts]} {
+                continue
+            }
+            lappend lines "let trip_$key = -1"
+            lappend lines "meas dc trip_$key when i(vznm_$key)=0 cross=1"
+            lappend lines "let held_$key = i(vznm_$key) * 1e6"
+            lappend lines "let hlo_$key = -1"
+            lappend lines "let hhi_$key = -1"
+            lappend lines "if trip_$key > 0"
+            lappend lines "meas dc hlo_$key max held_$key from=$low to=\$&trip_$key"
+            lappend lines "let neg_$key = -1 * held_$key"
+            lappend lines "meas dc hhi_$key max neg_$key from=\$&trip_$key to=$high"
+            lappend lines "end"
+            foreach figure [list trip_$key hlo_$key hhi_$key] {
+                lappend lines "echo \"$figure = \$&$figure\""
+            }
         }
-        lappend lines "let trip_$key = -1"
-        lappend lines "meas dc trip_$key when i(vznm_$key)=0 cross=1"
-        lappend lines "let held_$key = i(vznm_$key) * 1e6"
-        lappend lines "let hlo_$key = -1"
-        lappend lines "let hhi_$key = -1"
-        lappend lines "if trip_$key > 0"
-        lappend lines "meas dc hlo_$key max held_$key from=$low to=\$&trip_$key"
-        lappend lines "let neg_$key = -1 * held_$key"
-        lappend lines "meas dc hhi_$key max neg_$key from=\$&trip_$key to=$high"
-        lappend lines "end"
-        foreach figure [list trip_$key hlo_$key hhi_$key] {
-            lappend lines "echo \"$figure = \$&$figure\""
-        }
-    }
     }
 
     # flips
     if {"flip" in $parts} {
-    lappend lines "tran 10p 9.5n"
-    foreach line $control {
-        lappend lines $line
-    }
-    foreach figure $figures {
-        lappend lines "if $figure < 0"
-        lappend lines "echo \"$figure = noflip\""
-        lappend lines "else"
-        lappend lines "echo \"$figure = \$&$figure\""
-        lappend lines "end"
-    }
+        lappend lines "tran 10p 9.5n"
+        foreach line $control {
+            lappend lines $line
+        }
+        foreach figure $figures {
+            lappend lines "if $figure < 0"
+            lappend lines "echo \"$figure = noflip\""
+            lappend lines "else"
+            lappend lines "echo \"$figure = \$&$figure\""
+            lappend lines "end"
+        }
     }
 
     # hold over 1 s
