@@ -291,4 +291,30 @@ test timing-missing {a missing delay fails} -body {
     study::timing_figures [study::parse $text] today
 } -returnCodes error -result {figure tfall_a_today is missing}
 
+# ----------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------
+set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch   [file join $temporary throughfifo-study-[pid]-[clock clicks]]
+
+proc tiny_deck {folder last} {
+    study::write_file [file join $folder deck.sp] \
+        "tiny deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"$last\"\nquit 0\n.endc\n.end\n"
+}
+
+test run-finished {a deck that ends with its last line runs} -body {
+    tiny_deck [file join $scratch good] "done = 1"
+    study::run_all [list [file join $scratch good]] 2
+    regexp -line {^done = 1$} [slurp [file join $scratch good run.log]]
+} -result 1 -output "ran [file join $scratch good]\n"
+
+test run-unfinished {a deck without its last line fails the runs} -body {
+    tiny_deck [file join $scratch bad] "done = 0"
+    tiny_deck [file join $scratch fine] "done = 1"
+    study::run_all [list [file join $scratch bad] [file join $scratch fine]] 2
+} -returnCodes error -match glob -result {ngspice failed in */bad (ngspice did not finish the deck)} \
+  -output "ran [file join $scratch fine]\n"
+
+file delete -force $scratch
+
 cleanupTests
