@@ -22,9 +22,10 @@ the redrawn c2_1.
 2. Definitions
 ==============
 
-Every figure is taken on the schematic netlist, build/netlist/c2_1.spice,
-with the keeper and stack sizes turned into subckt parameters by the
-study's driver. The definitions are those of the keeper signoff bench,
+Every figure is taken on the schematic netlist of c2_1 with its
+provisional keeper, kept as benches/study/c2_1_provisional.spice so that
+the study can be run again after the cell is redrawn. The driver turns
+the keeper and stack sizes into subckt parameters. The definitions are those of the keeper signoff bench,
 which applies them to the extracted netlist.
 
 ================ ======================================================================
