@@ -134,11 +134,11 @@ namespace eval draw {
     # devices
     # ------------------------------------------------------------------
     # A diffusion strip is described left to right as a list of
-    # {contact NET ?X?} and {gate NAME LENGTH WIDTH} items, aligned on the
-    # edge y (bottom for ndiff, top for pdiff). A contact may be pushed
-    # right to X. Each gate's width runs to the middle of its neighbours;
-    # a contact's enclosure takes the wider of them. Returns the x extent
-    # of each item, keyed by index, and the strip's end.
+    # {contact NET ?X?} and {gate NAME LENGTH WIDTH ?X?} items, aligned on
+    # the edge y (bottom for ndiff, top for pdiff). A contact or a gate may
+    # be pushed right to X. Each gate's width runs to the middle of its
+    # neighbours; a contact's enclosure takes the wider of them. Returns
+    # the x extent of each item, keyed by index, and the strip's end.
     proc strip {type x0 edge items} {
         set sign [expr {$type eq "pdiff" ? -1 : 1}]
         set places {}
@@ -147,7 +147,7 @@ namespace eval draw {
         set previous ""
         set index 0
         foreach item $items {
-            lassign $item kind name value width
+            lassign $item kind name value width at
             if {$kind eq "contact"} {
                 if {$previous eq "gate"} {
                     set mine [dict get $widths [expr {$index - 1}]]
@@ -170,6 +170,12 @@ namespace eval draw {
                     set x [expr {$x + [space $width $other]}]
                 } elseif {$previous eq "gate"} {
                     set x [expr {$x + 0.21}]
+                }
+                if {$at ne ""} {
+                    if {$at < $x - 1e-9} {
+                        error "gate $name at $at overlaps the item before it"
+                    }
+                    set x $at
                 }
                 dict set places $index [list $x [expr {$x + $value}]]
                 dict set widths $index $width
@@ -242,11 +248,15 @@ namespace eval draw {
     }
 
     # Contact column in a diffusion; li covers the cuts with its end
-    # enclosure above and below.
-    proc column {type x1 y1 y2} {
+    # enclosure above and below, or left and right where axis is x.
+    proc column {type x1 y1 y2 {axis y}} {
         set x2 [expr {$x1 + [r cut]}]
         rect $type $x1 $y1 $x2 $y2
-        rect locali $x1 [expr {$y1 - [r li_enclose]}] $x2 [expr {$y2 + [r li_enclose]}]
+        if {$axis eq "x"} {
+            rect locali [expr {$x1 - [r li_enclose]}] $y1 [expr {$x2 + [r li_enclose]}] $y2
+        } else {
+            rect locali $x1 [expr {$y1 - [r li_enclose]}] $x2 [expr {$y2 + [r li_enclose]}]
+        }
     }
 
     # Poly contact centred on (x, y). The poly pad is longer in y; the
