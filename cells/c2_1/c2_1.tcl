@@ -108,7 +108,7 @@ draw::column ndc $gn 0.35 0.52 x
 draw::column ndc $yn 0.35 0.73
 draw::column pdc $vk 2.73 3.03
 draw::column pdc $x1 2.31 2.995
-draw::column pdc $vm 2.73 3.03
+draw::column pdc $vm 2.52 3.03
 draw::column pdc $x2 2.31 2.995
 draw::column pdc $vp 1.90 3.03
 draw::column pdc $yn 1.90 2.995
@@ -117,7 +117,7 @@ draw::column pdc $yn 1.90 2.995
 draw::li $gk 0 [expr {$gk + 0.17}] 0.73
 draw::li [expr {$gn - 0.08}] 0 [expr {$gn + 0.25}] 0.52
 draw::li $vk 2.65 [expr {$vk + 0.17}] 3.33
-draw::li $vm 2.65 [expr {$vm + 0.17}] 3.33
+draw::li $vm 2.44 [expr {$vm + 0.17}] 3.33
 draw::li $vp 1.82 [expr {$vp + 0.17}] 3.33
 
 # ----------------------------------------------------------------------
@@ -129,10 +129,10 @@ draw::li $vp 1.82 [expr {$vp + 0.17}] 3.33
 draw::li 0.515 0.35 [expr {$xn + 0.17}] 0.52
 draw::li 0.515 0.35 0.685 1.51
 draw::li 0.515 1.34 1.365 1.51
-draw::li 1.195 1.11 1.365 1.51
+draw::li 1.195 1.08 1.365 1.51
 draw::li $x1 1.34 [expr {$x1 + 0.17}] 2.31
-draw::li 1.195 1.11 4.25 1.28
-draw::li $x1 2.31 [expr {$x2 + 0.17}] 2.48
+draw::li 1.195 1.08 4.25 1.25
+draw::li $x1 2.10 [expr {$x2 + 0.17}] 2.27
 draw::polycontact [expr {$o1 + 0.075}] 1.195
 
 # ----------------------------------------------------------------------
@@ -147,15 +147,15 @@ draw::li $yn 0.27 4.645 3.075
 # ----------------------------------------------------------------------
 # B from the pad between the inner fingers to the B column; A on its column
 draw::polycontact [expr {($pb1 + $pb2 + 0.15) / 2.0}] 1.725
-draw::li [expr {($pb1 + $pb2 + 0.15) / 2.0 - 0.085}] 1.45 3.71 1.62
-draw::polycontact [expr {$b1 + 0.135}] 1.535 x
-draw::polycontact [expr {$a2 - 0.135}] 1.93 x
+draw::li [expr {($pb1 + $pb2 + 0.15) / 2.0 - 0.085}] 1.42 3.71 1.59
+draw::polycontact [expr {$b1 + 0.135}] 1.505 x
+draw::polycontact [expr {$a2 - 0.135}] 1.845 x
 
 # ----------------------------------------------------------------------
 # pins
 # ----------------------------------------------------------------------
-draw::pin A input  6 1.845 2.86
-draw::pin B input  7 1.45 2.86
+draw::pin A input  6 1.76 2.86
+draw::pin B input  7 1.42 2.86
 draw::pin Y output 9 0.27 3.06
 
 draw::order {A B Y VPWR VGND}
