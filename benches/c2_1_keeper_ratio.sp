@@ -46,9 +46,9 @@ let nmos_lower  = -1
 op
 let const.vdd         = v(vpwr)
 let const.state       = v(xdut.x)
-let const.nmos_keeper = abs(@m.xdut.xmnk.msky130_fd_pr__nfet_01v8[id])
-let const.pmos_stack  = abs(@m.xdut.xmpa.msky130_fd_pr__pfet_01v8[id])
-let const.pmos_lower  = abs(@m.xdut.xmpb.msky130_fd_pr__pfet_01v8[id])
+let const.nmos_keeper = abs(@m.xdut.xmnk1.msky130_fd_pr__nfet_01v8[id])
+let const.pmos_stack  = abs(@m.xdut.xmpa1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmpa2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmpa3.msky130_fd_pr__pfet_01v8[id])
+let const.pmos_lower  = abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xmpb3.msky130_fd_pr__pfet_01v8[id])
 
 * ----------------------------------------------------------------------
 * NMOS stack against PMOS keeper: A = B = VDD, Y low
@@ -57,7 +57,7 @@ alter va dc = $&const.vdd
 alter vb dc = $&const.vdd
 alter vy dc = 0
 op
-let const.pmos_keeper = abs(@m.xdut.xmpk.msky130_fd_pr__pfet_01v8[id])
+let const.pmos_keeper = abs(@m.xdut.xmpk1.msky130_fd_pr__pfet_01v8[id])
 let const.nmos_stack  = abs(@m.xdut.xmna.msky130_fd_pr__nfet_01v8[id])
 let const.nmos_lower  = abs(@m.xdut.xmnb.msky130_fd_pr__nfet_01v8[id])
 

@@ -31,7 +31,7 @@ the test.
 +---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
 | Finding | Failing case                    | Severity | Fix, or reason for none         | Test or run                 | Part | Pending key       |
 +=========+=================================+==========+=================================+=============================+======+===================+
-| R1      | A keeper that flipped at the    | high     | Corners sf_n40C_1v60,           | In force now: the ten       | 1, 4 | plan:study:keeper |
+| R1      | A keeper that flipped at the    | high     | Corners sf_n40C_1v60,           | In force now: the ten       | 1, 4 | none              |
 |         | seven planned corners still     |          | fs_n40C_1v60, sf_125C_1v95 and  | corners of                  |      |                   |
 |         | held its state 20 ns after the  |          | fs_125C_1v95 are added, with sf | signoff/cells.toml, and     |      |                   |
 |         | inputs changed at sf, -40 C,    |          | and fs as the kit labels them.  | signoff's logic check on    |      |                   |
@@ -92,7 +92,7 @@ the test.
 |         | neither the statetable nor the  |          | and the datasheet says so.      |                             |      |                   |
 |         | model names the winner.         |          |                                 |                             |      |                   |
 +---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
-| R8      | A keeper widened past the mark  | medium   | The keeper fault widens the     | Both entries of the keeper  | 4    | plan:review:R8    |
+| R8      | A keeper widened past the mark  | medium   | The keeper fault widens the     | Both entries of the keeper  | 4    | none              |
 |         | but short of the largest ratio  |          | keeper to twice the mark and    | fault.                      |      |                   |
 |         | that flips still flipped within |          | has two named entries, ratio    |                             |      |                   |
 |         | the limit, so only the ratio    |          | and flip. lat_1 has no ratio    |                             |      |                   |
@@ -102,7 +102,7 @@ the test.
 |         | the latch is written.           |          | not the delay of the mark's own |                             |      |                   |
 |         |                                 |          | keeper.                         |                             |      |                   |
 +---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
-| R9      | Without a maximum step, ngspice | medium   | The hold rows run with a        | The keeper-opened case of   | 4    | plan:review:R9    |
+| R9      | Without a maximum step, ngspice | medium   | The hold rows run with a        | The keeper-opened case of   | 4    | none              |
 |         | stepped at TSTEP, so the hold   |          | maximum step of 10 ms. A listed | the hold bench.             |      |                   |
 |         | run of 1 s would take weeks and |          | case with the keeper opened     |                             |      |                   |
 |         | time out.                       |          | shows that the row can fail.    |                             |      |                   |
@@ -158,7 +158,7 @@ in simulation.
 | Case | The case                           | Held for | Change to the plan                 | Run                      | Test or      |
 |      |                                    | the plan |                                    |                          | pending key  |
 +======+====================================+==========+====================================+==========================+==============+
-| 1    | The keeper mark was the largest    | yes      | Change 1. The flip limit is a      | case1_flip.sp at         | plan:case:1  |
+| 1    | The keeper mark was the largest    | yes      | Change 1. The flip limit is a      | case1_flip.sp at         | none         |
 |      | ratio that flips within the flip   |          | slowdown of at most 1.5 against    | tt_025C_1v80 and         |              |
 |      | limit, and the flip limit was the  |          | the same cell with its keeper      | sf_n40C_1v60, and its    |              |
 |      | flip delay of a keeper at the      |          | drains lifted off the state node,  | ratios at fs_125C_1v60   |              |
@@ -421,31 +421,31 @@ the changes and the configuration, and ran short ngspice decks on c2_1.
      - high
      - The reference keeps the keeper's gates on Y and lifts its drains off the state node (change 1).
      - The keeper bench of the flip rows, with the keeper study (part 4).
-     - plan:review:C1
+     - none
    * - C2
      - The provisional c2_1 keeper fails its own rows: ratio 0.63 at sf_n40C_1v60 and 0.45 at fs_125C_1v60 against 0.25, and a slowdown of about 2 at sf_n40C_1v60.
      - high
      - None now. The keeper is provisional and the keeper study sets it. The rows stand open.
      - Spec rows keeper_ratio_n_c2_1, keeper_ratio_p_c2_1 and flip_c2_1 (part 4).
-     - plan:study:keeper
+     - none
    * - C3
      - The slowdown was not defined in load, slew or edge. At fs_125C_1v95 the provisional keeper failed at 1 fF and passed at 20 fF, one edge passed where the other failed, and a 1 ns ramp made the reference delay negative.
      - medium
      - The bench conditions are stated once: a 60 ps ramp, 5 fF, side inputs 1 ns ahead, both edges, the larger slowdown (change 1).
      - The keeper bench (part 4).
-     - plan:review:C3
+     - none
    * - C4
      - A reference cell without a keeper cannot hold its state: at ff_125C_1v95 the state node drifted 0.33 V in 10 ns and Y flipped 58 ns after the side input.
      - medium
      - The side inputs lead by 1 ns only, so the drift stays in millivolts (change 1).
      - The keeper bench (part 4).
-     - plan:review:C4
+     - none
    * - C5
      - One limit at every corner against a single binding corner. The same keeper's ratio ran from 0.17 to 0.62 over the corners, and the PMOS keeper direction binds at fs, 125 C, 1.60 V, which was not a corner.
      - medium
      - Each direction's ratio is judged at its own binding corner, and fs_125C_1v60 is added (changes 1 and 8).
      - In force now: the corner and the two ratio rows of each C-element in signoff/cells.toml; c2_1's logic check passes at fs_125C_1v60. The bench comes in part 4.
-     - cells:spec:keeper_ratio_p_c2_1
+     - none
    * - C6
      - The new power-up case cannot fail on the c2_1 acknowledge it replaces, because a lone c2_1 with A low and B on the supply settled low at every corner tried but fs_125C_1v95 with a 10 us ramp.
      - medium
@@ -539,4 +539,30 @@ tests/mutations.test, which requires a failed test in the named file.
      - char/run.tcl takes its count from JOBS, which the Makefile passes from -j, and fails on a count that is no whole number of 1 or more.
      - char-7.1 to 7.7.
      - none
+
+5. Tests that came with the keeper study
+========================================
+
+The keeper study and c2_1's final keeper brought the tests that several
+rows above name as later parts. Their pending keys are gone, and the
+rows are covered as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60
+
+   * - Row
+     - Test or run now in force
+   * - R1
+     - The keeper study names the binding corners from its own runs: sf_n40C_1v60 for the NMOS keeper and fs_125C_1v60 for the PMOS keeper. The ratio rows of c2_1 are judged there, and the flip row at all ten corners.
+   * - R8
+     - The fault entries keeper_widened_ratio and keeper_widened_flip plant one patch that makes the NMOS keeper about twice its mark strong; signoff's faults check requires keeper_ratio_n_c2_1 and flip_c2_1 to fail.
+   * - R9
+     - hold_c2_1 runs for 1 s with a 10 ms maximum step at the five 125 C corners, and the fault entry keeper_opened requires it to fail with both keepers opened.
+   * - C1, C3, C4
+     - benches/keeper.tcl makes the reference cell from the extracted netlist with the keeper drains lifted, switches a 60 ps ramp with the side input settled 1 ns before, and loads Y with 5 fF; tests/keeper.test holds its netlist handling.
+   * - C5
+     - keeper_ratio_n_c2_1 and keeper_ratio_p_c2_1 hold the study's marks at their binding corners.
+   * - Case 1
+     - flip_c2_1 runs at every corner against the limit of 1.5.
 

@@ -413,6 +413,11 @@ is only 4% under the mark, so if the extracted cell's ratio comes out
 over the mark, kd (eight NMOS keeper devices, ratio_n 0.335, slowdown
 1.397) is the next choice, at 11 sites.
 
+The drawn cell follows kf with two sizes changed after extraction. The
+extracted ratio_n came out at the mark, so the PMOS fingers were
+widened to 0.92 um and the NMOS stack to 0.83 um; the c2_1 datasheet,
+section 4, gives the reasons and the rows as signed off.
+
 9. Limits of the study
 ======================
 

@@ -154,7 +154,7 @@ test benches-2.1 {split deck devices have the c2_1 models, L and W} -body {
     set path [file join $root tests cases c2_1_keeper_split.sp]
     list [expr {[llength $netlist] / 2}] \
         [expr {[devices $path _UP] eq $netlist}] [expr {[devices $path _DN] eq $netlist}]
-} -result {8 1 1}
+} -result {19 1 1}
 
 test benches-2.2 {NMOS keeper to PMOS stack agrees with the split deck} -body {
     near [figure $keeper nmos_keeper_to_pmos_stack] [figure $split nmos_keeper_to_pmos_stack] 0.02

@@ -67,14 +67,14 @@ proc near {value hand} {
 # ----------------------------------------------------------------------
 # hand check at the reference point
 # ----------------------------------------------------------------------
-# Read by eye from both files at an input slew of 0.059 ns and a load of
-# 0.009 pF.
+# Taken from the table entries of both files at an input slew of
+# 0.059 ns and a load of 0.009 pF.
 #
 # Our Liberty has both on its grid (third slew row, second load column):
 #   inv_1 cell_rise 0.0733360, cell_fall 0.0728706 ns
 #         rise_transition 0.0683045, fall_transition 0.0595567 ns
-#   c2_1  A to Y when B cell_rise 0.1652230 ns, the slower rise
-#         B to Y when !A cell_fall 0.2706720 ns, the slower fall
+#   c2_1  A to Y when B cell_rise 0.1672860 ns, the slower rise
+#         B to Y when !A cell_fall 0.1947430 ns, the slower fall
 #
 # The kit's slews around 0.059 are 0.05855 and 0.08782, so the slew
 # fraction is u = 0.00045 / 0.02927 = 0.015374.
@@ -101,7 +101,7 @@ proc near {value hand} {
 #              0.224103 + u 0.009241 = 0.224245 ns, 224.25 ps
 set hand {
     inv_1 {rise 73.336 fall 72.871 rise_transition 68.305 fall_transition 59.557}
-    c2_1  {rise 165.223 fall 270.672}
+    c2_1  {rise 167.286 fall 194.743}
     sky130_fd_sc_hs__inv_1  {rise 70.140 fall 51.277}
     sky130_fd_sc_hs__maj3_1 {rise 170.086 fall 224.245}
 }
@@ -167,14 +167,14 @@ test compare-1.6 {the committed pages are what the script writes now} -body {
 
 # Our c2_1 at the reference point, on the grid, with its A arcs and the
 # scalar energies of B:
-#   A rise when B   0.0381257 pJ    B rise   -0.0046056 pJ
-#   A fall when !B  0.0359387 pJ    B fall    0.0048614 pJ
+#   A rise when B   0.0323821 pJ    B rise   -0.0108364 pJ
+#   A fall when !B  0.0447778 pJ    B fall    0.0121064 pJ
 #   C V^2 = 0.009 pF x 1.8 V x 1.8 V = 0.02916 pJ
-#   0.0381257 + 0.0359387 - 0.0046056 + 0.0048614 + 0.02916 = 0.1034802 pJ
+#   0.0323821 + 0.0447778 - 0.0108364 + 0.0121064 + 0.02916 = 0.1075899 pJ
 test compare-1.7 {our c2_1 cycle energy is the hand sum to 0.01 fJ} -body {
     set c2 [dict get $figures c2_1]
     set cycle [compare::cycle $ours_library $ours_lib [dict get $compare::pairs c2_1 ours] $c2 whole 1.8]
-    list [expr {abs(1e3 * [dict get $cycle energy] - 103.4802) <= 0.01}] [dict get $cycle fed_back]
+    list [expr {abs(1e3 * [dict get $cycle energy] - 107.5899) <= 0.01}] [dict get $cycle fed_back]
 } -result {1 {}}
 
 # ----------------------------------------------------------------------

@@ -179,7 +179,7 @@ test liberty-1.3 {areas come from the LEF SIZE} -body {
         lappend areas $cell $area
     }
     return $areas
-} -result {c2_1 14.3856000000 fill_1 1.5984000000 fill_2 3.1968000000 fill_4 6.3936000000 fill_8 12.7872000000 inv_1 4.7952000000 tap 1.5984000000}
+} -result {c2_1 15.9840000000 fill_1 1.5984000000 fill_2 3.1968000000 fill_4 6.3936000000 fill_8 12.7872000000 inv_1 4.7952000000 tap 1.5984000000}
 
 test liberty-1.4 {c2_1 holds its state in a statetable} -body {
     set folder [inputs 1.4]

@@ -74,7 +74,7 @@ N 900 840 940 840 {lab=Y}
 N 980 840 1020 840 {lab=VGND}
 N 980 870 980 900 {lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MPB1
-W=0.84
+W=0.92
 L=0.15
 nf=1
 mult=1
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 60 -480 0 1 {name=l2 lab=VPWR}
 C {devices/lab_pin.sym} 20 -540 3 0 {name=l3 lab=VPWR}
 C {devices/lab_wire.sym} 20 -420 0 0 {name=l4 lab=pm1}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=MPA1
-W=0.84
+W=0.92
 L=0.15
 nf=1
 mult=1
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} -60 -360 0 0 {name=l5 lab=A}
 C {devices/lab_pin.sym} 60 -360 0 1 {name=l6 lab=VPWR}
 C {devices/lab_pin.sym} 20 -300 1 0 {name=l7 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -480 0 0 {name=MPB2
-W=0.84
+W=0.92
 L=0.15
 nf=1
 mult=1
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 300 -480 0 1 {name=l9 lab=VPWR}
 C {devices/lab_pin.sym} 260 -540 3 0 {name=l10 lab=VPWR}
 C {devices/lab_wire.sym} 260 -420 0 0 {name=l11 lab=pm2}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -360 0 0 {name=MPA2
-W=0.84
+W=0.92
 L=0.15
 nf=1
 mult=1
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 180 -360 0 0 {name=l12 lab=A}
 C {devices/lab_pin.sym} 300 -360 0 1 {name=l13 lab=VPWR}
 C {devices/lab_pin.sym} 260 -300 1 0 {name=l14 lab=X}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -480 0 0 {name=MPB3
-W=0.84
+W=0.92
 L=0.15
 nf=1
 mult=1
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 540 -480 0 1 {name=l16 lab=VPWR}
 C {devices/lab_pin.sym} 500 -540 3 0 {name=l17 lab=VPWR}
 C {devices/lab_wire.sym} 500 -420 0 0 {name=l18 lab=pm3}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -360 0 0 {name=MPA3
-W=0.84
+W=0.92
 L=0.15
 nf=1
 mult=1
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 420 -360 0 0 {name=l19 lab=A}
 C {devices/lab_pin.sym} 540 -360 0 1 {name=l20 lab=VPWR}
 C {devices/lab_pin.sym} 500 -300 1 0 {name=l21 lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNA
-W=0.74
+W=0.83
 L=0.15
 nf=1
 mult=1
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 60 120 0 1 {name=l23 lab=VGND}
 C {devices/lab_pin.sym} 20 60 3 0 {name=l24 lab=X}
 C {devices/lab_wire.sym} 20 180 0 0 {name=l25 lab=nm}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNB
-W=0.74
+W=0.83
 L=0.15
 nf=1
 mult=1

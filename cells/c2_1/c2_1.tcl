@@ -22,8 +22,8 @@ set n [draw::strip ndiff 0.135 0.29 {
     {gate Y 0.15 0.42}
     {gate Y 0.15 0.42}
     {contact X}
-    {gate A 0.15 0.74}
-    {gate B 0.15 0.74}
+    {gate A 0.15 0.83}
+    {gate B 0.15 0.83}
     {contact VGND}
     {gate X 0.15 0.50 4.09}
     {contact Y 4.455}
@@ -40,14 +40,14 @@ set p [draw::strip pdiff 0.135 3.09 {
     {gate Y 0.15 0.42}
     {gate Y 0.15 0.42}
     {contact X 1.075}
-    {gate A 0.15 0.84}
-    {gate B 0.15 0.84}
+    {gate A 0.15 0.92}
+    {gate B 0.15 0.92}
     {contact VPWR}
-    {gate B 0.15 0.84}
-    {gate A 0.15 0.84}
+    {gate B 0.15 0.92}
+    {gate A 0.15 0.92}
     {contact X}
-    {gate A 0.15 0.84 3.05}
-    {gate B 0.15 0.84}
+    {gate A 0.15 0.92 3.05}
+    {gate B 0.15 0.92}
     {contact VPWR 3.865}
     {gate X 0.15 1.25}
     {contact Y 4.455}
@@ -91,12 +91,12 @@ draw::gate $o1 $o2 0.29 3.09
 
 # inner PMOS fingers, A run below them and B pad between them
 foreach x [list $pa1 $pb1 $pb2 $pa2] {
-    draw::gate $x [expr {$x + 0.15}] 2.25 3.09
+    draw::gate $x [expr {$x + 0.15}] 2.17 3.09
 }
 draw::poly $pa1 1.20 [expr {$pa1 + 0.15}] 2.12
 draw::poly $pa2 1.20 [expr {$pa2 + 0.15}] 2.12
 draw::poly $pa1 1.20 $a2 1.35
-draw::poly $pb1 1.56 [expr {$pb2 + 0.15}] 2.175
+draw::poly $pb1 1.56 [expr {$pb2 + 0.15}] 2.095
 
 # ----------------------------------------------------------------------
 # diffusion contacts

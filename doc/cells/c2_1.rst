@@ -35,9 +35,9 @@ The pins are listed in the order of the schematic's .subckt line.
 ====== ========= ======= ==========================================
 pin    direction layer   place
 ====== ========= ======= ==========================================
-A      input     li1     track 1 (x = 0.72 um), y 1.21 to 1.75 um
-B      input     li1     track 0 (x = 0.24 um), y 1.21 to 1.75 um
-Y      output    li1     track 8 (x = 4.08 um), y 0.27 to 3.075 um
+A      input     li1     track 6 (x = 3.12 um), y 1.76 to 2.86 um
+B      input     li1     track 7 (x = 3.60 um), y 1.42 to 2.86 um
+Y      output    li1     track 9 (x = 4.56 um), y 0.27 to 3.06 um
 VPWR   power     met1    top rail, 0.48 um wide
 VGND   ground    met1    bottom rail, 0.48 um wide
 ====== ========= ======= ==========================================
@@ -45,72 +45,99 @@ VGND   ground    met1    bottom rail, 0.48 um wide
 3. Devices
 ==========
 
-Every device has one finger. The N row is one diffusion strip in the
-order VGND, B, A, X, keeper, VGND, output inverter, Y, so X is an inner
-strip shared by the stack and the keeper. The PMOS keeper is short, so
-the P row is split after the stack and the keeper sits on a second strip
-beside the output inverter. The first P strip runs VPWR, B, A, X and the
-second X, keeper, VPWR, output inverter, Y, so in the P row X is on two
-edge strips, the right-hand end of the first and the left-hand end of
-the second, joined in li1. Y is the right-hand edge strip of both rows,
-because no second device on its net shares it.
+The PMOS stack is folded into three fingers. Each finger is a series
+pair of a B device and an A device with an uncontacted middle node of
+its own (pm1, pm2, pm3), so the schematic draws three chains. Both
+keepers are chains of minimum-length devices from X to their rails,
+gated by Y: seven NMOS devices and two PMOS devices. Every device has
+one finger.
+
+The N row runs VGND, MNK7 to MNK1, X, MNA, MNB, VGND, MNO, Y. The P row
+runs VPWR, MPK2, MPK1, X, MPA1, MPB1, VPWR, MPB2, MPA2, X, MPA3, MPB3,
+VPWR, MPO, Y. Each keeper chain starts on a rail contact of its own at
+the left edge and ends on an X strip that it shares with a stack. X is
+on inner strips only: the N row's X strip between MNK1 and MNA, and the
+two P row X strips between MPK1 and MPA1 and between MPA2 and MPA3. Y is
+the right-hand edge strip of both rows, because no second device on its
+net shares it. The folding follows the notes' folding rule (the notes,
+section 4) with three fingers, and the finger pairs put both X strips
+inside the row.
 
 The devices are listed in the table below, with the x extent of each
 gate.
 
-====== ===== ============ ================= ===============================================
-device type  W/L (um)     gate x (um), row  reason for its place
-====== ===== ============ ================= ===============================================
-MNB    nfet  0.74 / 0.15  0.40-0.55, N      next to the VGND contact at the left edge
-MNA    nfet  0.74 / 0.15  0.76-0.91, N      in series with MNB, drain on the shared X strip
-MNK    nfet  0.42 / 2.00  1.41-3.41, N      between X and the second VGND contact
-MNO    nfet  0.50 / 0.15  3.75-3.90, N      shares that VGND contact, drain on Y
-MPB    pfet  1.25 / 0.15  0.40-0.55, P      same poly as MNB
-MPA    pfet  1.25 / 0.15  0.76-0.91, P      same poly as MNA, drain on X
-MPK    pfet  0.42 / 0.20  3.00-3.20, P      its poly runs down to MNK's gate, both on Y
-MPO    pfet  1.25 / 0.15  3.75-3.90, P      same poly as MNO
-====== ===== ============ ================= ===============================================
+=============== ===== ============ ========================= ===============================================
+device          type  W/L (um)     gate x (um), row          reason for its place
+=============== ===== ============ ========================= ===============================================
+MNK7, MNK6      nfet  0.42 / 0.15  0.40-0.55, 0.76-0.91, N   keeper chain from its own VGND contact; full
+                                                             height Y columns, shared with MPK2 and MPK1
+MNK5 to MNK1    nfet  0.42 / 0.15  1.12 to 2.71, N           rest of the chain, joined by a poly run on top;
+                                                             MNK1's drain on the X strip
+MNA             nfet  0.83 / 0.15  3.05-3.20, N              A column, drain on the X strip
+MNB             nfet  0.83 / 0.15  3.41-3.56, N              B column, source on the VGND strip
+MNO             nfet  0.50 / 0.15  4.09-4.24, N              X column, shares that VGND strip
+MPK2, MPK1      pfet  0.42 / 0.15  0.40-0.55, 0.76-0.91, P   keeper chain from its own VPWR contact to the
+                                                             first X strip, on the Y columns
+MPA1, MPB1      pfet  0.92 / 0.15  1.30-1.45, 1.66-1.81, P   first finger, above the N keeper
+MPB2, MPA2      pfet  0.92 / 0.15  2.09-2.24, 2.45-2.60, P   second finger, shares MPB1's VPWR strip
+MPA3, MPB3      pfet  0.92 / 0.15  3.05-3.20, 3.41-3.56, P   third finger, on the A and B columns
+MPO             pfet  1.25 / 0.15  4.09-4.24, P              X column, drain on Y
+=============== ===== ============ ========================= ===============================================
 
-The output inverter has the sizes of inv_1, so c2_1 drives like inv_1.
+The inner PMOS fingers stop in the middle of the cell. A poly run joins
+MPA1 and MPA2 to the A column, and a poly pad between MPB1 and MPB2
+takes a contact whose li run reaches the B column. The output inverter
+has the sizes of inv_1, so c2_1 drives like inv_1.
 
 4. Keeper
 =========
 
-The keeper is provisional. It is sized by the notes' quarter rule (the
-notes, section 10), with strength taken as the drain current at the
-fight, the state node at VDD/2. The keeper study sets the final size.
+The keeper is sized by the keeper study (the c2_1 keeper sizing study).
+Both keepers are inverters from Y that fight the stacks, and each
+direction of the fight is judged by its own ratio row at the corner
+that binds it. The study found that no keeper meets the flip limit at
+sf_n40C_1v60 against a one-finger PMOS stack, so the stack is folded
+and the keepers are series chains, whose small drain on X adds less
+capacitance to the fight than a long-channel device.
 
-The two series PMOS devices of the stack are weak in this kit, so the
-NMOS keeper that fights them needs a length of 2 um at the least width
-of a model bin (0.42 um) to come near a quarter. The PMOS keeper is
-short.
+Two sizes differ from the study's recommendation. The study gave the
+PMOS fingers 0.84 um and the NMOS stack 0.74 um on the schematic
+netlist. On the extracted netlist the NMOS keeper's ratio came out at
+0.3969, at its mark of 0.397, where the schematic gave 0.381, so the
+PMOS fingers were widened to 0.92 um, the widest that keeps the A
+contact 0.235 um from the P diffusion. The NMOS stack was then widened
+to 0.83 um, the widest that keeps the X strip 0.075 um from the A poly
+run, which took the rise at the reference point from 176.9 ps to
+167.3 ps.
 
-The ratios are given in the table below, from
-``benches/run.sh benches/c2_1_keeper_ratio.sp`` on the schematic netlist,
-at tt and, as a second run, at sf, -40 C, 1.60 V, where the PMOS stack
-is weakest against the NMOS keeper.
+The rows are given in the table below, from ``signoff run
+signoff/cells.toml --only spec`` on the extracted netlist. Each row
+holds at every corner that it names.
 
-================================== ========================= ==========================
-fight                              tt, 25 C, 1.80 V          sf, -40 C, 1.60 V
-================================== ========================= ==========================
-NMOS keeper against PMOS stack     25.5 / 89.9 uA = 0.284    26.8 / 42.7 uA = 0.629
-PMOS keeper against NMOS stack     46.5 / 187.0 uA = 0.249   19.5 / 179.9 uA = 0.109
-================================== ========================= ==========================
+============================= ==================== ========= ===================
+row                           worst figure         limit     corner
+============================= ==================== ========= ===================
+keeper_ratio_n_c2_1           0.362                0.397     sf_n40C_1v60
+keeper_ratio_p_c2_1           0.255                0.542     fs_125C_1v60
+flip_c2_1                     1.340                1.5       sf_n40C_1v60, worst
+hold_c2_1                     0.41% of VDD         10%       ff_125C_1v95, worst
+============================= ==================== ========= ===================
 
-The NMOS keeper is a little over a quarter at tt. In the CI run on a
-clean clone of commit 982e567, signoff's check logic drove c2_1's
-extracted netlist through its input steps at all ten corners, sf,
--40 C, 1.60 V among them, and the cell followed its Verilog model at
-each, and its Liberty at the three Liberty corners.
+The faults keeper_widened_ratio and keeper_widened_flip make the NMOS
+keeper about twice its mark strong (ratio_n 0.787), and keeper_opened
+lifts both keeper chains off their rails. signoff's faults check plants
+each in a copy and requires the ratio, flip and hold rows to fail.
 
 5. Area
 =======
 
-The cell is nine sites, 4.32 um by 3.33 um (14.39 um2). The C-element
+The cell is ten sites, 4.80 um by 3.33 um (15.98 um2). The C-element
 that users build from the kit today is sky130hs's maj3_1, 12.79 um2, so
-c2_1 is 12% larger. The goal of six sites (9.59 um2) is not met, because
-the NMOS keeper alone takes 2 um of the row. The goal stands as an open
-row of the pending list until the keeper study has set the keeper.
+c2_1 is 25% larger. The N row sets the width: its VGND contact, seven
+series keeper gates, the X strip, the stack, the shared VGND strip, the
+output gate and the Y strip take 4.39 um at the drawing's pitches, more
+than nine sites (4.32 um). The goal of six sites (9.59 um2) stands as an
+open row of the pending list, with that reason.
 
 6. Timing and energy
 ====================
@@ -121,7 +148,7 @@ inputs when they agree. X then carries the fed-back pin as well as the
 load, 4.87 fF for B or 5.39 fF for C in the kit's Liberty.
 
 The figures are read from the committed Liberty, tt_025C_1v80, made by
-``make libs`` at commit 4fae3ca, and from the kit's sky130hs Liberty at
+``make views`` for the final keeper (the commit that adds it), and from the kit's sky130hs Liberty at
 the same corner. ``tclsh char/compare.tcl`` interpolates both at the
 kit's reference point, an input slew of 0.059 ns and a load of 0.009 pF,
 adds the fed-back pin to the load of maj3_1, and writes the table below.
@@ -136,16 +163,17 @@ cell's own output load counted once.
 
 .. include:: c2_1_timing.rst
 
-c2_1 is 3% faster than maj3_1 on the rise (165.2 ps against 170.1 ps)
-and 21% slower on the fall (270.7 ps against 224.2 ps). Over a cycle it
-draws 103.48 fJ against 108.40 fJ for maj3_1, with 9 fF on Y and 9 fF
-plus the fed-back pin on X. The charge of the input pins comes from
-their drivers and is not in these sums, and the input pins of c2_1 are
-the smaller ones (3.05 fF for A and 2.88 fF for B in the committed
-Liberty, against 5.35 fF for A and 4.87 fF or 5.39 fF for the other
-input of maj3_1). The Y fall of c2_1 is the PMOS stack lifting X
-against the NMOS keeper, the weaker side of the fight, which is where
-the keeper study has most to gain.
+c2_1 is 2% faster than maj3_1 on the rise (167.3 ps against 170.1 ps)
+and 13% faster on the fall (194.7 ps against 224.2 ps), so it meets the
+aim of being no slower than maj3_1 as users build it on either edge.
+Over a cycle it draws 107.59 fJ against 108.40 fJ for maj3_1, with 9 fF
+on Y and 9 fF plus the fed-back pin on X. The charge of the input pins
+comes from their drivers and is not in these sums. The folded PMOS
+stack makes the input pins of c2_1 the larger ones (5.79 fF for A and
+5.86 fF for B in the committed Liberty, against 5.35 fF for A and
+4.87 fF or 5.39 fF for the other input of maj3_1). The provisional
+keeper gave 165.2 ps and 270.7 ps, so the final keeper gives up 2.1 ps
+on the rise for 76.0 ps on the fall.
 
 Note that the two cells are not built from the same devices. Every NMOS
 gate of the kit's maj3_1 lies under the lvtn layer in the kit's GDS, so
@@ -158,8 +186,8 @@ its tables, by a bilinear interpolation written into
 ``tests/compare.test``, which gives 170.09 ps rise and 224.25 ps fall for
 maj3_1 with B fed back (13.87 fF on X). The test holds the script's
 figures to these within 0.5 ps. The reference point lies on the grid of
-our Liberty, so c2_1's own delays are table entries, 165.22 ps and
-270.67 ps, which the test also checks, together with c2_1's cycle energy
+our Liberty, so c2_1's own delays are table entries, 167.29 ps and
+194.74 ps, which the test also checks, together with c2_1's cycle energy
 summed from the table entries. The choice of wiring and arc, the
 fed-back pin's load and the cycle sum of maj3_1 are checked against
 figures worked out for a small stub Liberty, with the pin capacitances

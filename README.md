@@ -60,7 +60,7 @@ against the kit's sky130hs cells.
 | cell   | sites | area (um2) | kit cell and area (um2) | datasheet            |
 |--------|-------|------------|-------------------------|----------------------|
 | inv_1  | 2     | 3.20       | inv_1, 4.80             | doc/cells/inv_1.rst  |
-| c2_1   | 9     | 14.39      | maj3_1, 12.79           | doc/cells/c2_1.rst   |
+| c2_1   | 10    | 15.98      | maj3_1, 12.79           | doc/cells/c2_1.rst   |
 | tap    | 1     | 1.60       | tapvpwrvgnd_1, 1.60     | doc/cells/tap.rst    |
 | fill_1 to fill_8 | 1 to 8 | 1.60 to 12.79 | fill_1 to fill_8 | doc/cells/fill.rst |
 
@@ -68,7 +68,9 @@ Liberty is written at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95 by the
 project's characteriser (char/), and committed in lib/ with the timed
 Verilog models in verilog/. The routed block is described in
 doc/block.rst, the plan's changes in doc/plan_changes.rst and the review
-table in doc/design_review.rst.
+table in doc/design_review.rst. The keeper of every C-element follows
+the keeper sizing study in doc/keeper_study.rst, which `make study`
+runs again (about 16 minutes with three jobs; it is not part of CI).
 
 ## 4. CI stages
 
