@@ -123,3 +123,26 @@ The PMOS keeper against the NMOS stack has its largest ratio at fs,
 125 C, 1.60 V, which is not among the nine corners. The corner
 fs_125C_1v60 is added to the library's configuration, without Liberty,
 and the keeper ratio of that direction is judged there.
+
+9. Keeper marks by construction, and the widened-keeper fault
+=============================================================
+
+The plan gives each direction of the keeper fight one mark. The keeper
+study found that the flip slowdown at a given ratio depends on how the
+keeper and the stack are built, because a keeper's own capacitance on
+the state node slows the flip as well as its current. A mark therefore
+holds only for keepers built like those that found it. c2_1's marks
+(0.397 for the NMOS keeper and 0.542 for the PMOS keeper) are those of
+series keepers of minimum-length devices against a PMOS stack folded
+into three fingers, and a later C-element takes them only with a keeper
+of that construction, or runs the study's steps for its own.
+
+c2_1's keepers are series chains of minimum-length devices, seven NMOS
+and two PMOS, and no longer a long-channel device. The plan's
+widened-keeper fault widens the binding keeper to twice the mark, and a
+wider keeper device does not fit under the poly run that joins the
+keeper gates in the drawn cell. The fault is planted instead by cutting
+the binding NMOS keeper's chain from seven devices to three in both
+schematic and layout, which takes its ratio to 0.787, about twice the
+mark of 0.397. Its two entries, keeper_widened_ratio and
+keeper_widened_flip, keep the plan's names and rows.
