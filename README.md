@@ -76,23 +76,26 @@ runs again (about 16 minutes with three jobs; it is not part of CI).
 
 The time of each CI stage on this machine (8 cores) is given in the
 table below, from a run of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit ba6fd26.
+clone of commit de13d5f, with an independent review running ngspice
+beside it on up to three cores.
 
 | stage                                           | time (s) |
 |-------------------------------------------------|----------|
 | install                                         | 0        |
 | schematics, layouts, LEF                        | 1        |
-| extraction, characterisation, Liberty, models   | 31       |
-| kit cells against the kit's tables              | 30       |
-| OpenROAD block                                  | 37       |
-| tests                                           | 76       |
-| signoff run, kit cells                          | 4        |
-| signoff run, library                            | 11       |
-| whole run                                       | 190      |
+| extraction, characterisation, Liberty, models   | 43       |
+| kit cells against the kit's tables              | 32       |
+| OpenROAD block                                  | 42       |
+| tests                                           | 112      |
+| signoff run, kit cells                          | 6        |
+| signoff run, library, faults included           | 99       |
+| whole run                                       | 335      |
 
 The tests include tests/mutations.test, which plants each deliberate
 bug of tests/faults (mutation_*.patch) in a copy of the project and
 runs the test file that must catch it, up to JOBS copies at a time.
+signoff's faults check plants the keeper faults of the same folder and
+took 60 s of the last stage.
 
 ## 5. Characterisation time
 
@@ -104,13 +107,15 @@ in the same CI run is given in the table below. The goal is at most
 
 | cell                     | tt_025C_1v80 (s) | ss_125C_1v60 (s) | ff_n40C_1v95 (s) |
 |--------------------------|------------------|------------------|------------------|
-| inv_1                    | 9.0              | 8.4              | 14.1             |
-| c2_1                     | 24.0             | 19.1             | 16.8             |
-| tap                      | 6.5              | 7.3              | 7.5              |
-| fill_1, fill_2, fill_4, fill_8 | 5.6 to 6.5 | 6.0 to 6.6       | 6.0 to 8.3       |
+| inv_1                    | 8.5              | 8.2              | 14.6             |
+| c2_1                     | 34.8             | 30.9             | 27.1             |
+| tap                      | 7.1              | 8.4              | 7.7              |
+| fill_1, fill_2, fill_4, fill_8 | 7.1 to 9.4 | 6.7 to 7.4       | 8.1 to 8.3       |
 
-With 21 runs on 8 cores the whole stage took 29.0 s. The runs slow each
-other: c2_1 alone at tt takes 12.7 s on the same machine.
+With 21 runs on 8 cores the whole stage took 41.1 s. c2_1 misses the
+goal at tt and ss in this run. Its 19 devices take longer per transient
+than the provisional cell's 8, and the runs slow each other: c2_1 alone
+at tt took 21.5 s on the same machine.
 
 ## 6. Characteriser against the kit's tables
 
