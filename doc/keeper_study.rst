@@ -23,7 +23,7 @@ the redrawn c2_1.
 ==============
 
 Every figure is taken on the schematic netlist of c2_1 with its
-provisional keeper, kept as benches/study/c2_1_provisional.spice so that
+provisional keeper, kept as benches/c2_1_provisional.spice so that
 the study can be run again after the cell is redrawn. The driver turns
 the keeper and stack sizes into subckt parameters. The definitions are those of the keeper signoff bench,
 which applies them to the extracted netlist.

@@ -7,7 +7,7 @@ c2_1 flip delay and slowdown against keeper width
 .temp 25
 .param vdd = 1.80
 
-.include build/netlist/c2_1.spice
+.include benches/c2_1_provisional.spice
 .include build/cases/c2_1_keepers.spice
 .include build/cases/c2_1_sizes.spice
 

@@ -7,7 +7,7 @@ c2_1 held state with A low and B high
 .temp 25
 .param vdd = 1.80
 
-.include build/netlist/c2_1.spice
+.include benches/c2_1_provisional.spice
 
 * ----------------------------------------------------------------------
 * copies of the cell

@@ -7,7 +7,7 @@ four-stage c2_1 pipeline filled with the reader stalled
 .temp 25
 .param vdd = 1.80
 
-.include build/netlist/c2_1.spice
+.include benches/c2_1_provisional.spice
 .include build/netlist/inv_1.spice
 
 vsup vpwr 0 {vdd}

@@ -20,7 +20,7 @@ vdd=${4:-1.80}
 cd "$root"
 [[ -n ${PDK_ROOT:-} && -d $PDK_ROOT/sky130A ]] \
     || { echo "error: PDK_ROOT does not hold sky130A" >&2; exit 1; }
-for netlist in build/netlist/c2_1.spice build/netlist/inv_1.spice; do
+for netlist in benches/c2_1_provisional.spice build/netlist/inv_1.spice; do
     [[ -s $netlist ]] || { echo "error: no $netlist, run make cells" >&2; exit 1; }
 done
 
@@ -31,12 +31,12 @@ name=$(basename "$deck" .sp)_${process}_${temp}_${vdd}
 # ----------------------------------------------------------------------
 # keeper variants and device sizes of c2_1
 # ----------------------------------------------------------------------
-# The variants are cut from the schematic netlist so that they follow it.
-# Only the keeper lines change, and each edit is checked because sed
-# succeeds silently when a line no longer matches. A lifted variant has
-# its keeper drains moved to their sources, so the keepers load Y but
-# no longer fight the stacks.
-source_netlist=build/netlist/c2_1.spice
+# The variants are cut from the netlist of the provisional c2_1, on which
+# the cases were run. Only the keeper lines change, and each edit is
+# checked because sed succeeds silently when a line no longer matches. A
+# lifted variant has its keeper drains moved to their sources, so the
+# keepers load Y but no longer fight the stacks.
+source_netlist=benches/c2_1_provisional.spice
 grep -q '^XMNK X Y VGND VGND sky130_fd_pr__nfet_01v8 L=2.0 W=0.42 ' $source_netlist \
     || { echo "error: NMOS keeper of $source_netlist is not 0.42/2.0" >&2; exit 1; }
 grep -q '^XMPK X Y VPWR VPWR sky130_fd_pr__pfet_01v8 ' $source_netlist \

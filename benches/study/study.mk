@@ -2,7 +2,7 @@
 # study.mk    keeper sizing study of c2_1
 # ======================================================================
 
-STUDY_SOURCES := benches/study/study.tcl benches/study/c2_1_provisional.spice
+STUDY_SOURCES := benches/study/study.tcl benches/c2_1_provisional.spice
 
 .PHONY: study
 

@@ -1,6 +1,6 @@
 * c2_1 with its provisional keeper, the starting point of the keeper study
 * written by xschem from cells/c2_1/c2_1.sch at commit 3126fa7 (make netlists);
-* benches/study/study.tcl cuts every keeper variant from it
+* the keeper study and the issue-6 case decks run on it
 .subckt c2_1 A B Y VPWR VGND
 *.PININFO A:I B:I Y:O VPWR:B VGND:B
 XMPB pm B VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.25 nf=1 m=1
