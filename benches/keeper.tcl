@@ -13,6 +13,7 @@ namespace eval keeper {
     variable step     1e-12
     variable load     5e-15
     variable end_mark keeper_bench_end
+    variable noise    1e-9
 
     # ------------------------------------------------------------------
     # netlist
@@ -417,10 +418,22 @@ namespace eval keeper {
         set pmos_stack  [expr {-$supply_n_lifted}]
         set pmos_keeper [expr {$supply_p_lifted - $supply_p_probe}]
         set nmos_stack  $supply_p_lifted
+        # A keeper that is cut or off gives a difference of zero within
+        # the simulator's noise, which is reported as it is for the
+        # keeper current rows to judge. A current against its sense
+        # beyond that noise is a broken fixture.
+        variable noise
         foreach {current words} {
             nmos_keeper {the NMOS keeper does not pull X down}
-            pmos_stack  {the PMOS stack does not pull X up}
             pmos_keeper {the PMOS keeper does not pull X up}
+        } {
+            if {[set $current] < -$noise} {
+                error "$words at VDD/2 ([format %.5g [set $current]] A)"
+            }
+            set $current [expr {max([set $current], 0.0)}]
+        }
+        foreach {current words} {
+            pmos_stack  {the PMOS stack does not pull X up}
             nmos_stack  {the NMOS stack does not pull X down}
         } {
             if {[set $current] <= 0} {

@@ -566,3 +566,41 @@ rows are covered as listed in the table below.
    * - Case 1
      - flip_c2_1 runs at every corner against the limit of 1.5.
 
+6. Review of the keeper change
+==============================
+
+One independent review read the plan, the keeper study, change 9, the
+drawn c2_1, its benches, rows and faults, and ran the project's keeper
+and hold benches on the schematic, extracted and edited netlists. It
+found no case in which a bad keeper or a bad cell passed the rows as
+they stood, and the findings below, each shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending key
+   * - K1
+     - The datasheet and the study blamed extraction for ratio_n 0.3969 against the study's 0.381. The drawn schematic cut back to the study's sizes gives 0.396948 as three chains and 0.380565 as the study's pair of three-finger devices, and the drawn cell gives 0.361578 on both its schematic and extracted netlists.
+     - medium
+     - The claims are corrected in the datasheet (section 4) and the study (sections 8 and 9): the gap is the study's netlisting of the fold. The widened sizes stand, as the margin that the mark needs.
+     - The review's runs of benches/keeper.tcl at sf_n40C_1v60 on the three netlists; the spec rows on the extracted netlist.
+     - none
+   * - K2
+     - The flip reference lifts each keeper drain with its share of the X strip that it shares with a stack, so the reference's X loses some stack junction as well. Kept on X, that share gives 254.97 / 194.52 = 1.311 at sf_n40C_1v60 against the bench's 1.340.
+     - low
+     - None: the row's figure errs on the slow side, which can only fail a good cell, never pass a bad one. The datasheet says so.
+     - The review's run with the junction areas kept on X.
+     - none
+   * - K3
+     - Nothing bounded a keeper from below. The extracted cell with MPK2's gate on VPWR gave ratio_p 9.5e-5 and passed the flip and hold rows, because the folded stack's leakage holds X high at 125 C; only an error of the bench at 0 A stopped it at two corners.
+     - low
+     - Rows keeper_current_n_c2_1 and keeper_current_p_c2_1 give each keeper a floor of 2.0 uA at every corner, four times the cell's largest standby current. The bench now writes a keeper current within 1 nA of zero as zero for these rows, and still fails on one against its sense.
+     - The fault keeper_p_opened, which lifts the PMOS chain off VPWR and must fail keeper_current_p_c2_1; keeper-3.13 to 3.15.
+     - none
+

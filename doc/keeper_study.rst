@@ -413,10 +413,15 @@ is only 4% under the mark, so if the extracted cell's ratio comes out
 over the mark, kd (eight NMOS keeper devices, ratio_n 0.335, slowdown
 1.397) is the next choice, at 11 sites.
 
-The drawn cell follows kf with two sizes changed after extraction. The
-extracted ratio_n came out at the mark, so the PMOS fingers were
-widened to 0.92 um and the NMOS stack to 0.83 um; the c2_1 datasheet,
-section 4, gives the reasons and the rows as signed off.
+The drawn cell follows kf with two sizes changed. The study netlists
+the folded stack as one pair of three-finger devices with a shared
+middle node, while the cell draws three separate chains, and drawn so
+the kf sizes give ratio_n 0.3969 at sf_n40C_1v60 where the study gives
+0.381, on the schematic and the extracted netlist alike. Every ratio of
+the strong and strongseries families is about 4% under that of the
+drawn form for the same reason. The PMOS fingers were therefore widened
+to 0.92 um and the NMOS stack to 0.83 um; the c2_1 datasheet, section 4,
+gives the reasons and the rows as signed off.
 
 9. Limits of the study
 ======================
@@ -427,8 +432,12 @@ the keeper's own capacitance on it weighs more here than in the
 extracted cell, while the extracted cell's added load slows both the
 flip and its reference. The keeper signoff bench judges the redrawn
 cell's extracted netlist against the same limit, and the 10% guard is
-the allowance for that difference. The size of the difference has not
-been measured in this study.
+the allowance for that difference. On the drawn cell the difference
+turned out small: at sf_n40C_1v60 its schematic and extracted netlists
+give the same ratio_n (0.3616) and flip slowdowns of 1.340 and 1.340
+(independent review of the keeper change, finding K1). The 4% that the
+drawn cell's ratio lies over the study's comes from the netlisting of
+the fold instead, as section 8 says.
 
 The PMOS stack folded into three fingers of 1.25 um (2 x 3.75 um) was
 tried as a further construction, and ngspice stopped at every ff point

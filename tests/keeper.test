@@ -330,6 +330,27 @@ test keeper-3.11 {a stack current against its sense fails} -body {
     keeper::figures [keeper::results $lines $names] {A B}
 } -returnCodes error -result "the NMOS stack does not pull X down at VDD/2 (-1e-06 A)"
 
+# A cut or switched-off keeper leaves the source on X unchanged when its
+# drains are lifted. Within 1 nA of zero the keeper's current is written
+# as zero, for the keeper current rows; 1.1 nA against its sense fails.
+# supply_n_lifted is -8.98531E-05 A, so a probe of -8.98540E-05 A gives
+# -0.9 nA and one of -8.98542E-05 A gives -1.1 nA.
+test keeper-3.13 {a keeper with no current gives zero, not an error} -body {
+    set lines [string map {"supply_n_probe = -6.43111E-05" "supply_n_probe = -8.98531E-05"} $log_lines]
+    set found [keeper::figures [keeper::results $lines $names] {A B}]
+    list [dict get $found nmos_keeper_ua] [dict get $found ratio_n]
+} -result {0.0 0.0}
+
+test keeper-3.14 {a keeper current 0.9 nA against its sense is noise, written as zero} -body {
+    set lines [string map {"supply_n_probe = -6.43111E-05" "supply_n_probe = -8.9854E-05"} $log_lines]
+    dict get [keeper::figures [keeper::results $lines $names] {A B}] nmos_keeper_ua
+} -result 0.0
+
+test keeper-3.15 {a keeper current 1.1 nA against its sense fails} -body {
+    set lines [string map {"supply_n_probe = -6.43111E-05" "supply_n_probe = -8.98542E-05"} $log_lines]
+    keeper::figures [keeper::results $lines $names] {A B}
+} -returnCodes error -result "the NMOS keeper does not pull X down at VDD/2 (-1.1e-09 A)"
+
 test keeper-3.12 {a delay that is not positive fails} -body {
     set lines [string map {"delay_lifted_fall_a = 1.83474E-10" "delay_lifted_fall_a = -1E-12"} $log_lines]
     keeper::figures [keeper::results $lines $names] {A B}

@@ -101,10 +101,12 @@ and the keepers are series chains, whose small drain on X adds less
 capacitance to the fight than a long-channel device.
 
 Two sizes differ from the study's recommendation. The study gave the
-PMOS fingers 0.84 um and the NMOS stack 0.74 um on the schematic
-netlist. On the extracted netlist the NMOS keeper's ratio came out at
-0.3969, at its mark of 0.397, where the schematic gave 0.381, so the
-PMOS fingers were widened to 0.92 um, the widest that keeps the A
+PMOS fingers 0.84 um and the NMOS stack 0.74 um, and netlisted the
+folded stack as one pair of three-finger devices with a shared middle
+node, which gave ratio_n 0.381 at sf_n40C_1v60. Drawn as three separate
+chains, as the cell is, the same sizes give 0.3969 on both the
+schematic and the extracted netlist, at the mark of 0.397. The PMOS
+fingers were therefore widened to 0.92 um, the widest that keeps the A
 contact 0.235 um from the P diffusion. The NMOS stack was then widened
 to 0.83 um, the widest that keeps the X strip 0.075 um from the A poly
 run, which took the rise at the reference point from 176.9 ps to
@@ -121,12 +123,26 @@ keeper_ratio_n_c2_1           0.362                0.397     sf_n40C_1v60
 keeper_ratio_p_c2_1           0.255                0.542     fs_125C_1v60
 flip_c2_1                     1.340                1.5       sf_n40C_1v60, worst
 hold_c2_1                     0.41% of VDD         10%       ff_125C_1v95, worst
+keeper_current_n_c2_1         13.95 uA             2.0 uA    ss_125C_1v60, least
+keeper_current_p_c2_1         12.03 uA             2.0 uA    sf_n40C_1v60, least
 ============================= ==================== ========= ===================
 
+The keeper current rows give each keeper a floor of four times the
+cell's largest standby current (0.51 uA at ff_125C_1v95), because a
+PMOS keeper that is cut or turned off passes both ratio rows and, with
+the folded stack's leakage holding X high at 125 C, the hold row too.
+
 The faults keeper_widened_ratio and keeper_widened_flip make the NMOS
-keeper about twice its mark strong (ratio_n 0.787), and keeper_opened
-lifts both keeper chains off their rails. signoff's faults check plants
-each in a copy and requires the ratio, flip and hold rows to fail.
+keeper about twice its mark strong (ratio_n 0.787), keeper_opened lifts
+both keeper chains off their rails, and keeper_p_opened lifts the PMOS
+chain alone. signoff's faults check plants each in a copy and requires
+the ratio, flip, hold and PMOS keeper current rows to fail.
+
+The flip reference lifts each keeper's drain together with its share of
+the X strip it shares with a stack, so the reference's X carries a
+little less junction capacitance than the cell's. Kept on X, that share
+gives 1.311 at sf_n40C_1v60 against the row's 1.340, so the row's figure
+errs on the slow side.
 
 5. Area
 =======
