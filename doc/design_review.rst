@@ -11,8 +11,9 @@ review worked concrete cases through the plan and reported eleven
 findings, R1 to R11, each of which was fixed in the plan. Issue 6 holds
 five cases from a second review. The changes that followed are entered
 in the Changes to the plan, whose numbered sections are cited here as
-changes 1 to 8. The first release was then reviewed from two CI runs
-on clean clones and from probes of the tests and datasheets (issue 8).
+changes 1 to 8. Issue 8 holds the findings of a review of the first
+release, which by its own account ran CI on two clean clones and
+probed the tests and datasheets.
 This document carries every finding and case with its fix and with the
 test or run that covers it.
 
@@ -468,9 +469,10 @@ the changes and the configuration, and ran short ngspice decks on c2_1.
 4. Review of the first release
 ==============================
 
-The review of the first release ran CI twice on clean clones, changed
-one line of product code at a time in a copy, and read the datasheets
-against their runs. Its findings are entered in the table below. F1 to
+Issue 8 reports that its review of the first release ran CI twice on
+clean clones, changed one line of product code at a time in a copy, and
+read the datasheets against their runs. Its findings are entered in
+the table below. F1 to
 F9 follow the review's numbering. The planted mutations are patches in
 tests/faults, each applied to a copy of the project by
 tests/mutations.test, which requires a failed test in the named file.

@@ -302,6 +302,27 @@ proc tiny_deck {folder last} {
         "tiny deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"$last\"\nquit 0\n.endc\n.end\n"
 }
 
+proc with_jobs {value} {
+    set saved [array get ::env JOBS]
+    if {$value eq "unset"} {
+        unset -nocomplain ::env(JOBS)
+    } else {
+        set ::env(JOBS) $value
+    }
+    set failed [catch study::jobs result]
+    unset -nocomplain ::env(JOBS)
+    array set ::env $saved
+    return [list $failed $result]
+}
+
+test jobs-count {JOBS is taken as given, and the cores without it} -body {
+    list [with_jobs 1] [with_jobs 12] [expr {[lindex [with_jobs unset] 1] == [exec nproc]}]
+} -result {{0 1} {0 12} 1}
+
+test jobs-garbled {JOBS of 0, empty or garbled fails} -body {
+    lmap value {0 {} 2x -1} {lindex [with_jobs $value] 0}
+} -result {1 1 1 1}
+
 test run-finished {a deck that ends with its last line runs} -body {
     tiny_deck [file join $scratch good] "done = 1"
     study::run_all [list [file join $scratch good]] 2

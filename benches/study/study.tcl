@@ -781,9 +781,22 @@ proc study::collect {keepers {base ""}} {
     return $result
 }
 
+# Runs at a time, from JOBS as the characteriser takes it: a whole
+# number of 1 or more, or the core count when JOBS is unset.
+proc study::jobs {} {
+    if {![info exists ::env(JOBS)]} {
+        return [exec nproc]
+    }
+    set count $::env(JOBS)
+    if {![regexp {^[1-9][0-9]*$} $count]} {
+        error "JOBS is '$count', where a whole number of runs at a time, 1 or more, is needed"
+    }
+    return $count
+}
+
 proc study::main {arguments} {
     variable root
-    set jobs [expr {[info exists ::env(JOBS)] && $::env(JOBS) ne "" ? $::env(JOBS) : [exec nproc]}]
+    set jobs [jobs]
     set schematic [read_netlist [file join $root benches c2_1_provisional.spice]]
     file mkdir [build]
 
