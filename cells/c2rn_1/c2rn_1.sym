@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2
+* ======================================================================
+* c2rn_1.sym    C-element with active-low reset, symbol
+* ======================================================================
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -40 40 -40 {}
+L 4 40 -40 40 40 {}
+L 4 -40 40 40 40 {}
+L 4 -40 -40 -40 40 {}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 0 -40 0 {}
+L 4 -60 20 -50 20 {}
+L 4 40 0 60 0 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=A dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=B dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=RN dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=Y dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VPWR dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VGND dir=inout}
+A 4 -45 20 5 180 360 {}
+T {A} -35 -27 0 0 0.2 0.2 {}
+T {B} -35 -7 0 0 0.2 0.2 {}
+T {RN} -35 13 0 0 0.2 0.2 {}
+T {Y} 35 -7 0 1 0.2 0.2 {}
+T {C} -5 -15 0 0 0.5 0.5 {}
+T {VPWR} 5 -55 0 0 0.15 0.15 {}
+T {VGND} 5 43 0 0 0.15 0.15 {}
+T {@symname} 45 -55 0 0 0.2 0.2 {}
+T {@name} 45 40 0 0 0.2 0.2 {}
