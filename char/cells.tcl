@@ -68,6 +68,48 @@ namespace eval cells {
             }
         }
 
+        c2rn_1 {
+            inputs    {A B RN}
+            outputs   {Y}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {Y {RN & (A&B | (A|B)&Y)}}
+            senses    {A positive_unate B positive_unate RN positive_unate}
+            statetable {
+                inputs {A B RN}
+                node   IQ
+                rows   {
+                    {- - L : - : L}
+                    {L L H : - : L}
+                    {H H H : - : H}
+                    {L H H : - : N}
+                    {H L H : - : N}
+                }
+            }
+            state_function {Y IQ}
+            arcs {
+                {related A   pin Y  edge rise  when B&RN}
+                {related A   pin Y  edge fall  when !B&RN}
+                {related B   pin Y  edge rise  when A&RN}
+                {related B   pin Y  edge fall  when !A&RN}
+                {related RN  pin Y  edge rise  when A&B}
+                {related RN  pin Y  edge fall  when {}}
+            }
+            leakage {
+                {!A&!B&!RN&!Y}
+                {!A&B&!RN&!Y}
+                {A&!B&!RN&!Y}
+                {A&B&!RN&!Y}
+                {!A&!B&RN&!Y}
+                {!A&B&RN&!Y}
+                {!A&B&RN&Y}
+                {A&!B&RN&!Y}
+                {A&!B&RN&Y}
+                {A&B&RN&Y}
+            }
+        }
+
         tap {
             inputs    {}
             outputs   {}

@@ -1055,6 +1055,9 @@ namespace eval char {
             set netlist [netlist $cell]
         }
         set netlist [file normalize $netlist]
+        if {![file isfile $netlist]} {
+            error "no netlist $netlist"
+        }
         dict set cell transistors [transistors $netlist]
         if {![info exists ::env(PDK_ROOT)] || ![file isfile [file join $::env(PDK_ROOT) $char::models]]} {
             error "the kit's models are not under PDK_ROOT"
@@ -1078,12 +1081,30 @@ namespace eval char {
 # ----------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------
+# A cell without a layout yet can be run on a netlist of its own with
+# -netlist, which the build never passes.
+proc char::arguments {words} {
+    set usage "usage: char/char.tcl CELL CORNER ?-build FOLDER? ?-netlist FILE?"
+    if {[llength $words] < 2 || [llength $words] % 2} {
+        error $usage
+    }
+    set options [lassign $words name corner]
+    set seen {}
+    foreach {key value} $options {
+        if {$key ni {-build -netlist} || $key in $seen || $value eq ""} {
+            error $usage
+        }
+        lappend seen $key
+    }
+    return [list $name $corner $options]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2 && !([llength $argv] == 4 && [lindex $argv 2] eq "-build")} {
-        puts stderr "usage: char/char.tcl CELL CORNER ?-build FOLDER?"
+    if {[catch {char::arguments $argv} parsed]} {
+        puts stderr $parsed
         exit 2
     }
-    set options [lassign $argv name corner]
+    lassign $parsed name corner options
     set start [clock milliseconds]
     if {[catch {char::characterise $name $corner {*}$options} result]} {
         puts stderr "char.tcl: $result"

@@ -75,7 +75,7 @@ proc verilog::delay {value where} {
 proc verilog::paths {library cell ports where} {
     variable slew
     variable load
-    set paths {}
+    set found {}
     foreach pin [groups $cell pin] {
         set output [lindex [dict get $pin names] 0]
         foreach timing [groups $pin timing] {
@@ -104,18 +104,41 @@ proc verilog::paths {library cell ports where} {
             if {![dict size $edges]} {
                 fail "$place has neither cell_rise nor cell_fall"
             }
-            # One edge only: the path cannot make the other, so it
-            # carries the same delay in both places.
-            set single [expr {[dict size $edges] == 1}]
-            foreach {edge other} {rise fall fall rise} {
-                if {![dict exists $edges $edge]} {
-                    dict set edges $edge [dict get $edges $other]
-                }
-            }
             set guard [expr {$when eq "" ? "" : "if ([condition $when $ports $place])"}]
-            lappend paths [list $guard "($related => $output)" \
-                               "([dict get $edges rise], [dict get $edges fall])" $single]
+            lappend found [list $guard $related $output $edges]
         }
+    }
+
+    # A path with one output edge cannot make the other. Where the same
+    # pins also have a path with no condition, both are active together
+    # and a simulator takes the lesser delay, so the missing edge takes
+    # that path's own delay. Otherwise the one edge fills both places.
+    set open {}
+    foreach path $found {
+        lassign $path guard related output edges
+        if {$guard eq ""} {
+            dict set open [list $related $output] $edges
+        }
+    }
+    set paths {}
+    foreach path $found {
+        lassign $path guard related output edges
+        set single [expr {[dict size $edges] == 1}]
+        set borrowed 0
+        foreach {edge other} {rise fall fall rise} {
+            if {[dict exists $edges $edge]} {
+                continue
+            }
+            set key [list $related $output]
+            if {$guard ne "" && [dict exists $open $key $edge]} {
+                dict set edges $edge [dict get $open $key $edge]
+                set borrowed 1
+            } else {
+                dict set edges $edge [dict get $edges $other]
+            }
+        }
+        lappend paths [list $guard "($related => $output)" \
+                           "([dict get $edges rise], [dict get $edges fall])" $single $borrowed]
     }
     return $paths
 }
@@ -189,6 +212,12 @@ proc verilog::model {library cell_name source library_path} {
         lappend notice \
             "// A path whose Liberty arc has one output edge only gives that edge's" \
             "// delay for both."
+    }
+    if {[lsearch -index 4 $paths 1] >= 0} {
+        set notice [lrange $notice 0 end-1]
+        lappend notice \
+            "// delay for both, or, where the same pins have a path with no" \
+            "// condition, that path's delay for the other edge."
     }
     if {!$timed} {
         lappend notice "// $cell_name has no timing arc, so the model has no specify block."
