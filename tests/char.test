@@ -92,6 +92,16 @@ proc dataset {path} {
     return $data
 }
 
+# char.tcl run as a script: its exit code and its output.
+proc run_script {args} {
+    set command [list [info nameofexecutable] [file join $::root char char.tcl] {*}$args]
+    set pipe [open |[list {*}$command 2>@1] r]
+    set output [string trimright [read $pipe] \n]
+    set code [expr {[catch {close $pipe} message options]
+                    ? [lindex [dict get $options -errorcode] 2] : 0}]
+    return "$code\n$output"
+}
+
 # ----------------------------------------------------------------------
 # grid limits
 # ----------------------------------------------------------------------
@@ -615,6 +625,145 @@ test char-5.6 {with transistors, 0.99 pA drawn is kept} -body {
 } -result {{when {} value 0.001782}}
 
 # ----------------------------------------------------------------------
+# c2rn_1
+# ----------------------------------------------------------------------
+test char-9.1 {c2rn_1 reaches ten states, with Y low wherever RN is low} -body {
+    set cell [char::cell c2rn_1]
+    lsort [dict keys [char::explore $cell]]
+} -result {{A=0 B=0 RN=0 Y=0} {A=0 B=0 RN=1 Y=0} {A=0 B=1 RN=0 Y=0} {A=0 B=1 RN=1 Y=0} {A=0 B=1 RN=1 Y=1} {A=1 B=0 RN=0 Y=0} {A=1 B=0 RN=1 Y=0} {A=1 B=0 RN=1 Y=1} {A=1 B=1 RN=0 Y=0} {A=1 B=1 RN=1 Y=1}}
+
+test char-9.2 {c2rn_1 arcs start from the opposite level, RN's fall from three states} -body {
+    set cell [char::cell c2rn_1]
+    set states [char::explore $cell]
+    lmap arc [dict get $cell arcs] {
+        list [char::arc_name $arc] [lsort [lmap side [char::sides $cell $states $arc] {
+            char::show $cell [dict get $side before]
+        }]]
+    }
+} -result {{{A->Y rise when B&RN} {{A=0 B=1 RN=1 Y=0}}} {{A->Y fall when !B&RN} {{A=1 B=0 RN=1 Y=1}}} {{B->Y rise when A&RN} {{A=1 B=0 RN=1 Y=0}}} {{B->Y fall when !A&RN} {{A=0 B=1 RN=1 Y=1}}} {{RN->Y rise when A&B} {{A=1 B=1 RN=0 Y=0}}} {{RN->Y fall} {{A=0 B=1 RN=1 Y=1} {A=1 B=0 RN=1 Y=1} {A=1 B=1 RN=1 Y=1}}}}
+
+test char-9.3 {each of c2rn_1's ten leakage entries is one reachable state} -body {
+    set cell [char::cell c2rn_1]
+    lmap state [char::leakage_states $cell [char::explore $cell]] {
+        list [dict get $state when] [char::show $cell [dict get $state before]]
+    }
+} -result {{!A&!B&!RN&!Y {A=0 B=0 RN=0 Y=0}} {!A&B&!RN&!Y {A=0 B=1 RN=0 Y=0}} {A&!B&!RN&!Y {A=1 B=0 RN=0 Y=0}} {A&B&!RN&!Y {A=1 B=1 RN=0 Y=0}} {!A&!B&RN&!Y {A=0 B=0 RN=1 Y=0}} {!A&B&RN&!Y {A=0 B=1 RN=1 Y=0}} {!A&B&RN&Y {A=0 B=1 RN=1 Y=1}} {A&!B&RN&!Y {A=1 B=0 RN=1 Y=0}} {A&!B&RN&Y {A=1 B=0 RN=1 Y=1}} {A&B&RN&Y {A=1 B=1 RN=1 Y=1}}}
+
+test char-9.4 {c2rn_1 without its leakage entry for A and B high in reset fails} -setup {
+    set saved $cells::table
+    dict set cells::table c2rn_1 leakage [lsearch -all -inline -not -exact \
+        [dict get $cells::table c2rn_1 leakage] A&B&!RN&!Y]
+} -body {
+    set cell [char::cell c2rn_1]
+    char::leakage_states $cell [char::explore $cell]
+} -cleanup {
+    set cells::table $saved
+} -returnCodes error -result {c2rn_1: the reachable state A=1 B=1 RN=0 Y=0 has no leakage entry}
+
+test char-9.5 {one leakage entry for the whole reset fails} -setup {
+    set saved $cells::table
+    dict set cells::table c2rn_1 leakage [concat {!RN} [lrange [dict get $cells::table c2rn_1 leakage] 4 end]]
+} -body {
+    set cell [char::cell c2rn_1]
+    char::leakage_states $cell [char::explore $cell]
+} -cleanup {
+    set cells::table $saved
+} -returnCodes error -result {c2rn_1: the leakage state '!RN' matches 4 reachable states, not one}
+
+# c2rn_1 on the 2 x 2 grid with made-up measures. At grid point p
+# (2 i + j) every delay is 10 + p ps, and RN to Y fall adds 1, 2 and 3 ps
+# for its three side states in the order of char::sides, and 5 ps more
+# for the side named slowest at p. Each side's transition (20, 30 or
+# 40 ps by the same order) shows which side the table kept.
+proc c2rn_results {slowest} {
+    set cell [char::cell c2rn_1]
+    lassign [char::deck $cell $::corner $::slews $::loads c2rn_1.spice {A B RN Y VPWR VGND}] text plan
+    set order {}
+    set fall [lsearch -exact [lmap arc [dict get $cell arcs] {char::arc_name $arc}] {RN->Y fall}]
+    foreach side [char::sides $cell [char::explore $cell] [lindex [dict get $cell arcs] $fall]] {
+        lappend order [char::show $cell [dict get $side before]]
+    }
+    set measured {}
+    dict for {tag entry} $plan {
+        set values {charge -1e-15 charge.window 1e-9 standing -1e-12
+                    input_charge 3e-15 input_charge.window 1e-9 input_standing 0}
+        switch -- [dict get $entry kind] {
+            arc {
+                set y [dict get $entry move after Y]
+                set point [expr {2 * [dict get $entry i] + [dict get $entry j]}]
+                set delay [expr {(10 + $point) * 1e-12}]
+                set transition 2e-11
+                if {[dict get $entry arc] == $fall} {
+                    set side [lsearch -exact $order [char::show $cell [dict get $entry move before]]]
+                    set delay [expr {$delay + ($side + 1) * 1e-12}]
+                    if {[lindex $slowest $point] == $side} {
+                        set delay [expr {$delay + 5e-12}]
+                    }
+                    set transition [expr {(2 + $side) * 1e-11}]
+                }
+                dict set values delay $delay
+                dict set values transition $transition
+            }
+            pin {
+                set y [dict get $entry move after Y]
+            }
+            leak {
+                set y [dict get $entry state before Y]
+            }
+        }
+        dict set values final_y [expr {1.8 * $y}]
+        dict set measured $tag $values
+    }
+    set data [char::results $cell $::corner $plan $measured $::slews $::loads]
+    set arc [lindex [dict get $data arcs] $fall]
+    return [list [dict get $arc delay] [dict get $arc transition]]
+}
+
+# Sides 0, 1, 2, 2 slowest: 15+1, 16+2, 17+3 and 18+3 ps.
+test char-9.6 {RN to Y fall keeps the slowest of three side states, later sides slower} -body {
+    c2rn_results {0 1 2 2}
+} -result {{{0.016 0.018} {0.02 0.021}} {{0.02 0.03} {0.04 0.04}}}
+
+# Sides 2, 1, 0, 0 slowest: 15+3, 16+2, 17+1 and 18+1 ps.
+test char-9.7 {RN to Y fall keeps the slowest of three side states, earlier sides slower} -body {
+    c2rn_results {2 1 0 0}
+} -result {{{0.018 0.018} {0.018 0.019}} {{0.04 0.03} {0.02 0.02}}}
+
+test char-9.8 {char.tcl's command line} -body {
+    lmap words {
+        {c2rn_1 tt_025C_1v80}
+        {c2rn_1 tt_025C_1v80 -netlist c2rn_1.spice -build build/probe}
+        {c2rn_1}
+        {c2rn_1 tt_025C_1v80 -netlist}
+        {c2rn_1 tt_025C_1v80 -netlist a.spice -netlist b.spice}
+        {c2rn_1 tt_025C_1v80 -nokit a.spice}
+        {c2rn_1 tt_025C_1v80 -netlist {}}
+    } {
+        list [catch {char::arguments $words} result] $result
+    }
+} -result {{0 {c2rn_1 tt_025C_1v80 {}}} {0 {c2rn_1 tt_025C_1v80 {-netlist c2rn_1.spice -build build/probe}}} {1 {usage: char/char.tcl CELL CORNER ?-build FOLDER? ?-netlist FILE?}} {1 {usage: char/char.tcl CELL CORNER ?-build FOLDER? ?-netlist FILE?}} {1 {usage: char/char.tcl CELL CORNER ?-build FOLDER? ?-netlist FILE?}} {1 {usage: char/char.tcl CELL CORNER ?-build FOLDER? ?-netlist FILE?}} {1 {usage: char/char.tcl CELL CORNER ?-build FOLDER? ?-netlist FILE?}}}
+
+test char-9.9 {char.tcl with a missing netlist fails before ngspice} -body {
+    set build [file join $scratch missing_netlist]
+    set missing [file join $scratch none.spice]
+    set result [run_script c2rn_1 $corner -build $build -netlist $missing]
+    list $result [file exists [file join $build run $corner c2rn_1 c2rn_1.sp]]
+} -result [list "1\nchar.tcl: c2rn_1 tt_025C_1v80: no netlist [file join $scratch none.spice]" 0]
+
+test char-9.10 {char.tcl with a bad option gives its usage} -body {
+    run_script c2rn_1 $corner -netlist
+} -result "2\nusage: char/char.tcl CELL CORNER ?-build FOLDER? ?-netlist FILE?"
+
+test char-9.11 {the provisional c2rn_1 netlist is wired by its own port order} -body {
+    set build [file join $scratch c2rn_1_deck]
+    set failed [catch {char::characterise c2rn_1 $corner -build $build -runner write_nothing \
+        -slews $slews -loads $loads -netlist [file join $cases c2rn_1_provisional.spice]} message]
+    set deck [file join $build run $corner c2rn_1 c2rn_1.sp]
+    list $failed [string match "*no ngspice output*" $message] \
+        [lsearch -inline -regexp [split [slurp $deck] \n] {^xdut }]
+} -result {1 1 {xdut a b rn y vpwr vgnd c2rn_1}}
+
+# ----------------------------------------------------------------------
 # runs at a time
 # ----------------------------------------------------------------------
 source [file join $root char run.tcl]
@@ -638,6 +787,13 @@ proc most_running {args} {
     }
 }
 
+# Stands in for extraction, which a cell drawn after its table entry
+# cannot pass yet, and notes each cell asked for.
+proc noted_netlist {cell} {
+    lappend ::asked [dict get $cell name]
+    return [file join $::scratch [dict get $cell name].spice]
+}
+
 # Runs the whole queue at tt with a stand-in for char.tcl that prints
 # its cell and corner. Returns main's code, the most runs at a time and
 # the runs started.
@@ -652,9 +808,14 @@ proc stub_queue {jobs} {
     set run::failed {}
     set run::times {}
     set ::most 0
+    set ::asked {}
+    rename char::netlist char::netlist_saved
+    interp alias {} char::netlist {} noted_netlist
     trace add variable run::running write most_running
     set failed [catch {with_jobs $jobs {run::main tt_025C_1v80}} result]
     trace remove variable run::running write most_running
+    interp alias {} char::netlist {}
+    rename char::netlist_saved char::netlist
     set run::script $saved
     if {$failed} {
         return [list error $result $::most]
@@ -691,6 +852,11 @@ test char-7.6 {JOBS=3 runs the cells three at a time} -body {
 test char-7.7 {a garbled JOBS stops the run before any cell starts} -body {
     stub_queue x
 } -result {error {JOBS is 'x', where a whole number of runs at a time, 1 or more, is needed} 0}
+
+test char-7.8 {every cell of the table is extracted once before the runs} -body {
+    stub_queue 3
+    list [lsort $::asked] [llength $::asked]
+} -result [list [lsort [dict keys $cells::table]] [dict size $cells::table]]
 
 # ----------------------------------------------------------------------
 # kit cells

@@ -9,6 +9,7 @@ set root      [file dirname [file dirname [file normalize [info script]]]]
 set writer    [file join $root char liberty.tcl]
 set modeller  [file join $root char verilog.tcl]
 set data      [file join $root tests cases lib_char tt_025C_1v80]
+set stand_in  [file join $root tests cases]
 set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set scratch   [file join $temporary throughfifo-liberty-[pid]-[clock clicks]]
 
@@ -17,16 +18,27 @@ source $modeller
 # ----------------------------------------------------------------------
 # helpers
 # ----------------------------------------------------------------------
-# A copy of the hand-made data and of the committed LEF for one case.
+# A copy of the hand-made data, of the committed LEF and of the cells'
+# functional models for one case. c2rn_1 takes the stand-in LEF and
+# model from tests/cases, even once its own are committed, so that the
+# expected areas and paths stay fixed.
 proc inputs {case} {
     set folder [file join $::scratch $case]
-    file mkdir $folder/data $folder/lef
+    file mkdir $folder/data $folder/lef $folder/models
     foreach path [glob -directory $::data *.tcl] {
         file copy $path $folder/data
     }
     foreach path [glob -directory [file join $::root lef] *.lef] {
         file copy $path $folder/lef
     }
+    file copy -force [file join $::stand_in lef_c2rn_1 c2rn_1.lef] $folder/lef
+    foreach path [glob -directory [file join $::root cells] */*.v] {
+        set cell [file rootname [file tail $path]]
+        file mkdir $folder/models/$cell
+        file copy $path $folder/models/$cell
+    }
+    file mkdir $folder/models/c2rn_1
+    file copy -force [file join $::stand_in models c2rn_1 c2rn_1.v] $folder/models/c2rn_1
     return $folder
 }
 
@@ -179,7 +191,7 @@ test liberty-1.3 {areas come from the LEF SIZE} -body {
         lappend areas $cell $area
     }
     return $areas
-} -result {c2_1 15.9840000000 fill_1 1.5984000000 fill_2 3.1968000000 fill_4 6.3936000000 fill_8 12.7872000000 inv_1 4.7952000000 tap 1.5984000000}
+} -result {c2_1 15.9840000000 c2rn_1 19.1808000000 fill_1 1.5984000000 fill_2 3.1968000000 fill_4 6.3936000000 fill_8 12.7872000000 inv_1 4.7952000000 tap 1.5984000000}
 
 test liberty-1.4 {c2_1 holds its state in a statetable} -body {
     set folder [inputs 1.4]
@@ -218,12 +230,12 @@ test liberty-1.7 {inv_1 transition tables are the data's, not the delays} -body 
     }
 } -result {0.1080000000 0.1140000000 0.0740000000 0.0808000000}
 
-test liberty-1.8 {every table of c2_1 and inv_1 is the data's own} -body {
+test liberty-1.8 {every table of c2_1, c2rn_1 and inv_1 is the data's own} -body {
     set folder [inputs 1.8]
     write_liberty $folder
     set text [read_file $folder/out.lib]
     set wrong {}
-    foreach cell {c2_1 inv_1} {
+    foreach cell {c2_1 c2rn_1 inv_1} {
         foreach arc [dict get [read_file $folder/data/$cell.tcl] arcs] {
             set edge [dict get $arc edge]
             foreach {group kind key} [list timing cell_$edge delay timing ${edge}_transition transition \
@@ -258,14 +270,15 @@ test liberty-1.10 {input capacitance is the data's, fall above rise} -body {
 } -result {0.0015000000 0.0019000000}
 
 # c2_1 states sum to 0.031 + 0.052 + 0.041 + 0.039 + 0.044 + 0.036 =
-# 0.243 nW, so the mean is 0.0405. inv_1 gives (0.0021 + 0.048) / 2 =
-# 0.02505. The tap's one state is its own mean and has no when.
+# 0.243 nW, so the mean is 0.0405. c2rn_1's ten states sum to 0.400 nW,
+# a mean of 0.0400. inv_1 gives (0.0021 + 0.048) / 2 = 0.02505. The
+# tap's one state is its own mean and has no when.
 test liberty-1.11 {cell leakage is the mean of the states} -body {
     set folder [inputs 1.11]
     write_liberty $folder
     set text [read_file $folder/out.lib]
-    lmap cell {c2_1 inv_1 tap} {leakage_values $text $cell}
-} -result {{0.0405000000 {!A&!B&!Y 0.0310000000 A&B&Y 0.0520000000 A&!B&Y 0.0410000000 A&!B&!Y 0.0390000000 !A&B&Y 0.0440000000 !A&B&!Y 0.0360000000}} {0.0250500000 {!A 0.0021000000 A 0.0480000000}} {0.0008000000 {}}}
+    lmap cell {c2_1 c2rn_1 inv_1 tap} {leakage_values $text $cell}
+} -result {{0.0405000000 {!A&!B&!Y 0.0310000000 A&B&Y 0.0520000000 A&!B&Y 0.0410000000 A&!B&!Y 0.0390000000 !A&B&Y 0.0440000000 !A&B&!Y 0.0360000000}} {0.0400000000 {!A&!B&!RN&!Y 0.0300000000 !A&B&!RN&!Y 0.0320000000 A&!B&!RN&!Y 0.0340000000 A&B&!RN&!Y 0.0360000000 !A&!B&RN&!Y 0.0380000000 !A&B&RN&!Y 0.0400000000 !A&B&RN&Y 0.0460000000 A&!B&RN&!Y 0.0420000000 A&!B&RN&Y 0.0480000000 A&B&RN&Y 0.0540000000}} {0.0250500000 {!A 0.0021000000 A 0.0480000000}} {0.0008000000 {}}}
 
 test liberty-1.12 {limits are the last slew and the last load} -body {
     set folder [inputs 1.12]
@@ -274,6 +287,61 @@ test liberty-1.12 {limits are the last slew and the last load} -body {
     list [regexp -inline {default_max_transition : [^;]+;} $text] \
         [lsort -unique [regexp -all -inline {max_capacitance : [^;]+;} $text]]
 } -result {{{default_max_transition : 0.6400000000;}} {{max_capacitance : 0.0320000000;}}}
+
+# ----------------------------------------------------------------------
+# c2rn_1 from the hand-made data
+# ----------------------------------------------------------------------
+proc statetable {text cell} {
+    set body [cell_body $text $cell]
+    if {![regexp {statetable \("([^"]*)", "([^"]*)"\) \{\s*table : "([^"]*)";} $body -> inputs node table]} {
+        error "$cell has no statetable"
+    }
+    set rows [lmap row [split [string map [list "\\\n" ""] $table] ,] {string trim $row}]
+    list $inputs $node $rows
+}
+
+# when, sense and tables of each timing group of a related pin
+proc timing_groups {text cell related} {
+    set found {}
+    foreach body [groups [cell_body $text $cell] timing] {
+        if {![regexp "related_pin : \"$related\";" $body]} {
+            continue
+        }
+        set when [expr {[regexp {when : "([^"]*)";} $body -> found_when] ? $found_when : ""}]
+        regexp {timing_sense : "([^"]*)";} $body -> sense
+        set tables [regexp -all -inline {\m(?:cell|rise|fall)_(?:rise|fall|transition)\M} $body]
+        lappend found [list $when $sense $tables]
+    }
+    return $found
+}
+
+test liberty-1.13 {c2rn_1 holds its state in a statetable of three inputs, RN low first} -body {
+    set folder [inputs 1.13]
+    write_liberty $folder
+    statetable [read_file $folder/out.lib] c2rn_1
+} -result {{A B RN} IQ {{- - L : - : L} {L L H : - : L} {H H H : - : H} {L H H : - : N} {H L H : - : N}}}
+
+test liberty-1.14 {RN to Y rises when A&B and falls with no condition} -body {
+    set folder [inputs 1.14]
+    write_liberty $folder
+    timing_groups [read_file $folder/out.lib] c2rn_1 RN
+} -result {{A&B positive_unate {cell_rise rise_transition}} {{} positive_unate {cell_fall fall_transition}}}
+
+test liberty-1.15 {the arcs of A and B carry RN in their conditions} -body {
+    set folder [inputs 1.15]
+    write_liberty $folder
+    set text [read_file $folder/out.lib]
+    list [timing_groups $text c2rn_1 A] [timing_groups $text c2rn_1 B]
+} -result {{{B&RN positive_unate {cell_rise rise_transition}} {!B&RN positive_unate {cell_fall fall_transition}}} {{A&RN positive_unate {cell_rise rise_transition}} {!A&RN positive_unate {cell_fall fall_transition}}}}
+
+test liberty-1.16 {RN has its own capacitance and input energy} -body {
+    set folder [inputs 1.16]
+    write_liberty $folder
+    set text [read_file $folder/out.lib]
+    set body [cell_body $text c2rn_1]
+    regexp {pin \("RN"\) \{.*?internal_power \(\) \{\s*rise_power \("scalar"\) \{\s*values \("([^"]*)"\);\s*\}\s*fall_power \("scalar"\) \{\s*values \("([^"]*)"\);} $body -> rise fall
+    list [lmap key {capacitance rise_capacitance fall_capacitance} {pin_value $text c2rn_1 RN $key}] $rise $fall
+} -result {{0.0013000000 0.0013000000 0.0012000000} 0.0004100000 0.0003300000}
 
 # ----------------------------------------------------------------------
 # data that must fail
@@ -457,7 +525,7 @@ test liberty-3.3 {a slew of the first cell that differs fails} -body {
     set folder [inputs 3.3]
     edit $folder/data/c2_1.tcl "slews \{0.01 0.02 0.04" "slews \{0.01 0.03 0.04"
     write_liberty $folder
-} -match regexp -result {^1\nliberty\.tcl: the grid of fill_1 differs from that of c2_1 \(slews \{0\.01 0\.02 [^\n]*\} against \{0\.01 0\.03 [^\n]*\}, [^\n]*\)\nnone$}
+} -match regexp -result {^1\nliberty\.tcl: the grid of c2rn_1 differs from that of c2_1 \(slews \{0\.01 0\.02 [^\n]*\} against \{0\.01 0\.03 [^\n]*\}, [^\n]*\)\nnone$}
 
 test liberty-3.4 {the grid of the cell with no arc is compared too} -body {
     set folder [inputs 3.4]
@@ -478,7 +546,7 @@ test liberty-4.1 {OpenSTA reads the Liberty with no warning} -body {
     close $channel
     set result [run [list sta -no_splash -no_init -exit $script]]
     list [lindex [split $result \n] 0] [regexp -all -line -nocase {^\[?(warning|error)} $result] \
-        [regexp -line {^CELLS 7$} $result]
+        [regexp -line {^CELLS 8$} $result]
 } -result {0 0 1}
 
 test liberty-4.2 {Yosys reads the Liberty} -body {
@@ -544,7 +612,8 @@ test liberty-5.10 {a when that names no port fails} -body {
 # ----------------------------------------------------------------------
 proc write_models {folder} {
     write_liberty $folder
-    run [list [info nameofexecutable] $::modeller -lib $folder/out.lib -output $folder/verilog]
+    run [list [info nameofexecutable] $::modeller -lib $folder/out.lib -models $folder/models \
+             -output $folder/verilog]
 }
 
 # The hand-made inv_1 tables are planes: rise 0.012 + 0.30 slew + 6.0 load
@@ -570,12 +639,12 @@ test liberty-6.2 {c2_1 paths are conditional, one edge each} -body {
 test liberty-6.3 {each model says it is generated and from where} -body {
     set folder [inputs 6.3]
     write_models $folder
-    lmap cell {inv_1 c2_1 tap} {
+    lmap cell {inv_1 c2_1 c2rn_1 tap} {
         set lines [split [read_file $folder/verilog/$cell.v] \n]
-        regexp "^// Generated by char/verilog\\.tcl from cells/$cell/$cell\\.v and the typical\n// Liberty \[^\n\]*/6\\.3/out\\.lib; do not edit\\.\$" \
+        regexp "^// Generated by char/verilog\\.tcl from \[^\n\]*/6\\.3/models/$cell/$cell\\.v and the typical\n// Liberty \[^\n\]*/6\\.3/out\\.lib; do not edit\\.\$" \
             [join [lrange $lines 0 1] \n]
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test liberty-6.4 {each model states the reference point and timescale} -body {
     set folder [inputs 6.4]
@@ -588,23 +657,23 @@ test liberty-6.4 {each model states the reference point and timescale} -body {
 test liberty-6.5 {Icarus compiles each model} -body {
     set folder [inputs 6.5]
     write_models $folder
-    lmap cell {inv_1 c2_1 tap} {
+    lmap cell {inv_1 c2_1 c2rn_1 tap} {
         run [list iverilog -g2012 -o $folder/$cell.vvp $folder/verilog/$cell.v]
     }
-} -result {0 0 0}
+} -result {0 0 0 0}
 
 # Yosys keeps specify delays as integers, so it warns once for each real
 # value and stores it as a string. No other warning may appear.
 test liberty-6.6 {Yosys reads each model with -specify} -body {
     set folder [inputs 6.6]
     write_models $folder
-    lmap cell {inv_1 c2_1 tap} {
+    lmap cell {inv_1 c2_1 c2rn_1 tap} {
         set result [run [list yosys -q -p "read_verilog -specify $folder/verilog/$cell.v"]]
         set others [lsearch -all -inline -not -regexp [lrange [split $result \n] 1 end] \
                         {Warning: Replacing floating point parameter \$specify\$\d+\.T_(RISE|FALL)_(MIN|TYP|MAX) = [\d.]+ with string\.$}]
         list [lindex [split $result \n] 0] $others
     }
-} -result {{0 {}} {0 {}} {0 {}}}
+} -result {{0 {}} {0 {}} {0 {}} {0 {}}}
 
 test liberty-6.7 {Icarus applies the delays with -gspecify} -body {
     set folder [inputs 6.8]
@@ -634,6 +703,97 @@ endmodule}
         {^(inv_1|c2_1) [1-9]}
 } -result {{inv_1 1.058 0} {c2_1 2.117 1} {inv_1 3.084 1} {c2_1 4.088 0}}
 
+# The hand-made c2rn_1 tables are planes in slew and load. Delays are
+#   A rise   0.040 + 0.30 slew + 7.0 load, 0.1207 ns at the reference
+#   A fall   0.036 + 0.25 slew + 5.2 load, 0.09755 ns
+#   B rise   0.043 + 0.32 slew + 7.2 load, 0.12668 ns
+#   B fall   0.033 + 0.22 slew + 5.0 load, 0.09098 ns
+#   RN rise  0.050 + 0.20 slew + 7.5 load, 0.1293 ns
+#   RN fall  0.080 + 0.35 slew + 6.5 load, 0.15915 ns
+# Only the RN rise path is conditional with one edge where the same pins
+# have a path with no condition, so it alone takes 0.159 for its fall.
+proc specify_lines {path} {
+    regexp -all -inline -line {^.*=> Y\) = .*;$} [read_file $path]
+}
+
+test liberty-6.8 {c2rn_1's RN rise path takes its fall from RN's path with no condition} -body {
+    set folder [inputs c2rn-6.8]
+    write_models $folder
+    specify_lines $folder/verilog/c2rn_1.v
+} -result [list \
+    {        if (B&RN)  (A => Y) = (0.121, 0.121);} \
+    {        if (!B&RN) (A => Y) = (0.098, 0.098);} \
+    {        if (A&RN)  (B => Y) = (0.127, 0.127);} \
+    {        if (!A&RN) (B => Y) = (0.091, 0.091);} \
+    {        if (A&B)   (RN => Y) = (0.129, 0.159);} \
+    {                   (RN => Y) = (0.159, 0.159);}]
+
+test liberty-6.9 {the same with the path of no condition first} -body {
+    set folder [inputs c2rn-6.9]
+    change $folder/data/c2rn_1.tcl {apply {data {
+        set arcs [dict get $data arcs]
+        dict set data arcs [concat [lrange $arcs 0 3] [list [lindex $arcs 5] [lindex $arcs 4]]]
+    }}}
+    write_models $folder
+    lrange [specify_lines $folder/verilog/c2rn_1.v] 4 end
+} -result [list \
+    {                   (RN => Y) = (0.159, 0.159);} \
+    {        if (A&B)   (RN => Y) = (0.129, 0.159);}]
+
+# The path with no condition is given a rise table in place of its fall,
+# so it has no fall to lend.
+test liberty-6.10 {a path with no condition and no fall lends nothing} -body {
+    set folder [inputs c2rn-6.10]
+    write_liberty $folder
+    edit $folder/out.lib "related_pin : \"RN\";\n                timing_sense : \"positive_unate\";\n                timing_type : \"combinational\";\n                cell_fall (" \
+                         "related_pin : \"RN\";\n                timing_sense : \"positive_unate\";\n                timing_type : \"combinational\";\n                cell_rise ("
+    set result [run [list [info nameofexecutable] $modeller -lib $folder/out.lib -models $folder/models \
+                         -output $folder/verilog c2rn_1]]
+    list [lindex [split $result \n] 0] [lrange [specify_lines $folder/verilog/c2rn_1.v] 4 end]
+} -result [list 0 [list \
+    {        if (A&B)   (RN => Y) = (0.129, 0.129);} \
+    {                   (RN => Y) = (0.159, 0.159);}]]
+
+test liberty-6.11 {the notice names the lent edge only where a path takes one} -body {
+    set folder [inputs c2rn-6.11]
+    write_models $folder
+    lmap cell {c2_1 c2rn_1} {
+        lsearch -all -inline -regexp [split [read_file $folder/verilog/$cell.v] \n] {^// (A path|delay for both|condition, that)}
+    }
+} -result [list \
+    [list {// A path whose Liberty arc has one output edge only gives that edge's} \
+          {// delay for both.}] \
+    [list {// A path whose Liberty arc has one output edge only gives that edge's} \
+          {// delay for both, or, where the same pins have a path with no} \
+          {// condition, that path's delay for the other edge.}]]
+
+test liberty-6.12 {Icarus gives RN's fall its own delay while A&B holds} -body {
+    set folder [inputs c2rn-6.12]
+    write_models $folder
+    set bench [file join $folder bench.v]
+    set channel [open $bench w]
+    puts $channel {`timescale 1ns / 1ps
+module bench;
+    reg  a = 1'b0, b = 1'b0, rn = 1'b0;
+    wire y;
+    c2rn_1 element (.A(a), .B(b), .RN(rn), .Y(y));
+    always @(y) $display("c2rn_1 %.3f %b", $realtime, y);
+    initial begin
+        #1 a = 1'b1; b = 1'b1;
+        #1 rn = 1'b1;
+        #1 rn = 1'b0;
+        #1 rn = 1'b1;
+        #1 a = 1'b0;
+        #1 rn = 1'b0;
+        #1 $finish;
+    end
+endmodule}
+    close $channel
+    run [list iverilog -g2012 -gspecify -o $folder/bench.vvp $bench $folder/verilog/c2rn_1.v]
+    lsearch -all -inline -regexp [lrange [split [run [list vvp -n $folder/bench.vvp]] \n] 1 end] \
+        {^c2rn_1 [1-9]}
+} -result {{c2rn_1 2.129 1} {c2rn_1 3.159 0} {c2rn_1 4.129 1} {c2rn_1 6.159 0}}
+
 # ----------------------------------------------------------------------
 # models that must fail
 # ----------------------------------------------------------------------
@@ -641,7 +801,7 @@ endmodule}
 # still agrees and only the model fails. At 0.059 itself it passes.
 test liberty-7.1 {a reference slew under the grid fails} -body {
     set folder [inputs 7.1]
-    foreach cell {inv_1 c2_1 tap fill_1 fill_2 fill_4 fill_8} {
+    foreach cell {inv_1 c2_1 c2rn_1 tap fill_1 fill_2 fill_4 fill_8} {
         edit $folder/data/$cell.tcl "slews \{0.01 0.02 0.04 0.08" "slews \{0.0591 0.07 0.075 0.08"
     }
     set result [write_models $folder]
@@ -650,7 +810,7 @@ test liberty-7.1 {a reference slew under the grid fails} -body {
 
 test liberty-7.2 {a grid that starts at the reference slew passes} -body {
     set folder [inputs 7.2]
-    foreach cell {inv_1 c2_1 tap fill_1 fill_2 fill_4 fill_8} {
+    foreach cell {inv_1 c2_1 c2rn_1 tap fill_1 fill_2 fill_4 fill_8} {
         edit $folder/data/$cell.tcl "slews \{0.01 0.02 0.04 0.08" "slews \{0.059 0.07 0.075 0.08"
     }
     lindex [split [write_models $folder] \n] 0
@@ -668,7 +828,7 @@ test liberty-7.3 {a missing Liberty fails and removes older models} -body {
 test liberty-7.4 {a cell with no model source fails} -body {
     set folder [inputs 7.4]
     write_liberty $folder
-    file mkdir $folder/models
+    file delete -force $folder/models/inv_1
     run [list [info nameofexecutable] $modeller -lib $folder/out.lib -models $folder/models \
              -output $folder/verilog inv_1]
 } -match regexp -result {^1\nverilog\.tcl: missing file [^\n]*/7\.4/models/inv_1/inv_1\.v$}
