@@ -21,6 +21,10 @@ set planted {
     mutation_liberty_transition_from_delay
     mutation_liberty_capacitance_swapped
     mutation_liberty_leakage_sum
+    mutation_char_slowest_two_sides
+    mutation_char_repeated_option
+    mutation_verilog_lends_to_unconditional
+    mutation_verilog_lends_repeated_edge
     mutation_runsh_forced_tt
     mutation_compare_no_removed_port
     mutation_compare_no_db_only_connection
