@@ -111,34 +111,49 @@ proc verilog::paths {library cell ports where} {
 
     # A path with one output edge cannot make the other. Where the same
     # pins also have a path with no condition, both are active together
-    # and a simulator takes the lesser delay, so the missing edge takes
-    # that path's own delay. Otherwise the one edge fills both places.
+    # and a simulator takes the lesser delay. A conditional path then
+    # takes the other path's own delay for its missing edge, and the path
+    # with no condition takes, for its missing edge, the greatest of its
+    # other edge and that edge of the conditional paths, so that it
+    # never undercuts them. Otherwise the one edge fills both places.
     set open {}
+    set guarded {}
     foreach path $found {
         lassign $path guard related output edges
+        set key [list $related $output]
         if {$guard eq ""} {
-            dict set open [list $related $output] $edges
+            dict set open $key $edges
+            continue
+        }
+        dict for {edge value} $edges {
+            if {![dict exists $guarded $key $edge] || $value > [dict get $guarded $key $edge]} {
+                dict set guarded $key $edge $value
+            }
         }
     }
     set paths {}
     foreach path $found {
         lassign $path guard related output edges
+        set key [list $related $output]
         set single [expr {[dict size $edges] == 1}]
-        set borrowed 0
+        set lent 0
         foreach {edge other} {rise fall fall rise} {
             if {[dict exists $edges $edge]} {
                 continue
             }
-            set key [list $related $output]
+            set value [dict get $edges $other]
             if {$guard ne "" && [dict exists $open $key $edge]} {
-                dict set edges $edge [dict get $open $key $edge]
-                set borrowed 1
-            } else {
-                dict set edges $edge [dict get $edges $other]
+                set value [dict get $open $key $edge]
+                set lent 1
+            } elseif {$guard eq "" && [dict exists $guarded $key $edge]
+                      && [dict get $guarded $key $edge] > $value} {
+                set value [dict get $guarded $key $edge]
+                set lent 1
             }
+            dict set edges $edge $value
         }
         lappend paths [list $guard "($related => $output)" \
-                           "([dict get $edges rise], [dict get $edges fall])" $single $borrowed]
+                           "([dict get $edges rise], [dict get $edges fall])" $single $lent]
     }
     return $paths
 }
@@ -216,8 +231,10 @@ proc verilog::model {library cell_name source library_path} {
     if {[lsearch -index 4 $paths 1] >= 0} {
         set notice [lrange $notice 0 end-1]
         lappend notice \
-            "// delay for both, or, where the same pins have a path with no" \
-            "// condition, that path's delay for the other edge."
+            "// delay for both. Where the same pins also have a path with no" \
+            "// condition, a conditional path takes that path's delay for its" \
+            "// other edge, and the path with no condition takes the greater of" \
+            "// its own and the conditional paths' delays for its other edge."
     }
     if {!$timed} {
         lappend notice "// $cell_name has no timing arc, so the model has no specify block."

@@ -754,18 +754,36 @@ test liberty-6.10 {a path with no condition and no fall lends nothing} -body {
     {        if (A&B)   (RN => Y) = (0.129, 0.129);} \
     {                   (RN => Y) = (0.159, 0.159);}]]
 
+# RN's rise is made 0.1 ns slower everywhere, 0.2293 ns at the
+# reference, so that it is greater than RN's fall of 0.159.
+test liberty-6.13 {the path with no condition takes a conditional rise greater than its fall} -body {
+    set folder [inputs c2rn-6.13]
+    change $folder/data/c2rn_1.tcl {apply {data {
+        set arcs [dict get $data arcs]
+        set arc [lindex $arcs 4]
+        dict set arc delay [lmap row [dict get $arc delay] {lmap value $row {expr {$value + 0.1}}}]
+        dict set data arcs [lreplace $arcs 4 4 $arc]
+    }}}
+    write_models $folder
+    lrange [specify_lines $folder/verilog/c2rn_1.v] 4 end
+} -result [list \
+    {        if (A&B)   (RN => Y) = (0.229, 0.159);} \
+    {                   (RN => Y) = (0.229, 0.159);}]
+
 test liberty-6.11 {the notice names the lent edge only where a path takes one} -body {
     set folder [inputs c2rn-6.11]
     write_models $folder
     lmap cell {c2_1 c2rn_1} {
-        lsearch -all -inline -regexp [split [read_file $folder/verilog/$cell.v] \n] {^// (A path|delay for both|condition, that)}
+        lsearch -all -inline -regexp [split [read_file $folder/verilog/$cell.v] \n] {^// (A path|delay for both|condition, a|other edge, and|its own and)}
     }
 } -result [list \
     [list {// A path whose Liberty arc has one output edge only gives that edge's} \
           {// delay for both.}] \
     [list {// A path whose Liberty arc has one output edge only gives that edge's} \
-          {// delay for both, or, where the same pins have a path with no} \
-          {// condition, that path's delay for the other edge.}]]
+          {// delay for both. Where the same pins also have a path with no} \
+          {// condition, a conditional path takes that path's delay for its} \
+          {// other edge, and the path with no condition takes the greater of} \
+          {// its own and the conditional paths' delays for its other edge.}]]
 
 test liberty-6.12 {Icarus gives RN's fall its own delay while A&B holds} -body {
     set folder [inputs c2rn-6.12]
