@@ -770,6 +770,47 @@ test liberty-6.13 {the path with no condition takes a conditional rise greater t
     {        if (A&B)   (RN => Y) = (0.229, 0.159);} \
     {                   (RN => Y) = (0.229, 0.159);}]
 
+# A's rise is made 0.1 ns slower, 0.2207 ns at the reference. In the
+# Liberty the A fall group when !B&RN is turned into a rise, 0.098 ns,
+# and RN's path with no condition into one of A, with its fall of 0.159,
+# so that A has two conditional rises and a path with no condition.
+proc two_rises {case swapped} {
+    set folder [inputs $case]
+    change $folder/data/c2rn_1.tcl [list apply {{swapped data} {
+        set arcs [dict get $data arcs]
+        set arc [lindex $arcs 0]
+        dict set arc delay [lmap row [dict get $arc delay] {lmap value $row {expr {$value + 0.1}}}]
+        set arcs [lreplace $arcs 0 0 $arc]
+        if {$swapped} {
+            set arcs [concat [list [lindex $arcs 1] [lindex $arcs 0]] [lrange $arcs 2 end]]
+        }
+        dict set data arcs $arcs
+    }} $swapped]
+    write_liberty $folder
+    set tail "timing_sense : \"positive_unate\";\n                timing_type : \"combinational\";\n                "
+    edit $folder/out.lib "when : \"!B&RN\";\n                sdf_cond : \"!B&RN\";\n                cell_fall (" \
+                         "when : \"!B&RN\";\n                sdf_cond : \"!B&RN\";\n                cell_rise ("
+    edit $folder/out.lib "related_pin : \"RN\";\n                ${tail}cell_fall (" \
+                         "related_pin : \"A\";\n                ${tail}cell_fall ("
+    set result [run [list [info nameofexecutable] $::modeller -lib $folder/out.lib -models $folder/models \
+                         -output $folder/verilog c2rn_1]]
+    list [lindex [split $result \n] 0] [lsearch -all -inline [specify_lines $folder/verilog/c2rn_1.v] {*(A => Y)*}]
+}
+
+test liberty-6.14 {the path with no condition takes the greatest of two conditional rises, greater first} -body {
+    two_rises c2rn-6.14 0
+} -result [list 0 [list \
+    {        if (B&RN)  (A => Y) = (0.221, 0.159);} \
+    {        if (!B&RN) (A => Y) = (0.098, 0.159);} \
+    {                   (A => Y) = (0.221, 0.159);}]]
+
+test liberty-6.15 {the path with no condition takes the greatest of two conditional rises, greater last} -body {
+    two_rises c2rn-6.15 1
+} -result [list 0 [list \
+    {        if (!B&RN) (A => Y) = (0.098, 0.159);} \
+    {        if (B&RN)  (A => Y) = (0.221, 0.159);} \
+    {                   (A => Y) = (0.221, 0.159);}]]
+
 test liberty-6.11 {the notice names the lent edge only where a path takes one} -body {
     set folder [inputs c2rn-6.11]
     write_models $folder
