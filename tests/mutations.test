@@ -25,6 +25,8 @@ set planted {
     mutation_char_repeated_option
     mutation_verilog_lends_to_unconditional
     mutation_verilog_lends_repeated_edge
+    mutation_verilog_unconditional_least
+    mutation_verilog_first_conditional
     mutation_runsh_forced_tt
     mutation_compare_no_removed_port
     mutation_compare_no_db_only_connection
