@@ -3,22 +3,28 @@
 // ======================================================================
 
 module muller_pipeline (
+    input  wire reset_n,
     input  wire left_req,
     output wire left_ack,
     output wire right_req,
-    input  wire right_ack
+    input  wire right_ack_a,
+    input  wire right_ack_b
 );
 
     wire ack_n0, ack_n1, ack_n2, ack_n3;
     wire stage1_req, stage2_req, stage3_req;
     wire delay1_mid, delay2_mid, delay3_mid;
     wire state1, state2;
+    wire right_ack;
 
-    // stage controllers
-    c2_1 stage0 (.A(left_req),   .B(ack_n0), .Y(left_ack));
-    c2_1 stage1 (.A(stage1_req), .B(ack_n1), .Y(state1));
-    c2_1 stage2 (.A(stage2_req), .B(ack_n2), .Y(state2));
-    c2_1 stage3 (.A(stage3_req), .B(ack_n3), .Y(right_req));
+    // stage controllers, emptied by reset_n
+    c2rn_1 stage0 (.A(left_req),   .B(ack_n0), .RN(reset_n), .Y(left_ack));
+    c2rn_1 stage1 (.A(stage1_req), .B(ack_n1), .RN(reset_n), .Y(state1));
+    c2rn_1 stage2 (.A(stage2_req), .B(ack_n2), .RN(reset_n), .Y(state2));
+    c2rn_1 stage3 (.A(stage3_req), .B(ack_n3), .RN(reset_n), .Y(right_req));
+
+    // right_req forks to two readers, whose acknowledges are joined
+    c2_1 ack_join (.A(right_ack_a), .B(right_ack_b), .Y(right_ack));
 
     // acknowledge inverters
     inv_1 ack_inv0 (.A(state1),    .Y(ack_n0));

@@ -11,9 +11,12 @@ muller_pipeline routed block
 
 muller_pipeline is a four-stage Muller pipeline built from the library's
 drawn cells and placed and routed by OpenROAD-flow-scripts on the
-library's own platform. Each stage is a c2_1 whose inputs are the request
-from the left and the acknowledge from the right, inverted by an inv_1,
-and a pair of inv_1 delays each request between stages. Its purpose is
+library's own platform. Each stage is a c2rn_1 whose inputs are the
+request from the left and the acknowledge from the right, inverted by an
+inv_1, and a pair of inv_1 delays each request between stages. The
+stages share the input reset_n, so the pipeline powers up empty while
+reset_n is low. The output request forks to two readers, and a c2_1
+joins their acknowledges (right_ack_a and right_ack_b). Its purpose is
 to show that the row cells abut, tap, fill and route in a real block,
 and it is the block that signoff's check routed judges.
 

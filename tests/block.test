@@ -109,7 +109,7 @@ proc database {case commands} {
 # ----------------------------------------------------------------------
 test block-1.1 {the final database matches the source netlist} -body {
     compare [need_final] $netlist
-} -match regexp -result {^0\ncompare: 14 instances, 32 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
+} -match regexp -result {^0\ncompare: 15 instances, 39 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
 
 # ----------------------------------------------------------------------
 # netlist faults
@@ -133,8 +133,8 @@ foreach {case title patch pattern} $cases {
 
 set cases {
     2.5  "a port only in the netlist"
-         "    input  wire right_ack\n);"
-         "    input  wire right_ack,\n    input  wire spare_in\n);"
+         "    input  wire right_ack_b\n);"
+         "    input  wire right_ack_b,\n    input  wire spare_in\n);"
          {removed port spare_in}
     2.6  "a connection only in the database"
          ".A(left_ack),   .Y(delay1_mid)"
@@ -167,8 +167,8 @@ set cases {
          {[[$block findInst delay3_b] findITerm Y] disconnect}
          {changed connection delay3_b/Y: stage3_req in the netlist, no net in the database}
     3.6  "a port removed by the flow"
-         {odb::dbBTerm_destroy [$block findBTerm right_ack]}
-         {removed port right_ack}
+         {odb::dbBTerm_destroy [$block findBTerm right_ack_b]}
+         {removed port right_ack_b}
     3.7  "a port added by the flow"
          {odb::dbBTerm_create [$block findNet state1] spare_out}
          {added port spare_out}
@@ -182,7 +182,7 @@ foreach {case title commands pattern} $cases {
 
 test block-3.5 {an added tap is an expected extra} -body {
     compare [database 3.5 {add_instance spare_tap tap}] $netlist
-} -match regexp -result {^0\ncompare: 14 instances, 32 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
+} -match regexp -result {^0\ncompare: 15 instances, 39 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
 
 # ----------------------------------------------------------------------
 # missing or garbled input
@@ -201,8 +201,8 @@ test block-4.3 {a database that is not one fails} -body {
 
 set cases {
     4.4  "a positional connection"
-         "c2_1 stage0 (.A(left_req),   .B(ack_n0), .Y(left_ack));"
-         "c2_1 stage0 (left_req, ack_n0, left_ack);"
+         "c2rn_1 stage0 (.A(left_req),   .B(ack_n0), .RN(reset_n), .Y(left_ack));"
+         "c2rn_1 stage0 (left_req, ack_n0, reset_n, left_ack);"
          {cannot parse connection 'left_req'}
     4.5  "a module without endmodule"
          "endmodule"
@@ -213,12 +213,12 @@ set cases {
          "module muller_stages ("
          {[^\n]*: no module muller_pipeline, the database's top}
     4.7  "an assign statement"
-         "    // stage controllers"
+         "    // stage controllers, emptied by reset_n"
          "    assign state1 = left_req;"
          {[^\n]*: cannot parse statement}
     4.8  "a pin connected twice"
-         ".B(ack_n0), .Y(left_ack)"
-         ".B(ack_n0), .B(ack_n1), .Y(left_ack)"
+         ".B(ack_n0), .RN(reset_n), .Y(left_ack)"
+         ".B(ack_n0), .B(ack_n1), .RN(reset_n), .Y(left_ack)"
          {[^\n]*: pin B connected twice}
 }
 
