@@ -36,6 +36,8 @@ namespace eval compare {
     # Users build a C-element from maj3_1 with X fed back to B or to C.
     # Each wiring loads X with its fed-back pin on top of the reference
     # load, and leaves out the arcs of that pin, which only follows X.
+    # A held pin stays high through the cycle, so its own energy is left
+    # out of the cycle's sum.
     variable pairs {
         inv_1 {
             ours {cell inv_1 output Y
@@ -49,6 +51,14 @@ namespace eval compare {
             ours {cell c2_1 output Y
                   rise {{A B {}} {B A {}}}
                   fall {{A !B {}} {B !A {}}}}
+            kit  {cell sky130_fd_sc_hs__maj3_1 output X
+                  rise {{A !B&C B} {C A&!B B} {A B&!C C} {B A&!C C}}
+                  fall {{A B&!C B} {C !A&B B} {A !B&C C} {B !A&C C}}}
+        }
+        c2rn_1 {
+            ours {cell c2rn_1 output Y held {RN}
+                  rise {{A B&RN {}} {B A&RN {}}}
+                  fall {{A !B&RN {}} {B !A&RN {}}}}
             kit  {cell sky130_fd_sc_hs__maj3_1 output X
                   rise {{A !B&C B} {C A&!B B} {A B&!C C} {B A&!C C}}
                   fall {{A B&!C B} {C !A&B B} {A !B&C C} {B !A&C C}}}
@@ -417,6 +427,12 @@ proc compare::cycle {library path spec figures convention vdd} {
     }
     set where "$name cycle:"
     set shares [dict get $conventions $convention]
+    set held [expr {[dict exists $spec held] ? [dict get $spec held] : {}}]
+    foreach pin $held {
+        if {$pin ni [inputs $cell]} {
+            fail "$where the held pin $pin is no input of $name"
+        }
+    }
 
     set wirings {}
     foreach tried [dict get $figures rise tried] {
@@ -445,7 +461,7 @@ proc compare::cycle {library path spec figures convention vdd} {
         set energy [expr {[dict get $arcs rise energy] + [dict get $arcs fall energy]
                           + ([dict get $shares rise] + [dict get $shares fall]) * $switched}]
         foreach pin [inputs $cell] {
-            if {$pin ni [list $last $fed_back]} {
+            if {$pin ni [concat [list $last $fed_back] $held]} {
                 foreach edge {rise fall} {
                     set energy [expr {$energy + [pin_energy $library $cell $pin $edge $slew $where]}]
                 }
@@ -754,6 +770,14 @@ proc compare::page {pair ours kit ours_path kit_path vdd levels} {
          load in the tables it reads."
     lappend notes {*}[cycle_note [list $ours_name $ours [dict get $ours cycle] \
                                        $kit_name $kit [dict get $kit cycle]]]
+    foreach side {ours kit} {
+        set spec [dict get $pairs $pair $side]
+        if {[dict exists $spec held] && [llength [dict get $spec held]]} {
+            lappend notes "[dict get $spec cell] holds [join [dict get $spec held] { and }]\
+                high through the cycle, so the energy of that pin is left out of\
+                its sum."
+        }
+    }
 
     foreach note $notes {
         lappend lines [wrap [regsub -all {\s+} $note " "]] ""

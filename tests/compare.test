@@ -106,7 +106,7 @@ set hand {
     sky130_fd_sc_hs__maj3_1 {rise 170.086 fall 224.245}
 }
 
-set ours_library [libread::read_liberty $ours_lib {inv_1 c2_1}]
+set ours_library [libread::read_liberty $ours_lib {inv_1 c2_1 c2rn_1}]
 set kit_library  [libread::read_liberty $kit_lib {sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__maj3_1}]
 set figures {}
 dict for {pair spec} $compare::pairs {
@@ -162,8 +162,9 @@ test compare-1.6 {the committed pages are what the script writes now} -body {
     set result [run [list [info nameofexecutable] $script -output $folder]]
     list [lindex [split $result \n] 0] \
         [string equal [slurp $folder/inv_1_timing.rst] [slurp [file join $root doc cells inv_1_timing.rst]]] \
-        [string equal [slurp $folder/c2_1_timing.rst] [slurp [file join $root doc cells c2_1_timing.rst]]]
-} -result {0 1 1}
+        [string equal [slurp $folder/c2_1_timing.rst] [slurp [file join $root doc cells c2_1_timing.rst]]] \
+        [string equal [slurp $folder/c2rn_1_timing.rst] [slurp [file join $root doc cells c2rn_1_timing.rst]]]
+} -result {0 1 1 1}
 
 # Our c2_1 at the reference point, on the grid, with its A arcs and the
 # scalar energies of B:
@@ -176,6 +177,23 @@ test compare-1.7 {our c2_1 cycle energy is the hand sum to 0.01 fJ} -body {
     set cycle [compare::cycle $ours_library $ours_lib [dict get $compare::pairs c2_1 ours] $c2 whole 1.8]
     list [expr {abs(1e3 * [dict get $cycle energy] - 107.5899) <= 0.01}] [dict get $cycle fed_back]
 } -result {1 {}}
+
+# Our c2rn_1 in the same way, RN held high, so that RN's own energy
+# (-0.0037668 and 0.0037464 pJ, 0.02 fJ together) stays out:
+#   A rise when B&RN   0.0312764 pJ    B rise   -0.0104414 pJ
+#   A fall when !B&RN  0.0417245 pJ    B fall    0.0122770 pJ
+#   0.0312764 + 0.0417245 - 0.0104414 + 0.0122770 + 0.02916 = 0.1039965 pJ
+test compare-1.8 {our c2rn_1 cycle energy is the hand sum to 0.01 fJ, RN left out} -body {
+    set c2rn [dict get $figures c2rn_1]
+    set cycle [compare::cycle $ours_library $ours_lib [dict get $compare::pairs c2rn_1 ours] $c2rn whole 1.8]
+    list [expr {abs(1e3 * [dict get $cycle energy] - 103.9965) <= 0.01}] [dict get $cycle fed_back]
+} -result {1 {}}
+
+test compare-1.9 {a held pin that is no input of the cell fails} -body {
+    set spec [dict get $compare::pairs c2rn_1 ours]
+    dict set spec held {RN SET}
+    compare::cycle $ours_library $ours_lib $spec [dict get $figures c2rn_1] whole 1.8
+} -returnCodes error -result {c2rn_1 cycle: the held pin SET is no input of c2rn_1}
 
 # ----------------------------------------------------------------------
 # slowest arc and the fed-back pin

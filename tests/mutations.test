@@ -30,6 +30,7 @@ set planted {
     mutation_runsh_forced_tt
     mutation_compare_no_removed_port
     mutation_compare_no_db_only_connection
+    mutation_compare_held_counted
     mutation_template_direction
     mutation_template_direction_unread
     mutation_template_followpins_pitch
