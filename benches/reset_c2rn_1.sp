@@ -21,6 +21,7 @@ vrn  rn 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 * twelve changes between the four pairs once (00 01 00 10 00 11 01 10
 * 01 11 10 11), begun at the start's own pair. The names give the state
 * of Y and the pair AB held when RN falls.
+
 * high 11: 11, then 01 10 01 11 10 11 00 01 00 10 00 11
 va_high_11  a_high_11  0 pwl(0 {vdd}
 +  8.05n {vdd}   8.15n 0
@@ -161,9 +162,9 @@ vb_low_01   b_low_01   0 pwl(0 0
 * cells
 * ----------------------------------------------------------------------
 * Every start drives the lightest and the heaviest load of the Liberty
-* tables. The heavy load sets the reset time, because Y then falls
-* slowly and the NMOS keeper, gated by Y, fights MPR for longer. The
-* light load shows the glitches of the moves best.
+* tables. The heavy load sets the reset time, because Y falls slowly
+* there and keeps the NMOS keeper on against MPR for longer. The light
+* load shows the glitches of the moves best.
 XDUT_HIGH_11_LIGHT  a_high_11  b_high_11  rn  y_high_11_light  vpwr 0 c2rn_1
 XDUT_HIGH_11_HEAVY  a_high_11  b_high_11  rn  y_high_11_heavy  vpwr 0 c2rn_1
 XDUT_HIGH_10_LIGHT  a_high_10  b_high_10  rn  y_high_10_light  vpwr 0 c2rn_1

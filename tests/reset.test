@@ -5,12 +5,12 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root      [file dirname [file dirname [file normalize [info script]]]]
-set cases     [file join $root tests cases reset]
-set bench_run [file join $root benches run.sh]
+set root       [file dirname [file dirname [file normalize [info script]]]]
+set cases      [file join $root tests cases reset]
+set bench_run  [file join $root benches run.sh]
 set reset_deck [file join $root benches reset_c2rn_1.sp]
-set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-set scratch   [file join $temporary throughfifo-reset-[pid]-[clock clicks]]
+set temporary  [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch    [file join $temporary throughfifo-reset-[pid]-[clock clicks]]
 file mkdir $scratch
 set ::env(BENCH_RUNS) [file join $scratch runs]
 
@@ -48,14 +48,15 @@ proc mpr_width {name width} {
     return [variant $name {^(XMPR X RN VPWR VPWR sky130_fd_pr__pfet_01v8 L=0\.15) W=0\.92 } "\\1 W=$width "]
 }
 
-# A deck as signoff would run it at sf_n40C_1v60: the title line, then
-# models, temperature, supply and cells, then the rest of the deck.
-proc wrap {name deck netlist} {
+# A deck as signoff would run it, at sf_n40C_1v60 unless told: the
+# title line, then models, temperature, supply and cells, then the rest
+# of the deck.
+proc wrap {name deck netlist {process sf} {temperature -40} {supply 1.6}} {
     set lines [split [slurp $deck] \n]
     set text  "[lindex $lines 0]\n"
-    append text ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice sf\n"
-    append text ".temp -40\n"
-    append text ".param vdd = 1.6\n"
+    append text ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process\n"
+    append text ".temp $temperature\n"
+    append text ".param vdd = $supply\n"
     append text ".include $netlist\n"
     append text [join [lrange $lines 1 end] \n]
     return [spit [file join $::scratch $name.sp] $text]
@@ -109,10 +110,15 @@ set mpr_0p485   [mpr_width mpr_0p485 0.485]
 set mpr_0p487   [mpr_width mpr_0p487 0.487]
 set stuck_reset [variant stuck_reset {^(XMNR nr|XMPR X) RN } "\\1 VGND " 2]
 
-set run_drawn [start [wrap reset_drawn $reset_deck $provisional]]
-set run_0p42  [start [wrap reset_mpr_0p42 $reset_deck $mpr_0p42]]
-set run_drawn [finish $run_drawn]
-set run_0p42  [finish $run_0p42]
+set run_0p92    [start [wrap reset_mpr_0p92 $reset_deck $provisional]]
+set run_0p42    [start [wrap reset_mpr_0p42 $reset_deck $mpr_0p42]]
+set run_0p92    [finish $run_0p92]
+set run_0p42    [finish $run_0p42]
+
+set run_typical [start [wrap reset_typical $reset_deck $provisional tt 25 1.8]]
+set run_stuck   [start [wrap reset_stuck $reset_deck $stuck_reset]]
+set run_typical [finish $run_typical]
+set run_stuck   [finish $run_stuck]
 
 # ----------------------------------------------------------------------
 # deck
@@ -158,7 +164,7 @@ test reset-1.4 {every cell takes RN and one of the two loads} -body {
 # provisional netlist and a reset that never wins
 # ----------------------------------------------------------------------
 test reset-2.1 {the provisional netlist meets the row at sf_n40C_1v60} -body {
-    expr {[figure $run_drawn reset_pct] <= 10}
+    expr {[figure $run_0p92 reset_pct] <= 10}
 } -result 1
 
 test reset-2.2 {the reset PMOS at 0.42 um leaves Y high and fails the row} -body {
@@ -167,15 +173,23 @@ test reset-2.2 {the reset PMOS at 0.42 um leaves Y high and fails the row} -body
         [figure $run_0p42 reset_time_ps]
 } -result {1 1 5000}
 
-test reset-2.3 {reset_time_ps is the slowest start} -body {
-    set parts {}
-    dict for {name value} [figures $run_drawn] {
-        if {[regexp {^high_\d\d_(light|heavy)_reset_ps$} $name]} {
-            lappend parts $value
+# The start with both inputs high is the slowest at sf_n40C_1v60, and
+# the start with A low at tt_025C_1v80.
+
+test reset-2.3 {reset_time_ps is the slowest start, with either of two starts slowest} -body {
+    set found {}
+    foreach run [list $run_0p92 $run_typical] {
+        set parts {}
+        dict for {name value} [figures $run] {
+            if {[regexp {^high_\d\d_(light|heavy)_reset_ps$} $name]} {
+                lappend parts $value
+            }
         }
+        lappend found [llength $parts] [expr {[figure $run reset_time_ps] == [tcl::mathfunc::max {*}$parts]}] \
+            [expr {[figure $run high_11_heavy_reset_ps] > [figure $run high_01_heavy_reset_ps]}]
     }
-    list [llength $parts] [expr {[figure $run_drawn reset_time_ps] == [tcl::mathfunc::max {*}$parts]}]
-} -result {6 1}
+    set found
+} -result {6 1 1 6 1 0}
 
 # ----------------------------------------------------------------------
 # reset devices near the limit
@@ -201,11 +215,11 @@ test reset-3.3 {the greatest part near the limit is the heavy load's reading} -b
     expr {[figure $run_0p485 reset_pct] == [figure $run_0p485 high_11_heavy_read_pct]}
 } -result 1
 
-# The greatest part is a light-load glitch of the moves with the drawn
-# reset, and the heavy load's reading at the reset time at 0.485 um.
+# The greatest part is a light-load glitch of the moves with the reset
+# PMOS at 0.92 um, and the heavy load's reading at 0.485 um.
 test reset-3.4 {reset_pct is the greatest of its parts, with either of two parts greatest} -body {
     set found {}
-    foreach run [list $run_drawn $run_0p485] {
+    foreach run [list $run_0p92 $run_0p485] {
         set parts {}
         dict for {name value} [figures $run] {
             if {[regexp {^(high|low)_\d\d_(light|heavy)_(read|moving)_pct$} $name]} {
@@ -227,19 +241,19 @@ test reset-3.4 {reset_pct is the greatest of its parts, with either of two parts
 # reading (99.8687% against 99.8693%). The allowance is 0.5%, so that a
 # factor of 2, or X read in place of Y (32% of VDD), fails.
 set settled_0p42  [start [wrap settled_mpr_0p42 [file join $cases settled.sp] $mpr_0p42]]
-set settled_drawn [start [wrap settled_drawn [file join $cases settled.sp] $provisional]]
+set settled_0p92  [start [wrap settled_0p92 [file join $cases settled.sp] $provisional]]
 set settled_0p42  [finish $settled_0p42]
-set settled_drawn [finish $settled_drawn]
+set settled_0p92  [finish $settled_0p92]
 
 test reset-4.1 {Y read by the bench agrees with the settled operating point} -body {
     near [figure $run_0p42 high_11_light_read_pct] [figure $settled_0p42 settled_pct] 0.005
 } -result ok
 
-# With the drawn reset Y settles 3 nV from VGND, and the bench's
-# reading lies above that level and under the limit.
-test reset-4.2 {with the drawn reset the reading lies between the settled level and the limit} -body {
-    set settled [figure $settled_drawn settled_pct]
-    set read    [figure $run_drawn high_11_light_read_pct]
+# With the reset PMOS at 0.92 um Y settles 3 nV from VGND, and the
+# bench's reading lies above that level and under the limit.
+test reset-4.2 {with the reset PMOS at 0.92 um the reading lies between the settled level and the limit} -body {
+    set settled [figure $settled_0p92 settled_pct]
+    set read    [figure $run_0p92 high_11_light_read_pct]
     list [expr {$settled < 1e-3}] [expr {$read >= $settled}] [expr {$read <= 10}]
 } -result {1 1 1}
 
@@ -250,8 +264,8 @@ test reset-4.2 {with the drawn reset the reading lies between the settled level 
 set timed [bench [wrap reset_time [file join $cases reset_time.sp] $provisional]]
 
 test reset-4.3 {reset times agree with trigger and target measures} -body {
-    list [near [figure $run_drawn high_11_light_reset_ps] [figure $timed light_reset_ps] 0.01] \
-         [near [figure $run_drawn high_11_heavy_reset_ps] [figure $timed heavy_reset_ps] 0.01]
+    list [near [figure $run_0p92 high_11_light_reset_ps] [figure $timed light_reset_ps] 0.01] \
+         [near [figure $run_0p92 high_11_heavy_reset_ps] [figure $timed heavy_reset_ps] 0.01]
 } -result {ok ok}
 
 # ----------------------------------------------------------------------
@@ -261,7 +275,7 @@ test reset-4.3 {reset times agree with trigger and target measures} -body {
 # and no Y-high start is reached. A row met without a fight must not
 # pass.
 test reset-5.1 {a start that misses its state voids the run} -body {
-    bench [wrap reset_stuck $reset_deck $stuck_reset]
+    set run_stuck
 } -match regexp -result "^1\nError: Y of high_11 light is not high before RN falls\nrun.sh: reset_stuck failed, log in \[^\n\]*/runs/reset_stuck/as_written/run.log\$"
 
 # ----------------------------------------------------------------------
