@@ -19,14 +19,14 @@ source [file join $root tests benchrun.tcl]
 # ----------------------------------------------------------------------
 # helpers
 # ----------------------------------------------------------------------
-proc slurp {path} {
+proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
 }
 
-proc spit {path text} {
+proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -36,12 +36,12 @@ proc spit {path text} {
 # The provisional netlist with device lines replaced. The lines must be
 # found exactly as often as expected, so that a renamed device fails here.
 proc variant {name pattern replacement {expected 1}} {
-    set text [slurp [file join $::cases c2rn_1_provisional.spice]]
+    set text [read_text [file join $::cases c2rn_1_provisional.spice]]
     set count [regsub -all -line -- $pattern $text $replacement text]
     if {$count != $expected} {
         error "'$pattern' matches $count lines of the provisional netlist, not $expected"
     }
-    return [spit [file join $::scratch $name.spice] $text]
+    return [write_text [file join $::scratch $name.spice] $text]
 }
 
 proc mpr_width {name width} {
@@ -52,14 +52,14 @@ proc mpr_width {name width} {
 # title line, then models, temperature, supply and cells, then the rest
 # of the deck.
 proc wrap {name deck netlist {process sf} {temperature -40} {supply 1.6}} {
-    set lines [split [slurp $deck] \n]
+    set lines [split [read_text $deck] \n]
     set text  "[lindex $lines 0]\n"
     append text ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process\n"
     append text ".temp $temperature\n"
     append text ".param vdd = $supply\n"
     append text ".include $netlist\n"
     append text [join [lrange $lines 1 end] \n]
-    return [spit [file join $::scratch $name.sp] $text]
+    return [write_text [file join $::scratch $name.sp] $text]
 }
 
 # Returns ok, or both values and their difference.
@@ -123,7 +123,7 @@ set run_stuck   [finish $run_stuck]
 # ----------------------------------------------------------------------
 # deck
 # ----------------------------------------------------------------------
-set walk_sources [sources [slurp $reset_deck]]
+set walk_sources [sources [read_text $reset_deck]]
 
 test reset-1.1 {every start holds its named pair when RN falls} -body {
     lmap start {high_11 high_10 high_01 low_00 low_10 low_01} {
@@ -154,7 +154,7 @@ test reset-1.3 {each walk takes the twelve changes between pairs once and return
 } -result {{12 1 1} {12 1 1} {12 1 1} {12 1 1} {12 1 1} {12 1 1}}
 
 test reset-1.4 {every cell takes RN and one of the two loads} -body {
-    set text [slurp $reset_deck]
+    set text [read_text $reset_deck]
     list [llength [regexp -all -inline -line {^XDUT_\S+\s+a_\S+\s+b_\S+\s+rn\s+y_\S+\s+vpwr 0 c2rn_1$} $text]] \
         [llength [regexp -all -inline -line {^cy_\S+_light\s+\S+\s+0\s+2\.5f$} $text]] \
         [llength [regexp -all -inline -line {^cy_\S+_heavy\s+\S+\s+0\s+238\.1f$} $text]]
