@@ -8,8 +8,8 @@ c2rn_1 held state after 1 s with the inputs at their hold levels and RN high
 * ----------------------------------------------------------------------
 * Each copy sets its state with both inputs equal at t = 0, then moves
 * one input over 100 ps at 1 ns to reach a hold vector, and holds it.
-* The name gives the state of X and the input left high. RN stays at
-* VPWR, so the reset devices add only their leakage.
+* The name gives the state of X and the input left high. RN is held at
+* VPWR, where MPR only leaks onto X.
 vsup  vpwr 0 {vdd}
 
 vhigh_a_a  high_a_a  0 pwl(0 0 1n 0 1.1n {vdd})
