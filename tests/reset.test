@@ -5,12 +5,13 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root       [file dirname [file dirname [file normalize [info script]]]]
-set cases      [file join $root tests cases reset]
-set bench_run  [file join $root benches run.sh]
-set reset_deck [file join $root benches reset_c2rn_1.sp]
-set temporary  [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-set scratch    [file join $temporary throughfifo-reset-[pid]-[clock clicks]]
+set root        [file dirname [file dirname [file normalize [info script]]]]
+set cases       [file join $root tests cases reset]
+set provisional [file join $root tests cases c2rn_1_provisional.spice]
+set bench_run   [file join $root benches run.sh]
+set reset_deck  [file join $root benches reset_c2rn_1.sp]
+set temporary   [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+set scratch     [file join $temporary throughfifo-reset-[pid]-[clock clicks]]
 file mkdir $scratch
 set ::env(BENCH_RUNS) [file join $scratch runs]
 
@@ -36,7 +37,7 @@ proc write_text {path text} {
 # The provisional netlist with device lines replaced. The lines must be
 # found exactly as often as expected, so that a renamed device fails here.
 proc variant {name pattern replacement {expected 1}} {
-    set text [read_text [file join $::cases c2rn_1_provisional.spice]]
+    set text [read_text $::provisional]
     set count [regsub -all -line -- $pattern $text $replacement text]
     if {$count != $expected} {
         error "'$pattern' matches $count lines of the provisional netlist, not $expected"
@@ -104,7 +105,6 @@ proc pair {sources start time} {
 # ----------------------------------------------------------------------
 # ngspice runs, started two at a time and read when needed
 # ----------------------------------------------------------------------
-set provisional [file join $cases c2rn_1_provisional.spice]
 set mpr_0p42    [mpr_width mpr_0p42 0.42]
 set mpr_0p485   [mpr_width mpr_0p485 0.485]
 set mpr_0p487   [mpr_width mpr_0p487 0.487]
