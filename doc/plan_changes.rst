@@ -146,3 +146,29 @@ the binding NMOS keeper's chain from seven devices to three in both
 schematic and layout, which takes its ratio to 0.787, about twice the
 mark of 0.397. Its two entries, keeper_widened_ratio and
 keeper_widened_flip, keep the plan's names and rows.
+
+10. Reset of c2rn_1 and the block's reset
+=========================================
+
+The plan's reset row reads Y after RN has been low for a stated time.
+That time is 5 ns from RN's fall through VDD/2, with Y loaded by the
+heaviest load of the Liberty tables (238.1 fF), because a lighter load
+resets in under 0.4 ns and would state a pulse width that a heavily
+loaded cell does not meet. The datasheet gives 5 ns as c2rn_1's reset
+pulse width.
+
+RN rising while A and B are both high sets Y, so c2rn_1's Liberty has
+an RN to Y arc on each edge, the rise with the when A&B. signoff's
+Liberty check asks for no recovery or removal time of RN for this cell,
+so none is characterised. The release of RN against a falling input is
+a race, and the datasheet states that RN must rise while A and B are
+steady.
+
+The block's stage controllers are c2rn_1 on a shared input reset_n.
+Because signoff's check routed needs every row cell in the block, the
+block keeps a c2_1 as the join of two readers' acknowledges, to which
+its output request forks.
+
+A fault beyond the plan's table, reset_opened, lifts the reset PMOS's
+drain off the state node and must fail the reset row, so that the row
+is shown able to fail on the drawn cell.
