@@ -261,13 +261,17 @@ namespace eval keeper {
     }
 
     # Flip cases as {name pin edge}: each input switching last, Y rising
-    # and falling.
-    proc cases {inputs} {
+    # and falling, and each tied pin of lasts released last onto its tie
+    # level for the edge that lasts gives it.
+    proc cases {inputs {lasts {}}} {
         set found {}
         foreach pin $inputs {
             foreach edge {rise fall} {
                 lappend found [list ${edge}_[string tolower $pin] $pin $edge]
             }
+        }
+        dict for {pin edge} $lasts {
+            lappend found [list ${edge}_[string tolower $pin] $pin $edge]
         }
         return $found
     }
@@ -280,7 +284,7 @@ namespace eval keeper {
         return [format "pwl(0 %s %g %s %g %s)" $before $at $before [expr {$at + $ramp}] $after]
     }
 
-    proc deck {cell ports output state ties header netlist copies} {
+    proc deck {cell ports output state ties header netlist copies {lasts {}}} {
         variable settle
         variable start
         variable stop
@@ -316,7 +320,7 @@ namespace eval keeper {
 
         # flips
         set switch [expr {$start + $ramp + $settle}]
-        foreach case [cases $inputs] {
+        foreach case [cases $inputs $lasts] {
             lassign $case name pin edge
             set before [expr {$edge eq "fall"}]
             append text "\n* flip $name: Y [expr {$edge eq "rise" ? "rises" : "falls"}] as $pin switches last\n"
@@ -326,6 +330,12 @@ namespace eval keeper {
                 dict set nets $input $net
                 set at [expr {[same $input $pin] ? $switch : $start}]
                 append text "v$net $net 0 [ramp $before [expr {!$before}] $at]\n"
+            }
+            if {[dict exists $lasts $pin]} {
+                set level [dict get $ties $pin]
+                set net in_${name}_[string tolower $pin]
+                dict set nets $pin $net
+                append text "v$net $net 0 [ramp [expr {!$level}] $level $switch]\n"
             }
             foreach copy {keeper lifted} {
                 dict set nets $output y_${copy}_$name
@@ -351,11 +361,15 @@ namespace eval keeper {
             }
         }
         append text [format "tran %g %g\n" $step $stop]
-        foreach case [cases $inputs] {
+        foreach case [cases $inputs $lasts] {
             lassign $case name pin edge
             set in in_${name}_[string tolower $pin]
+            set moves $edge
+            if {[dict exists $lasts $pin]} {
+                set moves [expr {[dict get $ties $pin] ? "rise" : "fall"}]
+            }
             foreach copy {keeper lifted} {
-                append text "meas tran delay_${copy}_$name trig v($in) val=\$vhalf $edge=1 targ v(y_${copy}_$name) val=\$vhalf $edge=1\n"
+                append text "meas tran delay_${copy}_$name trig v($in) val=\$vhalf $moves=1 targ v(y_${copy}_$name) val=\$vhalf $edge=1\n"
                 append text "echo \"result delay_${copy}_$name = \$&delay_${copy}_$name\"\n"
             }
         }
@@ -408,7 +422,7 @@ namespace eval keeper {
     # keeper's current is the change in that source's current when the
     # keeper drains are lifted, and the stack's current is the lifted
     # cell's source current.
-    proc figures {values inputs} {
+    proc figures {values inputs {lasts {}}} {
         set supply_n_probe  [dict get $values supply_n_probe]
         set supply_n_lifted [dict get $values supply_n_lifted]
         set supply_p_probe  [dict get $values supply_p_probe]
@@ -450,7 +464,7 @@ namespace eval keeper {
             ratio_p        [expr {$pmos_keeper / $nmos_stack}]]
 
         set worst ""
-        foreach case [cases $inputs] {
+        foreach case [cases $inputs $lasts] {
             set name [lindex $case 0]
             set keeper [dict get $values delay_keeper_$name]
             set lifted [dict get $values delay_lifted_$name]
@@ -470,9 +484,9 @@ namespace eval keeper {
         return $found
     }
 
-    proc result_names {inputs} {
+    proc result_names {inputs {lasts {}}} {
         set names {supply_n_probe supply_n_lifted supply_p_probe supply_p_lifted}
-        foreach case [cases $inputs] {
+        foreach case [cases $inputs $lasts] {
             lappend names delay_keeper_[lindex $case 0] delay_lifted_[lindex $case 0]
         }
         return $names
@@ -515,11 +529,11 @@ namespace eval keeper {
     }
 
     proc arguments {words} {
-        set usage "usage: keeper.tcl CELL STATE ?-output PIN? ?-tie PIN=0|1 ...?"
+        set usage "usage: keeper.tcl CELL STATE ?-output PIN? ?-tie PIN=0|1 ...? ?-last PIN=rise|fall ...?"
         if {[llength $words] < 2} {
             error $usage
         }
-        set options [dict create cell [lindex $words 0] state [lindex $words 1] output Y ties {}]
+        set options [dict create cell [lindex $words 0] state [lindex $words 1] output Y ties {} lasts {}]
         foreach {option value} [lrange $words 2 end] {
             switch -- $option {
                 -output {
@@ -531,9 +545,20 @@ namespace eval keeper {
                     }
                     dict set options ties $pin $level
                 }
+                -last {
+                    if {![regexp {^(\w+)=(rise|fall)$} $value -> pin edge]} {
+                        error "-last takes PIN=rise or PIN=fall, not '$value'"
+                    }
+                    dict set options lasts $pin $edge
+                }
                 default {
                     error $usage
                 }
+            }
+        }
+        foreach pin [dict keys [dict get $options lasts]] {
+            if {![dict exists $options ties $pin]} {
+                error "-last $pin needs -tie $pin, the level that $pin is released onto"
             }
         }
         return $options
@@ -565,11 +590,11 @@ namespace eval keeper {
             set node   [state_name $subckt $cell $state]
             set inputs [inputs $ports $output $ties]
             set deck   [file join $folder keeper_$cell.sp]
-            write $deck [deck $cell $ports $output $node $ties $header $netlist $copies]
+            write $deck [deck $cell $ports $output $node $ties $header $netlist $copies $lasts]
 
             set log    [file join $folder keeper_$cell.log]
-            set values [results [simulate $folder $deck $log] [result_names $inputs]]
-            set found  [figures $values $inputs]
+            set values [results [simulate $folder $deck $log] [result_names $inputs $lasts]]
+            set found  [figures $values $inputs $lasts]
         } message]} {
             puts stderr "keeper.tcl: $message"
             return 1

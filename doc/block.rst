@@ -15,7 +15,10 @@ library's own platform. Each stage is a c2rn_1 whose inputs are the
 request from the left and the acknowledge from the right, inverted by an
 inv_1, and a pair of inv_1 delays each request between stages. The
 stages share the input reset_n, so the pipeline powers up empty while
-reset_n is low. The output request forks to two readers, and a c2_1
+reset_n is low. reset_n must stay low for at least 5 ns, c2rn_1's reset
+pulse width, and must rise while left_req, right_ack_a and right_ack_b
+are steady, because the release of a c2rn_1 against a falling input is
+a race that no timing check covers (the c2rn_1 datasheet, section 5). The output request forks to two readers, and a c2_1
 joins their acknowledges (right_ack_a and right_ack_b). Its purpose is
 to show that the row cells abut, tap, fill and route in a real block,
 and it is the block that signoff's check routed judges.

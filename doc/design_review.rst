@@ -606,3 +606,51 @@ they stood, and the findings below, each shown by a run.
      - The fault keeper_p_opened, which lifts the PMOS chain off VPWR and must fail keeper_current_p_c2_1; keeper-3.13 to 3.15.
      - none
 
+
+7. Review of c2rn_1
+===================
+
+One independent review read the plan and the change that adds c2rn_1
+(its schematic, layout, model, Liberty, benches, rows, the characteriser
+and writer changes, the comparison with maj3_1 and the block), rebuilt
+it, and ran the reset, keeper, hold and block tests and its own decks on
+the extracted netlist. Its decks and notes are kept in
+tests/cases/review_c2rn_1. It found no broken cell that passes the rows,
+no x or z case in which the model and the function disagree (192 start
+and input combinations), and no power-up failure at seven corners, and
+the findings below, each shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending key
+   * - RS1
+     - RN's minimum low time was stated in no view a user reads. With Y held high by A and B unequal, a 160 ps RN pulse at tt (9 fF) and a 900 ps pulse at sf_n40C_1v60 (238.1 fF) left Y high, while the Verilog model resets Y at once for any pulse.
+     - medium
+     - The datasheet (section 5) and the block's document state the 5 ns pulse width and the measured failures, and say that the model does not show them. No Liberty pulse width or model check is added, because signoff's Liberty check asks for none here and a pulse width that does not depend on the load on Y cannot be both safe and within 30% of the cell's own.
+     - tests/cases/review_c2rn_1/rn_pulse.sp and rn_pulse_long.sp; race_model_tb.v for the model.
+     - none
+   * - RS2
+     - RN rising while A falls with B high is a race. Y stayed low for A falling within 128.5 ps at tt, 110 ps at sf_n40C_1v60 and 200 ps at ss_125C_1v60 after RN rose (9 fF), with runts up to 50% of VDD, and the model shows Y high for every positive skew. Not reachable at power-up in the plan's pipeline or arbiter, but reachable when reset is asserted during a handshake.
+     - low
+     - The datasheet (section 5) gives the measured windows and the rule that RN rises while A and B are steady, and the block's document repeats it for reset_n. No recovery or removal time is characterised, because signoff's Liberty check does not ask for one for this cell (plan change 10).
+     - tests/cases/review_c2rn_1/rn_release_race.sp and rn_release_balance.sp.
+     - none
+   * - RS3
+     - The flip row left out the flip in which RN is released last with A and B high. Its slowdown was 1.229 at fs_125C_1v60 by the review's deck, against the row's 1.199 there.
+     - low
+     - The keeper bench takes -last PIN=rise|fall for a tied pin, released onto its tie level last and measured from its own edge, and c2rn_1's bench runs with -last RN=rise. The bench gives 1.237 for that case at fs_125C_1v60, within 1% of the review's deck.
+     - keeper-2.7 to 2.11; mutation_keeper_last_trig_edge; flip_c2rn_1 at every corner.
+     - none
+   * - RS4
+     - The block's document gave the figures of the c2_1 pipeline after the netlist had changed.
+     - low
+     - Section 4 of the block's document is taken again from the CI run of the commit that closes this review.
+     - The CI run named there.
+     - none

@@ -272,6 +272,54 @@ test keeper-2.6 {a tie level other than 0 or 1 fails} -body {
     keeper::arguments {c2rn_1 X -tie RN=2}
 } -returnCodes error -result "-tie takes PIN=0 or PIN=1, not 'RN=2'"
 
+# RN released last: A and B rise while RN holds Y low, then RN rises
+# 1 ns after they settle, and the measure runs from RN's own edge.
+test keeper-2.7 {a pin released last starts off its tie level and switches onto it last} -body {
+    set subckt [keeper::read_subckt [file join $cases reset.spice] c2rn_1]
+    set ports [dict get $subckt ports]
+    set text [keeper::deck c2rn_1 $ports Y x {RN 1} h c n {RN rise}]
+    list [lmap line [split $text \n] {
+        if {![string match "vin_rise_rn_*" $line] && ![string match "meas tran delay_keeper_rise_rn *" $line]} continue
+        set line
+    }] [lmap case [keeper::cases [keeper::inputs $ports Y {RN 1}] {RN rise}] {lindex $case 0}]
+} -result [list [list \
+    {vin_rise_rn_a in_rise_rn_a 0 pwl(0 0 1e-09 0 1.1e-09 {vdd})} \
+    {vin_rise_rn_b in_rise_rn_b 0 pwl(0 0 1e-09 0 1.1e-09 {vdd})} \
+    {vin_rise_rn_rn in_rise_rn_rn 0 pwl(0 0 2.1e-09 0 2.2e-09 {vdd})} \
+    {meas tran delay_keeper_rise_rn trig v(in_rise_rn_rn) val=$vhalf rise=1 targ v(y_keeper_rise_rn) val=$vhalf rise=1}] \
+    {rise_a fall_a rise_b fall_b rise_rn}]
+
+test keeper-2.8 {a pin tied low and released last is measured from its own falling edge} -body {
+    set subckt [keeper::read_subckt [file join $cases reset.spice] c2rn_1]
+    set text [keeper::deck c2rn_1 [dict get $subckt ports] Y x {RN 0} h c n {RN fall}]
+    lmap line [split $text \n] {
+        if {![string match "vin_fall_rn_rn *" $line] && ![string match "meas tran delay_lifted_fall_rn *" $line]} continue
+        set line
+    }
+} -result [list \
+    {vin_fall_rn_rn in_fall_rn_rn 0 pwl(0 {vdd} 2.1e-09 {vdd} 2.2e-09 0)} \
+    {meas tran delay_lifted_fall_rn trig v(in_fall_rn_rn) val=$vhalf fall=1 targ v(y_lifted_fall_rn) val=$vhalf fall=1}]
+
+test keeper-2.9 {a pin released last without a tie level fails} -body {
+    keeper::arguments {c2rn_1 X -last RN=rise}
+} -returnCodes error -result "-last RN needs -tie RN, the level that RN is released onto"
+
+test keeper-2.10 {a release edge other than rise or fall fails} -body {
+    keeper::arguments {c2rn_1 X -tie RN=1 -last RN=up}
+} -returnCodes error -result "-last takes PIN=rise or PIN=fall, not 'RN=up'"
+
+test keeper-2.11 {the slowdown of a pin released last counts toward the largest} -body {
+    set values {supply_n_probe -6e-05 supply_n_lifted -9e-05 supply_p_probe 4e-05 supply_p_lifted 6e-05}
+    foreach name {rise_a fall_a rise_b fall_b} {
+        dict set values delay_keeper_$name 1.1e-10
+        dict set values delay_lifted_$name 1e-10
+    }
+    dict set values delay_keeper_rise_rn 1.3e-10
+    dict set values delay_lifted_rise_rn 1e-10
+    set found [keeper::figures $values {A B} {RN rise}]
+    format %.3f [dict get $found flip_slowdown]
+} -result 1.300
+
 # ----------------------------------------------------------------------
 # ngspice output and figures
 # ----------------------------------------------------------------------

@@ -31,6 +31,7 @@ set planted {
     mutation_compare_no_removed_port
     mutation_compare_no_db_only_connection
     mutation_compare_held_counted
+    mutation_keeper_last_trig_edge
     mutation_template_direction
     mutation_template_direction_unread
     mutation_template_followpins_pitch

@@ -164,7 +164,14 @@ keeper_current_p_c2rn_1       12.03 uA             2.0 uA    sf_n40C_1v60, least
 
 The slowest reset in the same run took 3.93 ns from RN's fall through
 VDD/2 to Y under 10% of VDD, from Y high with the heavy load at
-ss_125C_1v60, inside the stated 5 ns.
+ss_125C_1v60, inside the stated 5 ns. With the light load the slowest
+took 0.38 ns, at sf_n40C_1v60.
+
+The flip row also takes RN released last, with A and B already high,
+because that rise of Y fights the PMOS keeper through the three-device
+NMOS stack. Its slowdown is largest at fs_125C_1v60, 1.237 in ``signoff
+sim signoff/cells.toml keeper_c2rn_1`` at that corner on the extracted
+netlist of the commit that adds the case, below the row's worst flip.
 
 The fault reset_opened lifts MPR's drain off X in schematic and
 layout. signoff's faults check plants it in a copy and requires the
@@ -173,17 +180,40 @@ schematic-level netlist at sf_n40C_1v60 with MPR at 0.42 um, where Y
 stays high, and at 0.485 um and 0.487 um, just past and just inside
 the row's limit.
 
-5. Reset release
-================
+5. Reset pulse and release
+==========================
+
+RN must stay low for the stated 5 ns. A shorter pulse can leave the
+cell as it was, because the keeper pulls X back once RN rises. With Y
+held high by A high and B low and 9 fF on Y, a 160 ps pulse left Y
+high at tt and 300 ps left it high at sf_n40C_1v60, and with 238.1 fF
+at sf_n40C_1v60 a 900 ps pulse left Y high and 1000 ps reset it
+(tests/cases/review_c2rn_1/rn_pulse.sp and rn_pulse_long.sp, run by
+benches/run.sh).
 
 RN rising while A and B are steady is safe. Y stays low, or rises
 through the RN to Y arc when A and B are both high. RN rising while A
 or B falls is a race between setting Y through the stack and holding
-it low, and either level can result. The Liberty gives no recovery or
-removal time for RN, because signoff's Liberty check does not ask for
-one for this cell, so static timing does not check the release. A
-design must raise RN while A and B are steady, as the block does,
-where reset_n rises while every request is low.
+it low, and either level or a runt can result. With A and B high, 9 fF
+on Y and A falling after RN crosses VDD/2, Y stayed low for A falling
+within 128.5 ps at tt, 110 ps at sf_n40C_1v60 and 200 ps at
+ss_125C_1v60, and rose for A falling later, with runts of up to 50% of
+VDD at the boundary (tests/cases/review_c2rn_1/rn_release_race.sp and
+rn_release_balance.sp). A design must raise RN while A and B are
+steady, as the block does, where reset_n rises while every request
+is low.
+
+The Liberty gives neither a recovery or removal time nor a minimum
+pulse width for RN, because signoff's Liberty check asks for none for
+this cell, so static timing checks neither the pulse nor the release.
+The Verilog model does not show either hazard. It resets Y at once for
+any RN pulse, and after a release it follows the inputs with no
+unknown, so a user's simulation can show a reset or a token that the
+cell does not make. A pulse width could not be stated in Liberty
+honestly in any case, because the reset time grows with the load on Y
+(from 0.38 ns at 2.5 fF to 3.93 ns at 238.1 fF, the slowest corners of
+the run in section 4) and Liberty's pulse width does not depend on the
+output load.
 
 6. Area
 =======
