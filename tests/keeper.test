@@ -289,16 +289,18 @@ test keeper-2.7 {a pin released last starts off its tie level and switches onto 
     {meas tran delay_keeper_rise_rn trig v(in_rise_rn_rn) val=$vhalf rise=1 targ v(y_keeper_rise_rn) val=$vhalf rise=1}] \
     {rise_a fall_a rise_b fall_b rise_rn}]
 
-test keeper-2.8 {a pin tied low and released last is measured from its own falling edge} -body {
+# A pin tied low and released last for a rise of Y falls onto its tie
+# level, so its own edge and Y's differ.
+test keeper-2.8 {a pin released last against Y's edge is measured from its own edge} -body {
     set subckt [keeper::read_subckt [file join $cases reset.spice] c2rn_1]
-    set text [keeper::deck c2rn_1 [dict get $subckt ports] Y x {RN 0} h c n {RN fall}]
+    set text [keeper::deck c2rn_1 [dict get $subckt ports] Y x {RN 0} h c n {RN rise}]
     lmap line [split $text \n] {
-        if {![string match "vin_fall_rn_rn *" $line] && ![string match "meas tran delay_lifted_fall_rn *" $line]} continue
+        if {![string match "vin_rise_rn_rn *" $line] && ![string match "meas tran delay_lifted_rise_rn *" $line]} continue
         set line
     }
 } -result [list \
-    {vin_fall_rn_rn in_fall_rn_rn 0 pwl(0 {vdd} 2.1e-09 {vdd} 2.2e-09 0)} \
-    {meas tran delay_lifted_fall_rn trig v(in_fall_rn_rn) val=$vhalf fall=1 targ v(y_lifted_fall_rn) val=$vhalf fall=1}]
+    {vin_rise_rn_rn in_rise_rn_rn 0 pwl(0 {vdd} 2.1e-09 {vdd} 2.2e-09 0)} \
+    {meas tran delay_lifted_rise_rn trig v(in_rise_rn_rn) val=$vhalf fall=1 targ v(y_lifted_rise_rn) val=$vhalf rise=1}]
 
 test keeper-2.9 {a pin released last without a tie level fails} -body {
     keeper::arguments {c2rn_1 X -last RN=rise}
