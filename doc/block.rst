@@ -58,7 +58,7 @@ off here. The bundling of the FIFO in the block comes with the macro.
 ==========
 
 The figures are given in the table below, from the CI run of
-``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit 982e567,
+``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit 35ff490,
 on 8 cores.
 
 ============================== ==============================
@@ -67,12 +67,12 @@ figure                         value
 die                            49.92 um by 53.28 um
 core                           40.32 um by 39.96 um, 1611 um2
 rows                           12 rows of 84 sites
-logic cells                    4 c2_1, 10 inv_1, 89.5 um2
+logic cells                    4 c2rn_1, 1 c2_1, 10 inv_1, 118.3 um2
 taps                           14, 22.4 um2
-utilisation                    6.9%, taps included
-wire length                    108 um (met1 67, met2 10, met3 30)
+utilisation                    8.7%, taps included
+wire length                    166 um (met1 80, met2 65, met3 20)
 routing DRC and antenna        0 and 0
-flow time                      28 s
+flow time                      31 s
 ============================== ==============================
 
 The die is set by the 27 um pitch of the met4 and met5 stripes, so the

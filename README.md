@@ -77,26 +77,30 @@ runs again (about 16 minutes with three jobs; it is not part of CI).
 
 The time of each CI stage on this machine (8 cores) is given in the
 table below, from a run of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit de13d5f, with an independent review running ngspice
-beside it on up to three cores.
+clone of commit 35ff490, with nothing else running.
 
 | stage                                           | time (s) |
 |-------------------------------------------------|----------|
 | install                                         | 0        |
-| schematics, layouts, LEF                        | 1        |
-| extraction, characterisation, Liberty, models   | 43       |
-| kit cells against the kit's tables              | 32       |
-| OpenROAD block                                  | 42       |
-| tests                                           | 112      |
-| signoff run, kit cells                          | 6        |
-| signoff run, library, faults included           | 99       |
-| whole run                                       | 335      |
+| schematics, layouts, LEF                        | 3        |
+| extraction, characterisation, Liberty, models   | 433      |
+| kit cells against the kit's tables              | 85       |
+| OpenROAD block                                  | 109      |
+| tests                                           | 586      |
+| signoff run, kit cells                          | 9        |
+| signoff run, library, faults included           | 427      |
+| whole run                                       | 1654     |
+
+The machine's speed varied within the session that made this run. An
+earlier run of commit a9345c2 on the same machine took 175 s for the
+characterisation stage and 67 s for the block, against 433 s and 109 s
+here, with the same cells.
 
 The tests include tests/mutations.test, which plants each deliberate
 bug of tests/faults (mutation_*.patch) in a copy of the project and
 runs the test file that must catch it, up to JOBS copies at a time.
-signoff's faults check plants the keeper faults of the same folder and
-took 60 s of the last stage.
+signoff's faults check plants the keeper and reset faults of the same
+folder and took 270 s of the last stage.
 
 ## 5. Characterisation time
 
@@ -108,15 +112,19 @@ in the same CI run is given in the table below. The goal is at most
 
 | cell                     | tt_025C_1v80 (s) | ss_125C_1v60 (s) | ff_n40C_1v95 (s) |
 |--------------------------|------------------|------------------|------------------|
-| inv_1                    | 8.5              | 8.2              | 14.6             |
-| c2_1                     | 34.8             | 30.9             | 27.1             |
-| tap                      | 7.1              | 8.4              | 7.7              |
-| fill_1, fill_2, fill_4, fill_8 | 7.1 to 9.4 | 6.7 to 7.4       | 8.1 to 8.3       |
+| inv_1                    | 32.2             | 38.2             | 51.6             |
+| c2_1                     | 285.1            | 298.6            | 286.9            |
+| c2rn_1                   | 385.7            | 393.2            | 361.4            |
+| tap                      | 18.2             | 25.3             | 24.3             |
+| fill_1, fill_2, fill_4, fill_8 | 16.0 to 19.1 | 22.0 to 25.8   | 26.8 to 30.6     |
 
-With 21 runs on 8 cores the whole stage took 41.1 s. c2_1 misses the
-goal at tt and ss in this run. Its 19 devices take longer per transient
-than the provisional cell's 8, and the runs slow each other: c2_1 alone
-at tt took 21.5 s on the same machine.
+With 24 runs on 8 cores the whole stage took 433 s, and in this run
+every cell but the tap, fill_1 and fill_2 misses the goal at one corner
+or more. In the earlier run
+of commit a9345c2 the same runs took 115.8 s to 120.3 s for c2_1 and
+131.5 s to 139.6 s for c2rn_1. c2rn_1 runs 432 transients a corner
+against c2_1's 214, because its third input adds arcs and side
+states, and the runs slow each other.
 
 ## 6. Characteriser against the kit's tables
 
