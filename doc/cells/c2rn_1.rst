@@ -147,8 +147,8 @@ RN must therefore stay low for at least 5 ns, which is the reset pulse
 width that the library states.
 
 The rows are given in the table below, from ``signoff run
-signoff/cells.toml`` on the extracted netlist of commit 1176eb4. Each row
-holds at every corner that it names.
+signoff/cells.toml`` on the extracted netlist, in the CI run of commit
+9b4e3d1. Each row holds at every corner that it names.
 
 ============================= ==================== ========= ===================
 row                           worst figure         limit     corner
@@ -169,9 +169,8 @@ took 0.38 ns, at sf_n40C_1v60.
 
 The flip row also takes RN released last, with A and B already high,
 because that rise of Y fights the PMOS keeper through the three-device
-NMOS stack. Its slowdown is largest at fs_125C_1v60, 1.237 in ``signoff
-sim signoff/cells.toml keeper_c2rn_1`` at that corner on the extracted
-netlist of the commit that adds the case, below the row's worst flip.
+NMOS stack. Its slowdown is largest at fs_125C_1v60, 1.237 in the same
+run, below the row's worst flip.
 
 The fault reset_opened lifts MPR's drain off X in schematic and
 layout. signoff's faults check plants it in a copy and requires the
