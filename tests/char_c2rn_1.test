@@ -26,8 +26,9 @@ proc slurp {path} {
 # ----------------------------------------------------------------------
 # c2rn_1 at tt on the provisional netlist, and the hand-written deck
 # ----------------------------------------------------------------------
-# The cell has no layout yet, so both runs read the netlist made by hand
-# from the c2_1 schematic. The hand-written deck runs in the background
+# Both runs read the provisional netlist in tests/cases, c2_1's schematic
+# netlist with the reset devices added, so that the figures below stay
+# fixed when the layout changes. The hand-written deck runs in the background
 # while c2rn_1 is characterised.
 proc hand_figures {pipe} {
     set text [read $pipe]
@@ -100,8 +101,9 @@ test char-c2rn-1.2 {RN to Y rise when A&B is within 2% of the hand-written deck}
         [within [at_reference [dict get $arc transition]] [dict get $hand rise_slew]]
 } -result {A&B 1 1}
 
-# By hand the three falls differ by up to 10%, so the table is matched
-# to the nearest of them as well as held within 2% of the slowest.
+# In the hand-written deck the three falls differ by about 10%, so the
+# table is matched to the nearest of them as well as held within 2% of
+# the slowest.
 test char-c2rn-1.3 {RN to Y fall is the slowest side state's, !A&B&Y, within 2%} -body {
     ready
     set arc [arc RN fall]

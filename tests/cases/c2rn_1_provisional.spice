@@ -1,4 +1,4 @@
-* Made by hand-editing the c2_1 schematic netlist for tests; this is not the cell's netlist.
+* c2_1's schematic netlist with MPR and MNR added by a text edit, for tests; this is not the cell's netlist.
 .subckt c2rn_1 A B RN Y VPWR VGND
 *.PININFO A:I B:I RN:I Y:O VPWR:B VGND:B
 XMPB1 pm1 B VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=0.92 nf=1 m=1

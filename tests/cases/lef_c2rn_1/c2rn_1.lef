@@ -1,7 +1,7 @@
 # ======================================================================
 # c2rn_1.lef    stand-in abstract of c2rn_1 for tests
 # ======================================================================
-# Written by hand for the Liberty writer's tests, which read only SIZE.
+# Written for the Liberty writer's tests, which read only SIZE.
 # It is not the cell's LEF, which Magic writes from the layout.
 VERSION 5.7 ;
   BUSBITCHARS "[]" ;
