@@ -172,3 +172,30 @@ its output request forks.
 A fault beyond the plan's table, reset_opened, lifts the reset PMOS's
 drain off the state node and must fail the reset row, so that the row
 is shown able to fail on the drawn cell.
+
+11. mutex_1 circuit and the block's two writers
+===============================================
+
+mutex_1 is the plan's cross-coupled NAND latch with a Seitz filter on
+each grant. Each filter is an inverter of its own latch output whose
+PMOS source is the other latch output, so it pulls its grant up only
+when the other output is higher by a PMOS threshold, and its NMOS holds
+the grant low while both outputs are high or balanced. Two inverters
+follow each filter and drive the grant pin. Without them a grant's load
+would be charged from the other latch output through the filter PMOS,
+and a heavy load could pull that output down far enough to flip the
+latch back. In each NAND the request device sits next to the output and
+the cross-coupled device next to VGND. The halves are drawn as mirror
+images.
+
+The plan's fault mutex_filter moves both filter PMOS sources to VPWR,
+which makes each filter a plain inverter of the filter's own sizes. It
+has one entry, against the mutual exclusion row.
+
+The block's front end is the arbiter of section 9.2 without its data
+select: two writers, mutex_1, the held grants x_A = G_A and Ack0, the
+requests R_A = Req_A or x_A, the first-stage request (G_A and Req_A) or
+(G_B and Req_B), and c2rn_1 acknowledges on reset_n. The library has no
+AND or OR gate yet, so each AND is a c2rn_1 with A and B joined
+(Y = RN and A) and each OR is such an AND between inverters. These
+stand in until the arbiter's own combinational cells are drawn.
