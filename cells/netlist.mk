@@ -11,7 +11,9 @@ XSCHEMRC     := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL   := set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; set bespice_listen_port {}
 XSCHEM_FLAGS := -n -s -q -x -r --rcfile $(XSCHEMRC)
 
-NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
+# A schematic is netlisted before its layout is drawn.
+SCHEMATICS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.sch))))
+NETLISTS   := $(SCHEMATICS:%=$(NETLIST_DIR)/%.spice)
 
 .PHONY: netlists
 netlists: $(NETLISTS)
