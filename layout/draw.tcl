@@ -34,6 +34,30 @@ namespace eval draw {
     proc rect {layer x1 y1 x2 y2} {
         box [um $x1] [um $y1] [um $x2] [um $y2]
         paint $layer
+        variable twin
+        if {$twin} {
+            variable width
+            box [um [expr {$width - $x2}]] [um $y1] [um [expr {$width - $x1}]] [um $y2]
+            paint $layer
+        }
+    }
+
+    # Shapes drawn inside body are painted again mirrored about the
+    # cell's vertical centre line, so that two halves match exactly.
+    variable twin 0
+    proc twin {body} {
+        variable twin 1
+        try {
+            uplevel 1 $body
+        } finally {
+            set twin 0
+        }
+    }
+
+    # Plain label on an internal net, for probes; not a port
+    proc name {net layer x y} {
+        box [um $x] [um $y] [um $x] [um $y]
+        label $net c $layer
     }
 
     # ------------------------------------------------------------------
