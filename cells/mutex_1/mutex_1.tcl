@@ -137,7 +137,7 @@ draw::twin {
     # landings of the crossing bars
     # ------------------------------------------------------------------
     # Every stub spans both bars, so that the li stays an exact mirror.
-    draw::li 2.15 1.245 2.32 3.075
+    draw::li 2.15 1.71 2.32 3.075
     draw::rect pc    3.515 1.21 3.685 1.38
     draw::poly       3.465 1.13 3.735 1.46
     draw::li         3.515 1.13 3.685 2.25
@@ -148,8 +148,9 @@ draw::twin {
 # ----------------------------------------------------------------------
 # A cross-coupled pair cannot be an exact mirror: each latch output must
 # cross the centre line to the other half's gates and filter source.
-# Both bars are met1 of one shape, latch1's at y 1.33 and latch2's at
-# y 1.70, over the same vertical stubs.
+# Both bars are met1 of one shape over the same vertical stubs, latch1's
+# at y 1.795 and latch2's at y 2.165, and both lie wholly over the N-well
+# so that they see the same plate below.
 set width [expr {17 * 0.48}]
 proc bar {y xs} {
     set c 0.085
@@ -160,8 +161,8 @@ proc bar {y xs} {
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.23}]
     draw::rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
-bar 1.33 [list 2.67 [expr {$width - 3.685}] [expr {$width - 2.32}]]
-bar 1.70 [list 2.15 3.515 [expr {$width - 2.84}]]
+bar 1.795 [list 2.67 [expr {$width - 3.685}] [expr {$width - 2.32}]]
+bar 2.165 [list 2.15 3.515 [expr {$width - 2.84}]]
 
 # ----------------------------------------------------------------------
 # probe labels and pins
