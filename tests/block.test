@@ -109,7 +109,7 @@ proc database {case commands} {
 # ----------------------------------------------------------------------
 test block-1.1 {the final database matches the source netlist} -body {
     compare [need_final] $netlist
-} -match regexp -result {^0\ncompare: 15 instances, 39 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
+} -match regexp -result {^0\ncompare: 34 instances, 97 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
 
 # ----------------------------------------------------------------------
 # netlist faults
@@ -137,8 +137,8 @@ set cases {
          "    input  wire right_ack_b,\n    input  wire spare_in\n);"
          {removed port spare_in}
     2.6  "a connection only in the database"
-         ".A(left_ack),   .Y(delay1_mid)"
-         ".A(left_ack)"
+         ".A(ack0),       .Y(delay1_mid)"
+         ".A(ack0)"
          {changed connection delay1_a/Y: open in the netlist, delay1_mid in the database}
 }
 
@@ -162,7 +162,7 @@ set cases {
          {set iterm [[$block findInst delay1_a] findITerm A]
           $iterm disconnect
           $iterm connect [$block findNet state2]}
-         {changed connection delay1_a/A: left_ack in the netlist, state2 in the database}
+         {changed connection delay1_a/A: ack0 in the netlist, state2 in the database}
     3.4  "a pin left open by the flow"
          {[[$block findInst delay3_b] findITerm Y] disconnect}
          {changed connection delay3_b/Y: stage3_req in the netlist, no net in the database}
@@ -182,7 +182,7 @@ foreach {case title commands pattern} $cases {
 
 test block-3.5 {an added tap is an expected extra} -body {
     compare [database 3.5 {add_instance spare_tap tap}] $netlist
-} -match regexp -result {^0\ncompare: 15 instances, 39 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
+} -match regexp -result {^0\ncompare: 34 instances, 97 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
 
 # ----------------------------------------------------------------------
 # missing or garbled input
@@ -201,8 +201,8 @@ test block-4.3 {a database that is not one fails} -body {
 
 set cases {
     4.4  "a positional connection"
-         "c2rn_1 stage0 (.A(left_req),   .B(ack_n0), .RN(reset_n), .Y(left_ack));"
-         "c2rn_1 stage0 (left_req, ack_n0, reset_n, left_ack);"
+         "c2rn_1 stage0 (.A(left_req),   .B(ack_n0), .RN(reset_n), .Y(ack0));"
+         "c2rn_1 stage0 (left_req, ack_n0, reset_n, ack0);"
          {cannot parse connection 'left_req'}
     4.5  "a module without endmodule"
          "endmodule"
@@ -217,8 +217,8 @@ set cases {
          "    assign state1 = left_req;"
          {[^\n]*: cannot parse statement}
     4.8  "a pin connected twice"
-         ".B(ack_n0), .RN(reset_n), .Y(left_ack)"
-         ".B(ack_n0), .B(ack_n1), .RN(reset_n), .Y(left_ack)"
+         ".B(ack_n0), .RN(reset_n), .Y(ack0)"
+         ".B(ack_n0), .B(ack_n1), .RN(reset_n), .Y(ack0)"
          {[^\n]*: pin B connected twice}
 }
 
