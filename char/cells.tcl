@@ -9,7 +9,12 @@
 # swept and the slowest is kept. Leakage lists every reachable state
 # once. An empty when is always true. Senses and the statetable are what
 # the Liberty writer states; a cell with a statetable gets no function
-# in Liberty.
+# in Liberty. Senses are given by input, or by output and then input
+# where one input drives two outputs in opposite senses.
+#
+# States are reached by moving one input at a time, so mutex_1's two
+# requests never rise in one step. Both requests high with both grants
+# low is the balance point, which its statetable leaves unknown (X).
 
 namespace eval cells {
 
@@ -107,6 +112,52 @@ namespace eval cells {
                 {A&!B&RN&!Y}
                 {A&!B&RN&Y}
                 {A&B&RN&Y}
+            }
+        }
+
+        mutex_1 {
+            inputs    {R1 R2}
+            outputs   {G1 G2}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {
+                G1 {R1 & (G1 | !R2)}
+                G2 {R2 & (G2 | !R1)}
+            }
+            senses {
+                G1 {R1 positive_unate R2 negative_unate}
+                G2 {R1 negative_unate R2 positive_unate}
+            }
+            statetable {
+                inputs {R1 R2}
+                node   {IQ1 IQ2}
+                rows   {
+                    {L L : - - : L L}
+                    {H L : - - : H L}
+                    {L H : - - : L H}
+                    {H H : H L : H L}
+                    {H H : L H : L H}
+                    {H H : L L : X X}
+                }
+            }
+            state_function {G1 IQ1 G2 IQ2}
+            arcs {
+                {related R1  pin G1  edge rise  when !R2}
+                {related R1  pin G1  edge fall  when !R2}
+                {related R1  pin G1  edge fall  when R2}
+                {related R1  pin G2  edge rise  when R2}
+                {related R2  pin G2  edge rise  when !R1}
+                {related R2  pin G2  edge fall  when !R1}
+                {related R2  pin G2  edge fall  when R1}
+                {related R2  pin G1  edge rise  when R1}
+            }
+            leakage {
+                {!R1&!R2&!G1&!G2}
+                {R1&!R2&G1&!G2}
+                {!R1&R2&!G1&G2}
+                {R1&R2&G1&!G2}
+                {R1&R2&!G1&G2}
             }
         }
 

@@ -855,9 +855,20 @@ namespace eval char {
                 if {[dict get $values transition] <= 0} {
                     error "$name $corner: transition [dict get $values transition] s is not positive at $where"
                 }
+                # Each output that rises charges its load from the
+                # supply, the arc's own at the grid point and another
+                # output's at the reference load. A hand-over raises the
+                # other grant in the same move.
                 set energy [drawn $values $vdd]
-                if {[dict get $arc edge] eq "rise"} {
-                    set load [expr {1e-12 * [lindex $loads [dict get $entry j]]}]
+                foreach output [dict get $cell outputs] {
+                    if {[dict get $move before $output] || ![dict get $move after $output]} {
+                        continue
+                    }
+                    if {$output eq [dict get $arc pin]} {
+                        set load [expr {1e-12 * [lindex $loads [dict get $entry j]]}]
+                    } else {
+                        set load [expr {1e-12 * [dict get $::grid::reference load]}]
+                    }
                     set energy [expr {$energy - $load * $vdd * $vdd}]
                 }
                 dict set sides [dict get $entry side] [dict get $entry i] [dict get $entry j] \

@@ -439,6 +439,37 @@ proc liberty::header {corner conditions slews loads data_folder lef_folder} {
     line 1 "\}"
 }
 
+# Senses are by input, or by output and then input where one input
+# drives two outputs in opposite senses.
+proc liberty::sense {cell stated output related} {
+    set senses [dict get $stated senses]
+    if {[dict exists $senses $output]} {
+        set senses [dict get $senses $output]
+    }
+    if {![dict exists $senses $related]} {
+        fail "char/cells.tcl gives $cell no timing sense from $related to $output"
+    }
+    set sense [dict get $senses $related]
+    if {$sense ni {positive_unate negative_unate non_unate}} {
+        fail "char/cells.tcl gives $cell the timing sense '$sense' from $related to $output"
+    }
+    return $sense
+}
+
+# Each row holds a level for every input, then the present and the next
+# level of every node.
+proc liberty::check_statetable {cell table} {
+    set inputs [llength [dict get $table inputs]]
+    set nodes [llength [dict get $table node]]
+    foreach row [dict get $table rows] {
+        set fields [split [join $row " "] :]
+        set counts [lmap field $fields {llength $field}]
+        if {$counts ne [list $inputs $nodes $nodes]} {
+            fail "the statetable of $cell in char/cells.tcl has the row '[join $row " "]', where $inputs inputs and $nodes present and $nodes next node levels are needed"
+        }
+    }
+}
+
 # Arcs that share their pins and condition go in one group, rise first.
 proc liberty::arc_groups {arcs} {
     set groups {}
@@ -500,9 +531,10 @@ proc liberty::cell {data area size} {
     # state
     if {[dict exists $stated statetable]} {
         set table [dict get $stated statetable]
+        check_statetable $name $table
         set rows [lmap row [dict get $table rows] {join $row " "}]
         set pad [string repeat {    } 3]
-        line 2 "statetable (\"[join [dict get $table inputs] " "]\", \"[dict get $table node]\") \{"
+        line 2 "statetable (\"[join [dict get $table inputs] " "]\", \"[join [dict get $table node] " "]\") \{"
         line 3 "table : \"[join $rows ", \\\n$pad         "]\";"
         line 2 "\}"
     }
@@ -546,7 +578,7 @@ proc liberty::cell {data area size} {
             }
             line 3 "timing () \{"
             line 4 "related_pin : \"$related\";"
-            line 4 "timing_sense : \"[dict get $stated senses $related]\";"
+            line 4 "timing_sense : \"[sense $name $stated $pin $related]\";"
             line 4 "timing_type : \"combinational\";"
             if {$when ne ""} {
                 line 4 "when : \"$when\";"
