@@ -26,29 +26,18 @@ module mutex_1 (
         grant = own & (present | !other);
     endfunction
 
-    // request levels before the last change, and when each last rose
-    reg      last1 = 1'b0;
-    reg      last2 = 1'b0;
-    realtime rose1 = -1.0;
-    realtime rose2 = -1.0;
-
-    // Requests that rise in one time step meet at the balance point, where
-    // the winner is set by noise and parasitic mismatch. Both grants are
-    // made x there, whether the two rises come in one event or in two,
-    // and stay x until a request falls; the other request then takes its
-    // grant. The cell's own sweep bench judges that point.
-    always @(R1 or R2) begin
-        if (R1 === 1'b1 && last1 !== 1'b1)
-            rose1 = $realtime;
-        if (R2 === 1'b1 && last2 !== 1'b1)
-            rose2 = $realtime;
-        last1 = R1;
-        last2 = R2;
-        if (R1 === 1'b1 && R2 === 1'b1 && rose1 == rose2)
-            {G1, G2} = 2'bxx;
+    // Requests that rise in one time step meet at the balance point,
+    // where the winner is set by noise and parasitic mismatch. The grants
+    // are updated by nonblocking assignment, so a second rise that comes
+    // before that update still finds both grants low and makes both x,
+    // whether the rises came in one event or in two. Both stay x until a
+    // request falls, and the other request then takes its grant. The
+    // cell's sweep bench judges the balance point itself.
+    always @(R1 or R2)
+        if (R1 === 1'b1 && R2 === 1'b1 && G1 === 1'b0 && G2 === 1'b0)
+            {G1, G2} <= 2'bxx;
         else
-            {G1, G2} = {grant(R1, R2, G1), grant(R2, R1, G2)};
-    end
+            {G1, G2} <= {grant(R1, R2, G1), grant(R2, R1, G2)};
 
 endmodule
 `endcelldefine
