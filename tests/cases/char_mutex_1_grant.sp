@@ -47,7 +47,7 @@ vr2  r2 0 pwl(0 0  14n 0  14.09833n 1.8  22n 1.8  22.09833n 0)
 .meas tran handover_slew   trig v(g2) val=0.36 rise=1 targ v(g2) val=1.44 rise=1
 .meas tran held_fall_delay trig v(r1) val=0.9 fall=2 targ v(g1) val=0.9 fall=2
 .meas tran g2_waits        max v(g2) from=14n to=18n
-.meas tran g2_end          find v(g2) at=25.9n
+.meas tran g2_granted      find v(g2) at=21.9n
 
 .control
 run
