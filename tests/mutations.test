@@ -23,6 +23,8 @@ set planted {
     mutation_liberty_leakage_sum
     mutation_char_slowest_two_sides
     mutation_char_repeated_option
+    mutation_char_arc_first_output
+    mutation_char_energy_other_grant
     mutation_verilog_lends_to_unconditional
     mutation_verilog_lends_repeated_edge
     mutation_verilog_unconditional_least
