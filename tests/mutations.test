@@ -77,7 +77,7 @@ proc header {patch} {
             if {$word eq ""} {
                 continue
             }
-            if {![regexp {^tests/[a-z_]+\.test$} $word]} {
+            if {![regexp {^tests/[a-z0-9_]+\.test$} $word]} {
                 error "$name: '$word' on the 'Caught by:' line is no test file"
             }
             if {$word eq "tests/mutations.test"} {
