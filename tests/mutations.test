@@ -23,6 +23,8 @@ set planted {
     mutation_liberty_leakage_sum
     mutation_char_slowest_two_sides
     mutation_char_repeated_option
+    mutation_char_arc_first_output
+    mutation_char_energy_other_grant
     mutation_verilog_lends_to_unconditional
     mutation_verilog_lends_repeated_edge
     mutation_verilog_unconditional_least
@@ -75,7 +77,7 @@ proc header {patch} {
             if {$word eq ""} {
                 continue
             }
-            if {![regexp {^tests/[a-z_]+\.test$} $word]} {
+            if {![regexp {^tests/[a-z0-9_]+\.test$} $word]} {
                 error "$name: '$word' on the 'Caught by:' line is no test file"
             }
             if {$word eq "tests/mutations.test"} {
