@@ -467,6 +467,7 @@ namespace eval char {
             "" \
             ".control" \
             "set noaskquit" \
+            "set num_threads=1" \
             "compose slews values [join [lmap value $slews {number [expr {1e-9 * $value}]}]]" \
             "compose loads values [join [lmap value $loads {number [expr {1e-12 * $value}]}]]"
 
@@ -640,6 +641,8 @@ namespace eval char {
         if {[auto_execok $ngspice] eq ""} {
             error "ngspice ($ngspice) is not on PATH"
         }
+        # ngspice runs BSIM4 on two OpenMP threads unless the deck sets
+        # num_threads, whatever OMP_NUM_THREADS says.
         set ::env(OMP_NUM_THREADS) 1
         set here [pwd]
         cd $folder

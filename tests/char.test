@@ -931,5 +931,13 @@ test char-8.6 {run.tcl -kit runs the kit's cells into the reference folder} -bod
     list $cell tt_025C_1v80 -build [file join $root build reference char]
 }]]
 
+# ----------------------------------------------------------------------
+# one thread a run
+# ----------------------------------------------------------------------
+test char-9.1 {every deck runs ngspice on one thread} -body {
+    lassign [char::deck [char::cell inv_1] $::corner $::slews $::loads inv_1.spice {A Y VPWR VGND}] text plan
+    regexp -line {^set num_threads=1$} $text
+} -result 1
+
 file delete -force $scratch
 cleanupTests

@@ -266,6 +266,7 @@ proc study::deck {point keepers schematic {parts {ratio margin flip hold}}} {
     # control
     lappend lines .control
     lappend lines "set noaskquit"
+    lappend lines "set num_threads=1"
     lappend lines "op"
     foreach keeper $keepers {
         lassign $keeper key kind
@@ -886,6 +887,7 @@ proc study::timing_deck {keepers schematic} {
     lappend lines ".ic [join $ics]"
     lappend lines .control
     lappend lines "set noaskquit"
+    lappend lines "set num_threads=1"
     lappend lines "tran 0.5p 20n 0 2p"
     foreach line $control {
         lappend lines $line
