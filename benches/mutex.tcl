@@ -404,53 +404,51 @@ quit 0
     # ------------------------------------------------------------------
     # figures
     # ------------------------------------------------------------------
+    # Greatest both-grant and unresolved-grant voltages over every run
+    proc extremes {runs} {
+        variable balanced
+        set both       ""
+        set unresolved ""
+        set number 0
+        foreach run $runs {
+            incr number
+            if {[dict get $run unresolved] < -1} {
+                error "in run $number the latch outputs are never within $balanced V of each other"
+            }
+            if {$both eq "" || [dict get $run both] > $both} {
+                set both [dict get $run both]
+            }
+            if {$unresolved eq "" || [dict get $run unresolved] > $unresolved} {
+                set unresolved [dict get $run unresolved]
+            }
+        }
+        return [list both $both unresolved $unresolved]
+    }
+
     # Unresolved runs: a run that neither grant has won by the end of its
     # transient counts as a G2 win in the search, gives no delay, and
     # still counts toward both_pct and unresolved_pct. It can only lie on
-    # the balance point within the simulator's resolution; one farther
+    # the balance point within the simulator's resolution. One farther
     # than the bracket limit from it means that the transient is too
     # short for the corner, and the bench fails.
-    proc figures {results vdd} {
+    #
+    # delay = intercept - tau ln|skew - balance|, fitted over the resolved
+    # runs from nearest to farthest from the balance point.
+    proc fit {runs balance} {
         variable bracket
-        variable balanced
         variable nearest
         variable farthest
         variable fitted
 
-        set runs [dict get $results runs]
-        set found [search $runs]
-        set low  [dict get $found low]
-        set high [dict get $found high]
-        lassign [dict get $results bracket] printed_low printed_high
-        if {![same $printed_low $low] || ![same $printed_high $high]} {
-            error "ngspice ends with the bracket $printed_low to $printed_high s, where the search gives [format %.17g $low] to [format %.17g $high] s"
-        }
-        if {$high - $low > $bracket} {
-            error "the final bracket is [format %g [expr {$high - $low}]] s wide, more than [format %g $bracket] s"
-        }
-        set balance [expr {($low + $high) / 2.0}]
-
-        set both       ""
-        set unresolved ""
         set x {}
         set y {}
         set open 0
         set number 0
         foreach run $runs {
             incr number
-            set skew   [dict get $run skew]
-            set winner [dict get $run winner]
-            set delay  [dict get $run delay]
-            if {$both eq "" || [dict get $run both] > $both} {
-                set both [dict get $run both]
-            }
-            if {[dict get $run unresolved] < -1} {
-                error "in run $number the latch outputs are never within $balanced V of each other"
-            }
-            if {$unresolved eq "" || [dict get $run unresolved] > $unresolved} {
-                set unresolved [dict get $run unresolved]
-            }
-            set distance [expr {abs($skew - $balance)}]
+            set winner   [dict get $run winner]
+            set delay    [dict get $run delay]
+            set distance [expr {abs([dict get $run skew] - $balance)}]
             if {$winner == 0} {
                 incr open
                 if {$distance > $bracket} {
@@ -470,7 +468,6 @@ quit 0
             }
         }
 
-        # delay = intercept - tau ln|skew - balance|
         set count [llength $x]
         if {$count < $fitted} {
             error "$count resolved runs lie [format %g $nearest] to [format %g $farthest] s from the balance point, and the fit needs $fitted"
@@ -495,17 +492,43 @@ quit 0
         foreach u $x v $y {
             set residual [expr {$residual + ($v - ($intercept - $tau * $u)) ** 2}]
         }
+        return [list tau $tau intercept $intercept rms [expr {sqrt($residual / $count)}] \
+            count $count open $open]
+    }
+
+    # The window T0 of MTBF = exp(t_s / tau) / (T0 f1 f2), with t_s from
+    # the winner's own request at 50% to its grant at 50%, is the skew
+    # range that leaves the grant later than t_s, times exp(t_s / tau):
+    # both sides of the balance point, 2 exp(intercept / tau).
+    proc figures {results vdd} {
+        variable bracket
+
+        set runs [dict get $results runs]
+        set found [search $runs]
+        set low  [dict get $found low]
+        set high [dict get $found high]
+        lassign [dict get $results bracket] printed_low printed_high
+        if {![same $printed_low $low] || ![same $printed_high $high]} {
+            error "ngspice ends with the bracket $printed_low to $printed_high s, where the search gives [format %.17g $low] to [format %.17g $high] s"
+        }
+        if {$high - $low > $bracket} {
+            error "the final bracket is [format %g [expr {$high - $low}]] s wide, more than [format %g $bracket] s"
+        }
+        set balance [expr {($low + $high) / 2.0}]
+        set greatest [extremes $runs]
+        set line [fit $runs $balance]
+        set tau [dict get $line tau]
 
         return [list \
-            both_pct       [expr {100.0 * $both / $vdd}] \
-            unresolved_pct [expr {100.0 * $unresolved / $vdd}] \
-            tau_ps         [expr {1e12 * $tau}] \
-            window_fs      [expr {1e15 * 2.0 * exp($intercept / $tau)}] \
-            balance_fs     [expr {1e15 * $balance}] \
-            fit_rms_ps     [expr {1e12 * sqrt($residual / $count)}] \
-            fit_runs       $count \
-            unresolved_runs $open \
-            runs           [llength $runs]]
+            both_pct        [expr {100.0 * [dict get $greatest both] / $vdd}] \
+            unresolved_pct  [expr {100.0 * [dict get $greatest unresolved] / $vdd}] \
+            tau_ps          [expr {1e12 * $tau}] \
+            window_fs       [expr {1e15 * 2.0 * exp([dict get $line intercept] / $tau)}] \
+            balance_fs      [expr {1e15 * $balance}] \
+            fit_rms_ps      [expr {1e12 * [dict get $line rms]}] \
+            fit_runs        [dict get $line count] \
+            unresolved_runs [dict get $line open] \
+            runs            [llength $runs]]
     }
 
     # ------------------------------------------------------------------
