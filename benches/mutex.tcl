@@ -7,7 +7,7 @@ namespace eval mutex {
     variable ngspice  ngspice
     variable start    1.1e-9
     variable ramp     100e-12
-    variable stop     6.5e-9
+    variable stop     20e-9
     variable step     4e-12
     variable load     5e-15
     variable first    1e-9

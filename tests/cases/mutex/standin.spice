@@ -20,14 +20,16 @@
 * ----------------------------------------------------------------------
 * While both requests are inside their ramps, ramp (R1 - R2) / VDD is
 * the skew, and hold tracks it; the header integrates with gear, which
-* settles the stiff hold without ringing. Farther apart than 30 ps, the
+* settles the stiff hold without ringing. hold leaks through
+* 1e25 ohm only, so that it keeps the skew to 1e-26 s, and tracks at
+* the operating point. Farther apart than 30 ps, the
 * skew is taken from the integral of (R1 - R2) / VDD. a1 (a2) is the
 * integral of R1 / VDD (R2 / VDD), so that a request's 50% crossing is
 * time - a1 once it is high. All in ns.
-btrack track VGND v = (min(v(R1), v(R2)) > 0.2 * v(VPWR)) * (max(v(R1), v(R2)) < 0.8 * v(VPWR))
+btrack track VGND v = (time <= 0) + (min(v(R1), v(R2)) > 0.2 * v(VPWR)) * (max(v(R1), v(R2)) < 0.8 * v(VPWR))
 bhold VGND hold i = v(track) * ({ramp} * 1e9 * (v(R1) - v(R2)) / v(VPWR) - v(hold))
 chold hold VGND 1e-15
-rhold hold VGND 1e15
+rhold hold VGND 1e25
 bskew VGND skew i = (v(R1) - v(R2)) / v(VPWR) * 1e9
 cskew skew VGND 1
 rskew skew VGND 1e15

@@ -1,0 +1,3 @@
+* sweep bench tests, a kit that does not exist
+.include nokit.spice
+.param vdd=1.8
