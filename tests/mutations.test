@@ -36,6 +36,7 @@ set planted {
     mutation_template_direction_unread
     mutation_template_followpins_pitch
     mutation_template_followpins_offset
+    mutation_mutex_last_both
 }
 
 # ----------------------------------------------------------------------
