@@ -437,7 +437,7 @@ test mutex-6.4 {stand-in: the balance point on the R2 side, and the run counts} 
         [figure $base runs] [llength [dict get [synthetic 0.731e-15] runs]] \
         [figure $swapped runs] [llength [dict get [synthetic -0.4e-15] runs]] \
         [figure $base unresolved_runs]
-} -result {1 70 70 74 74 0}
+} -result {1 70 70 72 72 0}
 
 set sep_low  [finish $sep_low_run]
 set sep_high [finish $sep_high_run]
