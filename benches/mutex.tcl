@@ -5,25 +5,41 @@
 
 namespace eval mutex {
     variable ngspice  ngspice
+    variable end_mark mutex_bench_end
+
+    # requests and load
+    # One straight ramp over the whole swing (60 ps from 20% to 80%),
+    # R1 from 1.1 ns and R2 later by the skew. Every run ends at 20 ns:
+    # at ss_n40C_1v60 on the extracted netlist, where tau is near
+    # 0.57 ns, a run 0.01 fs from the balance point resolves by 9.3 ns.
     variable start    1.1e-9
     variable ramp     100e-12
+    variable load     5e-15
     variable stop     20e-9
     variable step     4e-12
-    variable load     5e-15
+
+    # search
+    # The skew halves from 1 ns, both signs at each level, for at most
+    # 24 levels. The widest bracket it can leave lies between 1 ns and
+    # 0.5 ns on one side, and 0.5 ns / 2^26 = 7.45e-3 fs, so 26
+    # bisection steps reach 0.01 fs from any bracket. 24 levels leave
+    # +-1 ns / 2^23, 0.24 fs in all.
     variable first    1e-9
     variable levels   24
     variable steps    26
     variable bracket  1e-17
+
+    # latch outputs closer than this are unresolved, V
     variable balanced 0.5
+
+    # fit range from the balance point, s
+    # The near end is 100 times the widest final bracket, so that the
+    # balance point's error moves no distance by more than 1%. The far
+    # end keeps inside the log-linear region, which at tt on the
+    # schematic reaches out to about 0.25 ps.
     variable nearest  1e-15
     variable farthest 1e-13
     variable fitted   4
-    variable end_mark mutex_bench_end
-
-    # Bisection count. The widest bracket that the halving can leave is
-    # between 1 ns and 0.5 ns on one side (the winner already agrees at
-    # 0.5 ns), and 0.5 ns / 2^26 = 7.45e-3 fs. A halving that runs its
-    # 24 levels leaves +-1e-9 / 2^23, 0.24 fs in all.
 
     # ------------------------------------------------------------------
     # netlist
@@ -404,7 +420,12 @@ quit 0
     # ------------------------------------------------------------------
     # figures
     # ------------------------------------------------------------------
-    # Greatest both-grant and unresolved-grant voltages over every run
+    # Greatest both-grant and unresolved-grant voltages over every run.
+    # Both grants sit a few uV above VGND before the requests rise, and
+    # that is the floor of both_pct. An undershoot of one grant below
+    # VGND lowers the lower grant only at that moment, so both_pct goes
+    # negative only if both grants stay below VGND for a whole run, and
+    # it is reported as measured.
     proc extremes {runs} {
         variable balanced
         set both       ""
