@@ -53,10 +53,10 @@ the test.
 |         | again, so G_A never fell and    |          |                                 |                             |      |                   |
 |         | stage 0 saw a runt request.     |          |                                 |                             |      |                   |
 +---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
-| R3      | With plain inverters in place   | high     | The limit is 5% of VDD. A       | The filter fault, which     | 6    | plan:review:R3    |
-|         | of the mutex filter, both       |          | second row bounds every grant   | must fail mutual_exclusion. |      |                   |
-|         | grants reached only 0.03 to     |          | while the latch outputs are     |                             |      |                   |
-|         | 0.12 V at the balance point,    |          | within 0.5 V of each other. The |                             |      |                   |
+| R3      | With plain inverters in place   | high     | The limit is 5% of VDD. A       | In force now: the fault     | 6    | none              |
+|         | of the mutex filter, both       |          | second row bounds every grant   | mutex_filter, which must    |      |                   |
+|         | grants reached only 0.03 to     |          | while the latch outputs are     | fail mutual_exclusion in    |      |                   |
+|         | 0.12 V at the balance point,    |          | within 0.5 V of each other. The | signoff's faults check.     |      |                   |
 |         | under the old limit of 0.45 V,  |          | skew bisection has a fixed      |                             |      |                   |
 |         | and a double grant showed only  |          | count that reaches 0.01 fs.     |                             |      |                   |
 |         | at skews under 0.3 fs. The      |          | Both rows stand in              |                             |      |                   |
@@ -86,9 +86,9 @@ the test.
 |         | the routed block loses its      |          |                                 |                             |      |                   |
 |         | delay lines.                    |          |                                 |                             |      |                   |
 +---------+---------------------------------+----------+---------------------------------+-----------------------------+------+-------------------+
-| R7      | Every input vector of signoff's | medium   | mutex_1 has vectors of its own  | signoff's logic check on    | 6    | plan:review:R7    |
-|         | logic check raises both mutex   |          | that never raise both requests  | mutex_1.                    |      |                   |
-|         | requests in one step. That is   |          | together. The balance point is  |                             |      |                   |
+| R7      | Every input vector of signoff's | medium   | mutex_1 has vectors of its own  | In force now: signoff's     | 6    | none              |
+|         | logic check raises both mutex   |          | that never raise both requests  | logic check on mutex_1,     |      |                   |
+|         | requests in one step. That is   |          | together. The balance point is  | with its own vectors.       |      |                   |
 |         | the balance point, where        |          | judged by the two mutex rows,   |                             |      |                   |
 |         | neither the statetable nor the  |          | and the datasheet says so.      |                             |      |                   |
 |         | model names the winner.         |          |                                 |                             |      |                   |
@@ -653,4 +653,50 @@ the findings below, each shown by a run.
      - low
      - Section 4 of the block's document is taken again from the CI run of the commit that closes this review.
      - The CI run named there.
+     - none
+
+8. Review of mutex_1 and the block's two writers
+================================================
+
+One independent review read the plan and its change for mutex_1 and the
+block's front end (plan change 11) while the cell was being drawn,
+before it was merged into the library. It simulated the cell's devices at schematic level at the ten
+corners, the plan's sweep at five ramp and load pairs, the filter fault
+and the block's front end, at transistor level at tt_025C_1v80 and in
+Icarus Verilog with the cells' models. Its decks and notes are kept in
+tests/cases/review_mutex_1. It found no double grant and no unresolved
+grant under the plan's sweep at any corner, ramp from 20 ps to 1.5 ns
+or grant load up to 238 fF, a filter fault that both rows see at every
+corner, and no lost, duplicated or runt request, deadlock or early
+acknowledge in the block, with a zero-turnaround writer, both writers
+together and a request raised during reset. It found the cases below,
+each shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending key
+   * - RM1
+     - At a hand-over (R1 granted, R2 waiting, R1 falls) G1 falls and G2 rises together, so both grants are high at once: up to 0.03 V with no load, 0.30 to 0.53 V with 5 fF and 0.56 to 1.09 V with 50 fF (fs_125C_1v95), above VDD/2.
+     - high
+     - Not mended. An interlock on the other grant pin still lets the rising grant pass 5% of VDD before a loaded falling grant gets there, so no drawn fix meets the row's limit at a hand-over. The datasheet (section 5) states the overlap and that a design must not decode the two grants together during a hand-over. The block's and the FIFO's arbiter gate each grant with its own request, which has fallen by then, and the review's transistor-level run of the block counted every item at 0 to 100 fF.
+     - tests/cases/review_mutex_1/handover.sp; frontend.sp for the block.
+     - plan:review:RM1
+   * - RM2
+     - The plan's mutex rows pass while the hand-over of RM1 breaks exclusion, because the sweep only raises both requests. The rows also stated no ramp, load or run length.
+     - high
+     - The rows' own text in signoff/cells.toml now states the ramp (100 ps), the load (5 fF), the run (20 ns, both requests held) and that a hand-over is not part of them. The hand-over stays open as RM1.
+     - tests/cases/review_mutex_1/sweep.sp and handover.sp.
+     - plan:review:RM1
+   * - RM3
+     - Read as "any grant while the latch outputs differ by less than 0.5 V", the unresolved grant row fails a correct mutex on every release (1.60 to 1.99 V), because the latch outputs cross while the released grant is still falling.
+     - medium
+     - The sweep bench measures the row only in runs where both requests rise and stay high, from the start of the run to its end, and the row's text says that a release is not part of it.
+     - tests/cases/review_mutex_1/handover.sp; mutex-1.7, mutex-1.8 and mutex-6.5 in tests/mutex.test for the bench.
      - none

@@ -62,6 +62,7 @@ against the kit's sky130hs cells.
 | inv_1  | 2     | 3.20       | inv_1, 4.80             | doc/cells/inv_1.rst  |
 | c2_1   | 10    | 15.98      | maj3_1, 12.79           | doc/cells/c2_1.rst   |
 | c2rn_1 | 11    | 17.58      | none with reset; maj3_1 and and2_1, 20.78 | doc/cells/c2rn_1.rst |
+| mutex_1 | 17   | 27.17      | none; two nand2_1 and two buf_1, no filter, 22.38 | doc/cells/mutex_1.rst |
 | tap    | 1     | 1.60       | tapvpwrvgnd_1, 1.60     | doc/cells/tap.rst    |
 | fill_1 to fill_8 | 1 to 8 | 1.60 to 12.79 | fill_1 to fill_8 | doc/cells/fill.rst |
 
@@ -77,30 +78,29 @@ runs again (about 16 minutes with three jobs; it is not part of CI).
 
 The time of each CI stage on this machine (8 cores) is given in the
 table below, from a run of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit 35ff490, with nothing else running.
+clone of commit 1457141, with little else running (one short ngspice
+run during the characterisation stage).
 
 | stage                                           | time (s) |
 |-------------------------------------------------|----------|
 | install                                         | 0        |
-| schematics, layouts, LEF                        | 3        |
-| extraction, characterisation, Liberty, models   | 433      |
-| kit cells against the kit's tables              | 85       |
-| OpenROAD block                                  | 109      |
-| tests                                           | 586      |
-| signoff run, kit cells                          | 9        |
-| signoff run, library, faults included           | 427      |
-| whole run                                       | 1654     |
-
-The machine's speed varied within the session that made this run. An
-earlier run of commit a9345c2 on the same machine took 175 s for the
-characterisation stage and 67 s for the block, against 433 s and 109 s
-here, with the same cells.
+| schematics, layouts, LEF                        | 2        |
+| extraction, characterisation, Liberty, models   | 130      |
+| kit cells against the kit's tables              | 49       |
+| OpenROAD block                                  | 59       |
+| tests                                           | 705      |
+| signoff run, kit cells                          | 7        |
+| signoff run, library, faults included           | 692      |
+| whole run                                       | 1644     |
 
 The tests include tests/mutations.test, which plants each deliberate
 bug of tests/faults (mutation_*.patch) in a copy of the project and
 runs the test file that must catch it, up to JOBS copies at a time.
-signoff's faults check plants the keeper and reset faults of the same
-folder and took 270 s of the last stage.
+tests/mutex.test runs the mutex sweep on a behavioural stand-in and on
+the schematic at tt_025C_1v80. signoff's faults check plants the
+keeper, reset and mutex filter faults of the same folder and took
+488 s of the last stage, most of it the mutex sweep at ten corners on
+the faulty cell. The spec check took 203 s.
 
 ## 5. Characterisation time
 
@@ -112,19 +112,22 @@ in the same CI run is given in the table below. The goal is at most
 
 | cell                     | tt_025C_1v80 (s) | ss_125C_1v60 (s) | ff_n40C_1v95 (s) |
 |--------------------------|------------------|------------------|------------------|
-| inv_1                    | 32.2             | 38.2             | 51.6             |
-| c2_1                     | 285.1            | 298.6            | 286.9            |
-| c2rn_1                   | 385.7            | 393.2            | 361.4            |
-| tap                      | 18.2             | 25.3             | 24.3             |
-| fill_1, fill_2, fill_4, fill_8 | 16.0 to 19.1 | 22.0 to 25.8   | 26.8 to 30.6     |
+| inv_1                    | 12.7             | 10.7             | 13.3             |
+| c2_1                     | 38.5             | 39.4             | 42.8             |
+| c2rn_1                   | 66.8             | 69.3             | 77.6             |
+| mutex_1                  | 61.2             | 62.9             | 72.3             |
+| tap                      | 9.7              | 9.0              | 9.8              |
+| fill_1, fill_2, fill_4, fill_8 | 10.9 to 11.7 | 9.2 to 11.1    | 11.4 to 12.1     |
 
-With 24 runs on 8 cores the whole stage took 433 s, and in this run
-every cell but the tap, fill_1 and fill_2 misses the goal at one corner
-or more. In the earlier run
-of commit a9345c2 the same runs took 115.8 s to 120.3 s for c2_1 and
-131.5 s to 139.6 s for c2rn_1. c2rn_1 runs 432 transients a corner
-against c2_1's 214, because its third input adds arcs and side
-states, and the runs slow each other.
+With 27 runs on 8 cores the whole stage took 130 s. c2_1, c2rn_1 and
+mutex_1 miss the goal at every corner. c2rn_1 runs 432 transients a
+corner and mutex_1 407, against c2_1's 214. Until commit 0d6ad6c the
+characteriser's decks did not set ngspice's thread count, so each run
+used two threads, and in the CI run of commit 35ff490 the same stage
+took 433 s, with c2_1 at 285 s to 299 s a corner. How much of that
+difference the thread count made, and how much the machine's speed,
+which varied more than twofold within earlier sessions, was not
+measured apart.
 
 ## 6. Characteriser against the kit's tables
 
