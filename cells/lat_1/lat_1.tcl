@@ -155,7 +155,10 @@ strap 2.16 {1.615 4.54}
 # ----------------------------------------------------------------------
 draw::name store locali 2.53 0.50
 
+# D reaches track 4 in both rows, because the G strap blocks the
+# crossing at y 0.925 for a via.
 draw::li 1.89 0.27 2.245 1.10
+draw::li 1.89 2.42 2.245 3.075
 draw::pin D input   4 0.27 1.10
 draw::pin G input   8 0.77 2.61
 draw::pin Q output  0 0.27 3.06
