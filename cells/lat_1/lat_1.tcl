@@ -61,10 +61,10 @@ foreach x {0.40 0.945 3.705 4.25} {
     draw::gate $x [expr {$x + 0.15}] 0.29 3.09
 }
 
-# The two transmission gates cross their enables: the input column is
-# G below and gate_n above, the sustainer column the reverse. gate_n
-# runs in poly from the sustainer's NMOS over store to the input PMOS;
-# G is carried between the other two halves on met1.
+# The enables cross between the two columns. The input column is G
+# below and gate_n above, and the sustainer column the reverse. gate_n
+# runs in poly from the sustainer's NMOS over store to the input PMOS,
+# and G joins the other two halves on met1.
 draw::poly 2.24 0.16  2.39 1.335
 draw::poly 2.24 2.085 2.39 3.22
 draw::poly 2.73 0.16  2.88 2.235
@@ -126,8 +126,8 @@ draw::li 4.455 0.27 4.625 3.075
 # ----------------------------------------------------------------------
 # enables and store_n to the keeper
 # ----------------------------------------------------------------------
-# Three met1 straps in the gap between the rows: G at y 1.26, store_n
-# at y 1.73 and gate_n at y 2.16.
+# G, store_n and gate_n cross the transmission gates on met1 straps at
+# y 1.26, 1.73 and 2.16.
 proc strap {y xs} {
     set c 0.085
     foreach x $xs {
