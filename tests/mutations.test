@@ -39,6 +39,7 @@ set planted {
     mutation_template_followpins_pitch
     mutation_template_followpins_offset
     mutation_mutex_last_both
+    mutation_write_reference_unlifted
 }
 
 # ----------------------------------------------------------------------
