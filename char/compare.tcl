@@ -64,6 +64,17 @@ namespace eval compare {
                   fall {{A B&!C B} {C !A&B B} {A !B&C C} {B !A&C C}}}
         }
     }
+
+    # Latches are compared on their D and enable arcs, setup and hold of
+    # D against the falling enable, and two cycles: D rising and falling
+    # with the enable high, and the enable rising and falling with D at
+    # Q's level, so that Q holds.
+    variable latches {
+        lat_1 {
+            ours {cell lat_1 data D enable G output Q}
+            kit  {cell sky130_fd_sc_hs__dlxtp_1 data D enable GATE output Q}
+        }
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -487,6 +498,237 @@ proc compare::cycle {library path spec figures convention vdd} {
 }
 
 # ----------------------------------------------------------------------
+# latches
+# ----------------------------------------------------------------------
+# The one timing group of a pin against related, of the given type,
+# that holds the table kind. A plain arc is written with no type or as
+# combinational.
+proc compare::timing_of {pin related type kind where} {
+    set found {}
+    foreach timing [groups $pin timing] {
+        set written [attribute $timing timing_type]
+        if {$written eq "combinational"} {
+            set written ""
+        }
+        if {[attribute $timing related_pin] eq $related && $written eq $type
+                && [llength [groups $timing $kind]]} {
+            lappend found $timing
+        }
+    }
+    if {[llength $found] != 1} {
+        fail "$where: [llength $found] timing groups hold its $kind, not one"
+    }
+    return [lindex $found 0]
+}
+
+# A setup or hold value with both pins at the reference slew.
+proc compare::constraint_at {library group where} {
+    variable slew
+    set values [lmap row [attribute $group values] {numbers "$where values" $row}]
+    set name [name_of $group]
+    if {$name eq "scalar"} {
+        if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
+            fail "$where: a scalar of [llength [join $values]] entries"
+        }
+        return [lindex $values 0 0]
+    }
+    set template [named $library lu_table_template $name]
+    if {$template eq ""} {
+        fail "$where: no lu_table_template $name"
+    }
+    set axes {}
+    foreach at {1 2} {
+        set index [attribute $group index_$at]
+        if {$index eq ""} {
+            set index [attribute $template index_$at]
+        }
+        set variable [attribute $template variable_$at]
+        if {$variable ni {constrained_pin_transition related_pin_transition} || [dict exists $axes $variable]} {
+            fail "$where: variable_$at is '$variable', so the table is not over both pins' slews"
+        }
+        dict set axes $variable [numbers "$where index_$at" [join $index ,]]
+    }
+    set rows $values
+    if {[attribute $template variable_1] ne "constrained_pin_transition"} {
+        set rows {}
+        for {set column 0} {$column < [llength [lindex $values 0]]} {incr column} {
+            lappend rows [lmap row $values {lindex $row $column}]
+        }
+    }
+    set constrained [dict get $axes constrained_pin_transition]
+    set related     [dict get $axes related_pin_transition]
+    if {[llength $rows] != [llength $constrained]} {
+        fail "$where: [llength $rows] rows for [llength $constrained] slews of the constrained pin"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $related]} {
+            fail "$where: a row of [llength $row] entries for [llength $related] slews of the related pin"
+        }
+    }
+    if {[catch {interpolate $constrained $related $rows $slew $slew} value]} {
+        fail "$where: $value"
+    }
+    return $value
+}
+
+# The output pin's one internal_power group of an arc from related.
+proc compare::arc_energy {library pin related edge load where} {
+    variable slew
+    set powers {}
+    foreach power [groups $pin internal_power] {
+        if {[attribute $power related_pin] eq $related && [llength [groups $power ${edge}_power]]} {
+            lappend powers $power
+        }
+    }
+    if {[llength $powers] != 1} {
+        fail "$where: [llength $powers] internal_power groups hold its ${edge}_power, not one"
+    }
+    set group [single [lindex $powers 0] ${edge}_power "$where internal_power"]
+    return [dict create \
+        energy [at_point $library $group "$where ${edge}_power" $slew $load] \
+        table  [table $library $group "$where ${edge}_power"]]
+}
+
+proc compare::latch_side {library path spec convention vdd} {
+    variable slew
+    variable load
+    variable conventions
+    set name [dict get $spec cell]
+    set cell [named $library cell $name]
+    if {$cell eq ""} {
+        fail "$path has no cell $name"
+    }
+    set data   [dict get $spec data]
+    set enable [dict get $spec enable]
+    set output [dict get $spec output]
+    foreach pin [list $data $enable $output] {
+        if {[named $cell pin $pin] eq ""} {
+            fail "$name: no pin $pin"
+        }
+    }
+    set area [attribute $cell area]
+    if {![string is double -strict $area] || $area <= 0} {
+        fail "$name: the area is '$area', not a positive number"
+    }
+    set out [named $cell pin $output]
+    set in  [named $cell pin $data]
+    set figures [dict create cell $name area $area load $load]
+
+    # arcs
+    foreach {key related type} [list data $data "" enable $enable rising_edge] {
+        foreach edge {rise fall} {
+            set where "$name: $related to $output $edge"
+            set timing [timing_of $out $related $type cell_$edge $where]
+            dict set figures $key $edge [at_point $library [single $timing cell_$edge $where] \
+                "$where cell_$edge" $slew $load]
+        }
+    }
+
+    # setup and hold, by the edge of D
+    foreach check {setup hold} {
+        foreach edge {rise fall} {
+            set where "$name: $check of $data $edge against $enable falling"
+            set timing [timing_of $in $enable ${check}_falling ${edge}_constraint $where]
+            dict set figures $check $edge [constraint_at $library \
+                [single $timing ${edge}_constraint $where] "$where ${edge}_constraint"]
+        }
+    }
+
+    # cycles
+    set shares [dict get $conventions $convention]
+    set energy [expr {([dict get $shares rise] + [dict get $shares fall]) * $load * $vdd * $vdd}]
+    set tables {}
+    foreach edge {rise fall} {
+        set arc [arc_energy $library $out $data $edge $load "$name: $data to $output $edge"]
+        dict set tables $edge [dict get $arc table]
+        set energy [expr {$energy + [dict get $arc energy] + [pin_energy $library $cell $data $edge $slew "$name:"]}]
+    }
+    dict set figures data_cycle $energy
+    dict set figures tables $tables
+    set energy 0.0
+    foreach edge {rise fall} {
+        set energy [expr {$energy + [pin_energy $library $cell $enable $edge $slew "$name:"]}]
+    }
+    dict set figures enable_cycle $energy
+    return $figures
+}
+
+# Rise less fall energy of the D arcs must grow with the load as the
+# declared convention says, as for the other cells.
+proc compare::latch_convention {figures convention vdd where} {
+    variable conventions
+    set shares [dict get $conventions $convention]
+    set expected [expr {1.0 - [dict get $shares rise] + [dict get $shares fall]}]
+    set share [load_share [dict get $figures tables rise] [dict get $figures tables fall] $vdd]
+    if {abs($share - $expected) > 0.2} {
+        fail [format "%s: rise less fall energy grows by %.3f C V^2 with the load, where the %s convention gives %.1f" \
+                  $where $share $convention $expected]
+    }
+}
+
+proc compare::latch_page {pair ours kit ours_path kit_path vdd levels} {
+    variable slew
+    variable load
+    set ours_name [dict get $ours cell]
+    set kit_name  [dict get $kit cell]
+    set lines [list \
+        ".. Generated by char/compare.tcl from [shown $ours_path] and" \
+        "   [shown $kit_path]," \
+        "   at an input slew of $slew ns and a load of $load pF; do not edit." \
+        "   Run tclsh char/compare.tcl, with no arguments, to make it again." \
+        "" \
+        "..  ====================================================================" \
+        "..  ${pair}_timing.rst    $ours_name against the kit's $kit_name" \
+        "..  ====================================================================" \
+        ""]
+
+    variable latches
+    set data   [dict get $latches $pair ours data]
+    set enable [dict get $latches $pair ours enable]
+    set rows [list [list figure unit $ours_name $kit_name]]
+    lappend rows [list area um2 [format %.2f [dict get $ours area]] [format %.2f [dict get $kit area]]]
+    lappend rows [list "output load" fF [fF [dict get $ours load]] [fF [dict get $kit load]]]
+    foreach {key text} [list data "$data to Q" enable "$enable to Q"] {
+        foreach edge {rise fall} {
+            lappend rows [list "$text $edge" ps [ps [dict get $ours $key $edge]] [ps [dict get $kit $key $edge]]]
+        }
+    }
+    foreach check {setup hold} {
+        foreach edge {rise fall} {
+            lappend rows [list "$check, $data $edge" ps [ps [dict get $ours $check $edge]] [ps [dict get $kit $check $edge]]]
+        }
+    }
+    lappend rows [list "$data cycle energy" fJ [fj [dict get $ours data_cycle]] [fj [dict get $kit data_cycle]]]
+    lappend rows [list "$enable cycle energy" fJ [fj [dict get $ours enable_cycle]] [fj [dict get $kit enable_cycle]]]
+    lappend lines "The table compares the two latches at the kit's reference point." "" [rst_table $rows] ""
+
+    set notes [list \
+        "Rows and columns name our pins. The kit's enable is GATE. Delays run\
+         from [dict get $levels input]% of the supply at the input to\
+         [dict get $levels output]% at the output. $enable to Q is the arc of\
+         the rising enable, and $data to Q is taken with the enable high." \
+        "Setup and hold are those of $data against the falling enable, for a\
+         rising and a falling $data, with both pins at the reference slew. A\
+         negative figure lets $data change after the enable falls (setup) or\
+         before it (hold)." \
+        "The $data cycle energy is drawn from the supply while $data rises and\
+         falls once with the enable high, so that Q follows both ways. It holds\
+         the $data arcs' energies at the output load, the load's C V^2 once and\
+         $data's own energy. The $enable cycle energy is the enable's own energy\
+         as it rises and falls once with $data at Q's level, so that Q holds.\
+         The input pins' charge comes from their drivers and is left out." \
+        "Our Liberty takes the whole of C V^2 off the supply energy of a rise\
+         and nothing off a fall, and the kit's Liberty takes half off each\
+         edge. Both sums hold the load's C V^2 once, so they compare." \
+        "The kit's library is built on nfet_01v8_lvt among its devices, which\
+         this library does not use."]
+    foreach note $notes {
+        lappend lines [wrap [regsub -all {\s+} $note " "]] ""
+    }
+    return "[string trimright [join $lines \n]]\n"
+}
+
+# ----------------------------------------------------------------------
 # energy conventions
 # ----------------------------------------------------------------------
 # Rise energy less fall energy grows with the load by the declared share
@@ -848,8 +1090,9 @@ proc compare::main {arguments} {
     }
     set ours_path [dict get $options -ours]
 
-    set ours_cells [lmap {pair spec} $pairs {dict get $spec ours cell}]
-    set kit_cells  [lmap {pair spec} $pairs {dict get $spec kit cell}]
+    variable latches
+    set ours_cells [lmap {pair spec} [concat $pairs $latches] {dict get $spec ours cell}]
+    set kit_cells  [lmap {pair spec} [concat $pairs $latches] {dict get $spec kit cell}]
     set ours_library [read_liberty $ours_path $ours_cells]
     set kit_library  [read_liberty $kit_path $kit_cells]
     check_units $ours_library $ours_path
@@ -872,6 +1115,13 @@ proc compare::main {arguments} {
         dict set ours cycle [cycle $ours_library $ours_path [dict get $spec ours] $ours $ours_convention $vdd]
         dict set kit cycle  [cycle $kit_library $kit_path [dict get $spec kit] $kit $kit_convention $vdd]
         dict set pages $pair [page $pair $ours $kit $ours_path $kit_path $vdd $levels]
+    }
+    dict for {pair spec} $latches {
+        set ours [latch_side $ours_library $ours_path [dict get $spec ours] $ours_convention $vdd]
+        set kit  [latch_side $kit_library $kit_path [dict get $spec kit] $kit_convention $vdd]
+        latch_convention $ours $ours_convention $vdd "[shown $ours_path] [dict get $ours cell]"
+        latch_convention $kit $kit_convention $vdd "[shown $kit_path] [dict get $kit cell]"
+        dict set pages $pair [latch_page $pair $ours $kit $ours_path $kit_path $vdd $levels]
     }
 
     set folder [dict get $options -output]

@@ -163,8 +163,9 @@ test compare-1.6 {the committed pages are what the script writes now} -body {
     list [lindex [split $result \n] 0] \
         [string equal [slurp $folder/inv_1_timing.rst] [slurp [file join $root doc cells inv_1_timing.rst]]] \
         [string equal [slurp $folder/c2_1_timing.rst] [slurp [file join $root doc cells c2_1_timing.rst]]] \
-        [string equal [slurp $folder/c2rn_1_timing.rst] [slurp [file join $root doc cells c2rn_1_timing.rst]]]
-} -result {0 1 1 1}
+        [string equal [slurp $folder/c2rn_1_timing.rst] [slurp [file join $root doc cells c2rn_1_timing.rst]]] \
+        [string equal [slurp $folder/lat_1_timing.rst] [slurp [file join $root doc cells lat_1_timing.rst]]]
+} -result {0 1 1 1 1}
 
 # Our c2_1 at the reference point, on the grid, with its A arcs and the
 # scalar energies of B:
@@ -503,6 +504,125 @@ test compare-5.2 {the postfix not is refused} -body {
 test compare-5.3 {a when that never holds fails} -body {
     compare::covers "" "A&!A" {A} t
 } -returnCodes error -result {t: the when 'A&!A' never holds}
+
+# ----------------------------------------------------------------------
+# latches
+# ----------------------------------------------------------------------
+set latch_stub [file join $root tests cases compare_lat_1.lib]
+
+proc latch_copy {case args} {
+    set text [slurp $::latch_stub]
+    foreach {old new} $args {
+        set shorter [string map [list $old ""] $text]
+        set count [expr {([string length $text] - [string length $shorter]) / [string length $old]}]
+        if {$count != 1} {
+            error "latch_copy: '$old' found $count times"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    set path [file join $::scratch $case.lib]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc latch_side {path {convention whole}} {
+    set library [libread::read_liberty $path]
+    compare::latch_side $library $path [dict get $compare::latches lat_1 ours] $convention 1.8
+}
+
+proc shown {figures} {
+    set result {}
+    foreach key {data enable setup hold} {
+        foreach edge {rise fall} {
+            lappend result [format %.2f [expr {1e3 * [dict get $figures $key $edge]}]]
+        }
+    }
+    foreach key {data_cycle enable_cycle} {
+        lappend result [format %.2f [expr {1e3 * [dict get $figures $key]}]]
+    }
+    return $result
+}
+
+# The stand-in at 0.059 ns on both pins. The constraint tables run over
+# the related slews 0.01 and 0.1 (fraction 0.54444) and the constrained
+# slews 0.02 and 0.2 (fraction 0.21667):
+#   setup rise  0.040 + 0.010 x 0.54444 + 0.020 x 0.21667 = 0.049778 ns
+#   setup fall  0.030 + 0.010 x 0.54444 + 0.020 x 0.21667 = 0.039778 ns
+#   hold rise  -0.020 + 0.010 x 0.54444 + 0.010 x 0.21667 = -0.012389 ns
+#   hold fall   0.010 + 0.010 x 0.54444 + 0.010 x 0.21667 = 0.017611 ns
+# With the axes the wrong way round the setup rise would be 0.053056.
+# D cycle at 0.009 pF, the whole of C V^2 (0.02916 pJ) off the rise:
+#   0.028 + 0.038 + 0.002 + 0.003 + 0.02916 = 0.10016 pJ
+# G cycle: 0.004 + 0.005 = 0.009 pJ
+test compare-6.1 {the stand-in lat_1 figures are the hand figures} -body {
+    set figures [latch_side $latch_stub]
+    list [dict get $figures area] {*}[shown $figures]
+} -result {20.0 120.00 130.00 140.00 150.00 49.78 39.78 -12.39 17.61 100.16 9.00}
+
+# The kit's setup of a falling D, between the slews 0.03125 and 0.0625
+# on both axes (fraction 0.888), constrained rows first:
+#   0.03125: 0.08361 0.07189 -> 0.08361 - 0.888 x 0.01172 = 0.073203
+#   0.0625:  0.09240 0.08361 -> 0.09240 - 0.888 x 0.00879 = 0.084594
+#   0.073203 + 0.888 x 0.011391 = 0.083319 ns
+test compare-6.2 {the kit's dlxtp_1 setup of a falling D is the hand figure} -body {
+    set library [libread::read_liberty $kit_lib sky130_fd_sc_hs__dlxtp_1]
+    set figures [compare::latch_side $library $kit_lib [dict get $compare::latches lat_1 kit] half 1.8]
+    format %.3f [expr {1e3 * [dict get $figures setup fall]}]
+} -result 83.319
+
+test compare-6.3 {a latch without its hold group fails} -body {
+    latch_side [latch_copy 6.3 {timing_type : "hold_falling";} {timing_type : "hold_rising";}]
+} -returnCodes error -result {lat_1: hold of D rise against G falling: 0 timing groups hold its rise_constraint, not one}
+
+test compare-6.4 {a latch with two setup groups fails} -body {
+    latch_side [latch_copy 6.4 {timing_type : "hold_falling";} {timing_type : "setup_falling";}]
+} -returnCodes error -result {lat_1: setup of D rise against G falling: 2 timing groups hold its rise_constraint, not one}
+
+test compare-6.5 {a constraint table over one pin's slew twice fails} -body {
+    latch_side [latch_copy 6.5 {variable_1 : "related_pin_transition";} {variable_1 : "constrained_pin_transition";}]
+} -returnCodes error -result {lat_1: setup of D rise against G falling rise_constraint: variable_2 is 'constrained_pin_transition', so the table is not over both pins' slews}
+
+test compare-6.6 {a reference slew just under a constraint table fails} -body {
+    latch_side [latch_copy 6.6 {index_1 ("0.01, 0.1");
+                    index_2 ("0.02, 0.2");
+                    values ("0.030, 0.050", "0.040, 0.060");} {index_1 ("0.01, 0.1");
+                    index_2 ("0.0591, 0.2");
+                    values ("0.030, 0.050", "0.040, 0.060");}]
+} -returnCodes error -match glob -result {lat_1: setup of D fall against G falling fall_constraint: *0.059*}
+
+test compare-6.7 {a reference slew at the edge of a constraint table is read} -body {
+    set figures [latch_side [latch_copy 6.7 {index_1 ("0.01, 0.1");
+                    index_2 ("0.02, 0.2");
+                    values ("0.030, 0.050", "0.040, 0.060");} {index_1 ("0.01, 0.1");
+                    index_2 ("0.059, 0.2");
+                    values ("0.030, 0.050", "0.040, 0.060");}]]
+    format %.2f [expr {1e3 * [dict get $figures setup fall]}]
+} -result 35.44
+
+test compare-6.8 {a latch without an area fails} -body {
+    latch_side [latch_copy 6.8 {area : 20.0;} {area : 0.0;}]
+} -returnCodes error -result {lat_1: the area is '0.0', not a positive number}
+
+test compare-6.9 {a D arc with two energy tables of the rise fails} -body {
+    latch_side [latch_copy 6.9 {fall_power ("energy_2x2")} {rise_power ("energy_2x2")}]
+} -returnCodes error -result {lat_1: D to Q rise internal_power has 2 rise_power groups, not one}
+
+test compare-6.10 {the stand-in's energies fail the kit's convention} -body {
+    compare::latch_convention [latch_side $latch_stub] half 1.8 stand-in
+} -returnCodes error -match glob -result {stand-in: rise less fall energy grows by *0.000 C V^2 with the load, where the half convention gives 1.0}
+
+test compare-6.11 {the page holds every figure in its table} -body {
+    set library [libread::read_liberty $kit_lib sky130_fd_sc_hs__dlxtp_1]
+    set kit [compare::latch_side $library $kit_lib [dict get $compare::latches lat_1 kit] half 1.8]
+    set text [compare::latch_page lat_1 [latch_side $latch_stub] $kit $latch_stub $kit_lib 1.8 \
+        {input 50 output 50 lower 20 upper 80 derate 1}]
+    lmap line [split $text \n] {
+        if {![regexp {^(setup|hold|D cycle|G cycle|area)} $line]} continue
+        lrange $line 0 end-1
+    }
+} -result {{area um2 20.00} {setup, D rise ps 49.8} {setup, D fall ps 39.8} {hold, D rise ps -12.4} {hold, D fall ps 17.6} {D cycle energy fJ 100.16} {G cycle energy fJ 9.00}}
 
 file delete -force $scratch
 cleanupTests
