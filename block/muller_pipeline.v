@@ -10,7 +10,9 @@ module muller_pipeline (
     output wire left_ack_b,
     output wire right_req,
     input  wire right_ack_a,
-    input  wire right_ack_b
+    input  wire right_ack_b,
+    input  wire data_in,
+    output wire data_out
 );
 
     wire left_req, ack0;
@@ -58,6 +60,10 @@ module muller_pipeline (
     c2rn_1 stage1 (.A(stage1_req), .B(ack_n1), .RN(reset_n), .Y(state1));
     c2rn_1 stage2 (.A(stage2_req), .B(ack_n2), .RN(reset_n), .Y(state2));
     c2rn_1 stage3 (.A(stage3_req), .B(ack_n3), .RN(reset_n), .Y(right_req));
+
+    // data latch of stage 1, transparent while the stage is empty and
+    // closed by its enable ack_n0 as state1 rises
+    lat_1 data1 (.D(data_in), .G(ack_n0), .Q(data_out));
 
     // right_req forks to two readers, whose acknowledges are joined
     c2_1 ack_join (.A(right_ack_a), .B(right_ack_b), .Y(right_ack));

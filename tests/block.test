@@ -133,8 +133,8 @@ foreach {case title patch pattern} $cases {
 
 set cases {
     2.5  "a port only in the netlist"
-         "    input  wire right_ack_b\n);"
-         "    input  wire right_ack_b,\n    input  wire spare_in\n);"
+         "    output wire data_out\n);"
+         "    output wire data_out,\n    input  wire spare_in\n);"
          {removed port spare_in}
     2.6  "a connection only in the database"
          ".A(ack0),       .Y(delay1_mid)"
