@@ -199,3 +199,25 @@ requests R_A = Req_A or x_A, the first-stage request (G_A and Req_A) or
 AND or OR gate yet, so each AND is a c2rn_1 with A and B joined
 (Y = RN and A) and each OR is such an AND between inverters. These
 stand in until the arbiter's own combinational cells are drawn.
+
+12. lat_1 circuit and the shared-write row
+==========================================
+
+lat_1 takes one enable G and makes its own inverse, because the FIFO
+drives one enable per stage. D reaches the storage node through the
+input transmission gate, so that the shared-write row's inv_1 writes
+the storage node directly. A forward inverter makes the inverse of the
+storage node, and the output inverter drives Q from it, so Q follows D
+and the Q load never hangs on the storage loop. The keeper inverter
+takes the same inverse, and the sustainer transmission gate closes its
+output onto the storage node only while G is low. The cell has one
+inverter more than the plan's list, the forward inverter, which Q = D
+needs when D drives the input gate directly.
+
+A write through the open gate with G already high never meets the
+keeper, because the sustainer is off by then. The keeper fights only
+when a latch reopens with D already at the other level, while G rises
+and the sustainer turns off. The shared-write row's figure is therefore
+the larger of two slowdowns against the lifted keeper, the D write with
+G high and the reopen write with G rising, each with one inv_1 on the D
+pins of eight latches.

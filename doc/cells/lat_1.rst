@@ -1,0 +1,112 @@
+..  ====================================================================
+..  lat_1.rst    datasheet of the transparent latch lat_1
+..  ====================================================================
+
+=====================================
+lat_1 transparent-high latch datasheet
+=====================================
+
+1. Function
+===========
+
+lat_1 is a transparent-high D latch. While G is high, D passes through
+an input transmission gate onto the storage node store, and Q follows
+D. When G falls the input gate opens and a sustainer transmission gate
+closes the keeper's output onto store, so Q holds the last value of D.
+The keeper is cut by the sustainer while the latch is transparent, so
+a write never fights it. The FIFO's data latches are lat_1, one enable
+per stage, transparent while the stage is empty and closed as the
+stage's controller output rises.
+
+The function is given in the table below.
+
+==== ==== ===========
+G    D    Q next
+==== ==== ===========
+1    0    0
+1    1    1
+0    x    Q (holds)
+==== ==== ===========
+
+The cell takes one enable and makes its own inverse gate_n with an
+inverter, because the FIFO drives one enable per stage and a second
+enable pin would need a second enable driver per bank. The inverse
+lags G by one inverter, which the setup and hold of section 5 include.
+
+2. Pins
+=======
+
+The pins are listed in the order of the schematic's .subckt line.
+
+====== ========= ======= ==================================================
+pin    direction layer   place
+====== ========= ======= ==================================================
+D      input     li1     track 4 (x = 2.16 um), y 0.27 to 1.10 um and
+                         2.42 to 3.075 um, joined by the D column at
+                         x = 1.89 to 2.06 um
+G      input     li1     track 8 (x = 4.08 um), y 0.77 to 2.61 um, and the
+                         met1 strap x = 1.49 to 4.225 um, y = 1.145 to
+                         1.375 um
+Q      output    li1     track 0 (x = 0.24 um), y 0.27 to 3.06 um
+VPWR   power     met1    top rail, 0.48 um wide
+VGND   ground    met1    bottom rail, 0.48 um wide
+====== ========= ======= ==================================================
+
+D is no gate input. It drives the input gate's diffusion, so while G
+is high D's driver also charges store and the input of the forward
+inverter, and the Liberty capacitance of D includes them. The met1
+straps that carry store_n (x = 1.09 to 3.885 um, y = 1.615 to
+1.845 um) and gate_n (x = 1.47 to 4.685 um, y = 2.045 to 2.275 um) are
+obstructions in the LEF. D is reached from met1 at y = 0.555 and
+2.775 um, and G at y = 0.925 um on li1 and on its own strap.
+
+3. Devices
+==========
+
+Only nfet_01v8 and pfet_01v8 are used, with L = 0.15 um and one finger
+each. The kit's sky130hs cells use nfet_01v8_lvt, which this library
+does not. The devices are listed in the table below, with the x extent
+of each gate, left to right.
+
+====== ===== ======== ========= ========= ========= ============ ==========================================
+device type  W (um)   drain     gate      source    gate x (um)  reason for its place
+====== ===== ======== ========= ========= ========= ============ ==========================================
+MPO    pfet  1.25     Q         store_n   VPWR      0.40-0.55    left edge, so that Q lies on track 0
+MNO    nfet  0.50     Q         store_n   VGND      0.40-0.55    shares its rail contact with MNF
+MPF    pfet  0.65     store_n   store     VPWR      0.945-1.095  forward inverter; store reaches its gate
+MNF    nfet  0.42     store_n   store     VGND      0.945-1.095  by poly under the D and store_n columns
+MNT    nfet  0.65     D         G         store     2.24-2.39    input gate, one column for both devices;
+MPT    pfet  0.65     D         gate_n    store     2.24-2.39    store is the inner strip of both rows
+MNS    nfet  0.42     keep      gate_n    store     2.73-2.88    sustainer, sharing store with the input
+MPS    pfet  0.42     keep      G         store     2.73-2.88    gate, so store's diffusion is the least
+MNK    nfet  0.42     keep      store_n   VGND      3.705-3.855  keeper, sharing keep with the sustainer
+MPK    pfet  0.42     keep      store_n   VPWR      3.705-3.855
+MNGI   nfet  0.42     gate_n    G         VGND      4.25-4.40    enable inverter, sharing its rail
+MPGI   pfet  0.42     gate_n    G         VPWR      4.25-4.40    contacts with the keeper
+====== ===== ======== ========= ========= ========= ============ ==========================================
+
+The two enables cross between the input gate and the sustainer. gate_n
+runs in poly over store, and G joins its two halves on met1. The
+extracted wiring capacitance is 1.261 fF on store, 1.889 fF on
+store_n and 0.544 fF on keep.
+
+4. Rows
+=======
+
+RESULTS
+
+5. Timing and energy
+====================
+
+TIMING
+
+6. Area
+=======
+
+The cell is ten sites, 4.80 um by 3.33 um (15.98 um2), against 25.57
+um2 for the kit's sky130hs dlxtp_1, 37% smaller. The second diffusion
+strip sets the width: the D contact, the input gate, store, the
+sustainer, keep, the keeper, the rail contact, the enable inverter and
+gate_n take the whole width with no slack, because the store poly
+contact must clear D's li1 and the keeper's store_n contact must clear
+the G pin.
