@@ -9,8 +9,17 @@
 # swept and the slowest is kept. Leakage lists every reachable state
 # once. An empty when is always true. Senses and the statetable are what
 # the Liberty writer states; a cell with a statetable gets no function
-# in Liberty. Senses are given by input, or by output and then input
-# where one input drives two outputs in opposite senses.
+# in Liberty, and a latch gets its state_function as Q's function.
+# Senses are given by input, or by output and then input where one
+# input drives two outputs in opposite senses. An arc's type, where
+# given, is its Liberty timing_type.
+#
+# Constraints hold the constrained pin's edge against the related pin's
+# edge that its type names. Their side states are the reachable states
+# in which the two edges in either order end in different outputs; the
+# largest value of those is kept. Pulses are the least width of a pulse
+# of the pin to the level given, from every state in which it changes
+# an output, the largest kept.
 #
 # States are reached by moving one input at a time, so mutex_1's two
 # requests never rise in one step. Both requests high with both grants
@@ -158,6 +167,45 @@ namespace eval cells {
                 {!R1&R2&!G1&G2}
                 {R1&R2&G1&!G2}
                 {R1&R2&!G1&G2}
+            }
+        }
+
+        lat_1 {
+            inputs    {D G}
+            outputs   {Q}
+            power     VPWR
+            ground    VGND
+            legal     {}
+            function  {Q {G&D | !G&Q}}
+            senses    {D positive_unate G non_unate}
+            latch {
+                node     {IQ IQN}
+                enable   G
+                data_in  D
+            }
+            state_function {Q IQ}
+            arcs {
+                {related D  pin Q  edge rise  when G}
+                {related D  pin Q  edge fall  when G}
+                {related G  pin Q  edge rise  when {}  type rising_edge}
+                {related G  pin Q  edge fall  when {}  type rising_edge}
+            }
+            constraints {
+                {pin D  related G  type setup_falling  edge rise}
+                {pin D  related G  type setup_falling  edge fall}
+                {pin D  related G  type hold_falling   edge rise}
+                {pin D  related G  type hold_falling   edge fall}
+            }
+            pulses {
+                {pin G  level high}
+            }
+            leakage {
+                {!D&!G&!Q}
+                {!D&!G&Q}
+                {D&!G&!Q}
+                {D&!G&Q}
+                {!D&G&!Q}
+                {D&G&Q}
             }
         }
 

@@ -113,8 +113,40 @@ namespace eval char {
                 || [dict get $arc edge] ni {rise fall}} {
                 error "$name in char/cells.tcl has an arc that names no input, output or edge: $arc"
             }
+            if {[dict exists $arc type] && [dict get $arc type] ni {combinational rising_edge falling_edge}} {
+                error "$name in char/cells.tcl has an arc of the unknown type '[dict get $arc type]': $arc"
+            }
+        }
+        foreach constraint [constraints $cell] {
+            foreach key {pin related type edge} {
+                if {![dict exists $constraint $key]} {
+                    error "$name in char/cells.tcl has a constraint without $key: $constraint"
+                }
+            }
+            if {[dict get $constraint pin] ni [dict get $cell inputs]
+                || [dict get $constraint related] ni [dict get $cell inputs]
+                || [dict get $constraint pin] eq [dict get $constraint related]
+                || [dict get $constraint type] ni {setup_rising setup_falling hold_rising hold_falling}
+                || [dict get $constraint edge] ni {rise fall}} {
+                error "$name in char/cells.tcl has a constraint that names no two inputs, type or edge: $constraint"
+            }
+        }
+        foreach pulse [pulses $cell] {
+            if {![dict exists $pulse pin] || ![dict exists $pulse level]
+                || [dict get $pulse pin] ni [dict get $cell inputs]
+                || [dict get $pulse level] ni {high low}} {
+                error "$name in char/cells.tcl has a pulse that names no input or level: $pulse"
+            }
         }
         return $cell
+    }
+
+    proc constraints {cell} {
+        expr {[dict exists $cell constraints] ? [dict get $cell constraints] : {}}
+    }
+
+    proc pulses {cell} {
+        expr {[dict exists $cell pulses] ? [dict get $cell pulses] : {}}
     }
 
     proc arc_name {arc} {
@@ -250,6 +282,93 @@ namespace eval char {
             if {![dict exists $claimed $key]} {
                 error "[dict get $cell name]: the reachable state $key has no leakage entry"
             }
+        }
+        return $found
+    }
+
+    # ------------------------------------------------------------------
+    # setup, hold and pulse width
+    # ------------------------------------------------------------------
+    proc constraint_name {constraint} {
+        set edge [expr {[string match *_rising [dict get $constraint type]] ? "rise" : "fall"}]
+        return "[dict get $constraint pin] [dict get $constraint edge] [dict get $constraint type] against [dict get $constraint related] $edge"
+    }
+
+    proc pulse_name {pulse} {
+        return "[dict get $pulse pin] [dict get $pulse level] pulse"
+    }
+
+    proc flip {levels pin} {
+        dict replace $levels $pin [expr {1 - [dict get $levels $pin]}]
+    }
+
+    # Each reachable state from which the constrained pin's edge and the
+    # related pin's edge end in different outputs in either order. A
+    # setup passes with the outputs of the data edge first, a hold with
+    # those of the related edge first.
+    proc constraint_sides {cell states constraint} {
+        set pin [dict get $constraint pin]
+        set related [dict get $constraint related]
+        set related_start [expr {[string match *_falling [dict get $constraint type]] ? 1 : 0}]
+        set pin_start [expr {[dict get $constraint edge] eq "rise" ? 0 : 1}]
+        set outputs [dict get $cell outputs]
+        set inputs [dict get $cell inputs]
+        set found {}
+        dict for {key state} $states {
+            set before [dict get $state levels]
+            if {[dict get $before $pin] != $pin_start || [dict get $before $related] != $related_start} {
+                continue
+            }
+            set both [flip [flip $before $pin] $related]
+            if {![logic [dict get $cell legal] [only $both $inputs]]
+                || ![logic [dict get $cell legal] [only [flip $before $pin] $inputs]]
+                || ![logic [dict get $cell legal] [only [flip $before $related] $inputs]]} {
+                continue
+            }
+            set data_first [settle $cell [dict merge [settle $cell [flip $before $pin]] [only $both $inputs]]]
+            set related_first [settle $cell [dict merge [settle $cell [flip $before $related]] [only $both $inputs]]]
+            if {[only $data_first $outputs] eq [only $related_first $outputs]} {
+                continue
+            }
+            if {[string match setup_* [dict get $constraint type]]} {
+                set pass $data_first
+                set fail $related_first
+            } else {
+                set pass $related_first
+                set fail $data_first
+            }
+            lappend found [dict create path [dict get $state path] before $before \
+                               pass [only $pass $outputs] fail [only $fail $outputs]]
+        }
+        if {![llength $found]} {
+            error "[dict get $cell name]: no reachable state makes the constraint [constraint_name $constraint]"
+        }
+        return $found
+    }
+
+    # Each reachable state in which a pulse of the pin changes the
+    # outputs. The pulse passes when the outputs end as the function
+    # gives, and fails when they are left as they were.
+    proc pulse_sides {cell states pulse} {
+        set pin [dict get $pulse pin]
+        set start [expr {[dict get $pulse level] eq "high" ? 0 : 1}]
+        set outputs [dict get $cell outputs]
+        set found {}
+        dict for {key state} $states {
+            set before [dict get $state levels]
+            if {[dict get $before $pin] != $start
+                || ![logic [dict get $cell legal] [only [flip $before $pin] [dict get $cell inputs]]]} {
+                continue
+            }
+            set after [settle $cell [flip [settle $cell [flip $before $pin]] $pin]]
+            if {[only $after $outputs] eq [only $before $outputs]} {
+                continue
+            }
+            lappend found [dict create path [dict get $state path] before $before \
+                               pass [only $after $outputs] fail [only $before $outputs]]
+        }
+        if {![llength $found]} {
+            error "[dict get $cell name]: no reachable state makes the [pulse_name $pulse] change an output"
         }
         return $found
     }
@@ -530,6 +649,42 @@ namespace eval char {
             incr a
         }
 
+        # setup and hold, each side state over both pins' slews
+        set c 0
+        foreach constraint [constraints $cell] {
+            set s 0
+            foreach side [constraint_sides $cell $states $constraint] {
+                lappend text "" "* [constraint_name $constraint], from [show $cell [dict get $side before]]"
+                lappend text {*}[constraint_lines $cell $constraint $side $c $s $slew_indices $step $vdd]
+                foreach i $slew_indices {
+                    foreach k $slew_indices {
+                        for {set n 0} {$n < [search_steps] + 2} {incr n} {
+                            dict set plan "constraint $c $s $i $k $n" [dict create kind constraint \
+                                constraint $c side $s i $i k $k step $n move $side names [measure_names search $cell]]
+                        }
+                    }
+                }
+                incr s
+            }
+            incr c
+        }
+
+        # pulse widths at the reference slew, each side state
+        set p 0
+        foreach pulse [pulses $cell] {
+            set s 0
+            foreach side [pulse_sides $cell $states $pulse] {
+                lappend text "" "* [pulse_name $pulse], from [show $cell [dict get $side before]]"
+                lappend text {*}[pulse_lines $cell $pulse $side $p $s $step $vdd]
+                for {set n 0} {$n < [search_steps] + 2} {incr n} {
+                    dict set plan "pulse $p $s $n" [dict create kind pulse \
+                        pulse $p side $s step $n move $side names [measure_names search $cell]]
+                }
+                incr s
+            }
+            incr p
+        }
+
         # input pins at the reference point, every move of each
         set n 0
         set slew [expr {1e-9 * [dict get $reference slew]}]
@@ -576,11 +731,162 @@ namespace eval char {
         return [list [join $text \n]\n $plan]
     }
 
+    # ------------------------------------------------------------------
+    # bisection decks
+    # ------------------------------------------------------------------
+    proc search_steps {} {
+        set steps [dict get $::grid::search steps]
+        if {![string is integer -strict $steps] || $steps < 1} {
+            error "the search count '$steps' in char/grid.tcl is no whole number of steps"
+        }
+        return $steps
+    }
+
+    # Start of a search run: at the time 0 operating point where one
+    # vector sets the state, else one settling step after the last.
+    proc search_start {path step} {
+        expr {[llength $path] == 1 ? 0.0 : [llength $path] * $step}
+    }
+
+    # ngspice test that every output ends at its passing level.
+    proc passing_test {cell levels vdd} {
+        set share [dict get $::grid::search pass]
+        set terms {}
+        dict for {output level} $levels {
+            if {$level} {
+                lappend terms "(final_[node $output] > [number [expr {(1 - $share) * $vdd}]])"
+            } else {
+                lappend terms "(final_[node $output] < [number [expr {$share * $vdd}]])"
+            }
+        }
+        return [join $terms " & "]
+    }
+
+    # One search run: the offset is set, the run is tagged and the
+    # outputs' final levels measured. A step of the bisection then moves
+    # one end of the bracket.
+    proc search_run {cell tag edges bisect test} {
+        set lines {}
+        foreach line $edges {
+            lappend lines $line
+        }
+        lappend lines \
+            "echo \"@$tag\"" \
+            "echo \"offset = \$&offset\"" \
+            "tran \$&tstep \$&tend \$&ton \$&tmax"
+        foreach output [dict get $cell outputs] {
+            lappend lines "meas tran final_[node $output] find v([node $output]) at=\$&tlast"
+        }
+        if {$bisect} {
+            lappend lines "if $test" "  let high = offset" "else" "  let low = offset" "end"
+        }
+        lappend lines "destroy all"
+        return $lines
+    }
+
+    # Both ends, then the bisection, with the body indented under the
+    # given loops.
+    proc search_lines {cell tag edges test indent} {
+        set pad [string repeat "  " $indent]
+        set lines {}
+        foreach {offset n} {low 0 high 1} {
+            lappend lines "let offset = $offset"
+            lappend lines {*}[search_run $cell "$tag $n" $edges 0 $test]
+        }
+        lappend lines "let n = 2" "while n < [expr {[search_steps] + 2}]" "  let offset = (low + high) / 2"
+        foreach line [search_run $cell "$tag \$&n" $edges 1 $test] {
+            lappend lines "  $line"
+        }
+        lappend lines "  let n = n + 1" "end"
+        return [lmap line $lines {string cat $pad $line}]
+    }
+
+    # The constrained pin's edge lies offset before (setup) or after
+    # (hold) the related pin's edge at tref, both at 50%, with each pin's
+    # slew from the grid.
+    proc constraint_lines {cell constraint side c s indices step vdd} {
+        set pin [dict get $constraint pin]
+        set related [dict get $constraint related]
+        set path [dict get $side path]
+        set points [path_points $cell $path $step $vdd]
+        set scale [number [expr {[dict get $::grid::thresholds derate]
+                                 / ([dict get $::grid::thresholds slew_upper] - [dict get $::grid::thresholds slew_lower])}]]
+        set pin_start [dict get $side before $pin]
+        set related_start [dict get $side before $related]
+        set sign [expr {[string match setup_* [dict get $constraint type]] ? "-" : "+"}]
+        set lines [alter_sources $cell $points]
+        lappend lines \
+            "let ton = [number [search_start $path $step]]" \
+            "foreach i [join $indices]" \
+            "  foreach k [join $indices]" \
+            "    let rpin = slews\[\$i\] * $scale" \
+            "    let rrel = slews\[\$k\] * $scale" \
+            "    let half = (rpin + rrel) / 2 + [number [expr {1e-9 * [dict get $::grid::search margin_ns]}]]" \
+            "    let tref = ton + 1e-10 + rpin / 2 + half" \
+            "    let tend = tref + half + rpin / 2 + [number [settle_time [expr {1e-12 * [dict get $::grid::reference load]}]]]" \
+            "    let tmax = (tend - ton) / 50" \
+            "    let tstep = tmax / 10" \
+            "    let tlast = tend - tmax / 100" \
+            "    let low = -half" \
+            "    let high = half"
+        set edges [list \
+            "let tpin = tref $sign offset" \
+            "let tpin0 = tpin - rpin / 2" \
+            "let tpin1 = tpin + rpin / 2" \
+            "let trel0 = tref - rrel / 2" \
+            "let trel1 = tref + rrel / 2" \
+            "alter @v[node $pin]\[pwl\] = \[ [join [dict get $points $pin]] \$&tpin0 [expr {$pin_start * $vdd}] \$&tpin1 [expr {(1 - $pin_start) * $vdd}] \]" \
+            "alter @v[node $related]\[pwl\] = \[ [join [dict get $points $related]] \$&trel0 [expr {$related_start * $vdd}] \$&trel1 [expr {(1 - $related_start) * $vdd}] \]"]
+        lappend lines {*}[search_lines $cell "constraint $c $s \$i \$k" $edges \
+                              [passing_test $cell [dict get $side pass] $vdd] 2]
+        lappend lines "  end" "end"
+        return $lines
+    }
+
+    # A pulse of width offset between its 50% points, at the reference
+    # slew. One narrower than its ramp is a triangle that turns back
+    # before the far rail.
+    proc pulse_lines {cell pulse side p s step vdd} {
+        set pin [dict get $pulse pin]
+        set path [dict get $side path]
+        set points [path_points $cell $path $step $vdd]
+        set ramp [ramp [expr {1e-9 * [dict get $::grid::reference slew]}]]
+        set start [expr {[dict get $side before $pin] * $vdd}]
+        set peak [expr {(1 - [dict get $side before $pin]) * $vdd}]
+        set prefix [join [dict get $points $pin]]
+        set lines [alter_sources $cell $points]
+        lappend lines \
+            "let ton = [number [search_start $path $step]]" \
+            "let ramp = [number $ramp]" \
+            "let tref = ton + 1e-10 + ramp / 2" \
+            "let low = 0" \
+            "let high = ramp + [number [expr {1e-9 * [dict get $::grid::search pulse_ns]}]]" \
+            "let tend = tref + high + ramp / 2 + [number [settle_time [expr {1e-12 * [dict get $::grid::reference load]}]]]" \
+            "let tmax = (tend - ton) / 50" \
+            "let tstep = tmax / 10" \
+            "let tlast = tend - tmax / 100"
+        set edges [list \
+            "let t0 = tref - ramp / 2" \
+            "let t3 = tref + offset + ramp / 2" \
+            "if offset < ramp" \
+            "  let t1 = tref + offset / 2" \
+            "  let v1 = $start + ([number [expr {$peak - $start}]]) * (0.5 + offset / (2 * ramp))" \
+            "  alter @v[node $pin]\[pwl\] = \[ $prefix \$&t0 $start \$&t1 \$&v1 \$&t3 $start \]" \
+            "else" \
+            "  let t1 = tref + ramp / 2" \
+            "  let t2 = tref + offset - ramp / 2" \
+            "  alter @v[node $pin]\[pwl\] = \[ $prefix \$&t0 $start \$&t1 $peak \$&t2 $peak \$&t3 $start \]" \
+            "end"]
+        lappend lines {*}[search_lines $cell "pulse $p $s" $edges [passing_test $cell [dict get $side pass] $vdd] 0]
+        return $lines
+    }
+
     proc measure_names {kind cell} {
         set names [dict get {
-            arc   {delay transition charge standing}
-            pin   {input_charge input_standing charge standing}
-            leak  {standing}
+            arc     {delay transition charge standing}
+            pin     {input_charge input_standing charge standing}
+            leak    {standing}
+            search  {offset}
         } $kind]
         foreach output [dict get $cell outputs] {
             lappend names final_[node $output]
@@ -730,6 +1036,14 @@ namespace eval char {
             leak {
                 set state [show $cell [dict get $entry state before]]
                 return "the leakage state [expr {$state eq "" ? "of the cell" : $state}]"
+            }
+            constraint {
+                set constraint [lindex [constraints $cell] [dict get $entry constraint]]
+                return "[constraint_name $constraint] at slews [lindex $slews [dict get $entry i]] ns ([dict get $constraint pin]) and [lindex $slews [dict get $entry k]] ns ([dict get $constraint related]), from [show $cell [dict get $entry move before]], step [dict get $entry step]"
+            }
+            pulse {
+                set pulse [lindex [pulses $cell] [dict get $entry pulse]]
+                return "the [pulse_name $pulse] from [show $cell [dict get $entry move before]], step [dict get $entry step]"
             }
         }
     }
@@ -890,7 +1204,7 @@ namespace eval char {
                 lappend grids $rows
             }
             set chosen [slowest $grids]
-            lappend arcs [dict create \
+            set entry [dict create \
                 related     [dict get $arc related] \
                 pin         [dict get $arc pin] \
                 edge        [dict get $arc edge] \
@@ -898,6 +1212,10 @@ namespace eval char {
                 delay       [table_of $chosen delay 1e9] \
                 transition  [table_of $chosen transition 1e9] \
                 energy      [table_of $chosen energy 1e12]]
+            if {[dict exists $arc type]} {
+                dict set entry type [dict get $arc type]
+            }
+            lappend arcs $entry
             incr a
         }
 
@@ -992,7 +1310,61 @@ namespace eval char {
             lappend leakage [dict create when [dict get $state when] value [format %.6g [expr {1e9 * $watts + 0.0}]]]
         }
 
-        return [dict create \
+        # setup and hold, the largest side state at each point
+        set constraints {}
+        set c 0
+        foreach constraint [constraints $cell] {
+            set sides {}
+            dict for {tag entry} $plan {
+                if {[dict get $entry kind] ne "constraint" || [dict get $entry constraint] != $c || [dict get $entry step] != 0} {
+                    continue
+                }
+                set i [dict get $entry i]
+                set k [dict get $entry k]
+                set half [expr {([ramp [expr {1e-9 * [lindex $slews $i]}]] + [ramp [expr {1e-9 * [lindex $slews $k]}]]) / 2
+                                + 1e-9 * [dict get $::grid::search margin_ns]}]
+                set steps [search_outcomes $cell $plan $measured $tag $vdd]
+                set value [bisection "$name $corner: [describe $cell $entry $slews $slews]" [expr {-$half}] $half $steps]
+                dict set sides [dict get $entry side] $i $k $value
+            }
+            set table {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set row {}
+                for {set k 0} {$k < [llength $slews]} {incr k} {
+                    lappend row [greatest [lmap side [dict keys $sides] {dict get $sides $side $i $k}]]
+                }
+                lappend table $row
+            }
+            lappend constraints [dict create \
+                pin      [dict get $constraint pin] \
+                related  [dict get $constraint related] \
+                type     [dict get $constraint type] \
+                edge     [dict get $constraint edge] \
+                table    [lmap row $table {lmap value $row {format %.6g [expr {1e9 * $value}]}}]]
+            incr c
+        }
+
+        # pulse widths, the largest side state
+        set widths {}
+        set p 0
+        foreach pulse [pulses $cell] {
+            set found {}
+            dict for {tag entry} $plan {
+                if {[dict get $entry kind] ne "pulse" || [dict get $entry pulse] != $p || [dict get $entry step] != 0} {
+                    continue
+                }
+                set high [expr {[ramp [expr {1e-9 * [dict get $::grid::reference slew]}]] + 1e-9 * [dict get $::grid::search pulse_ns]}]
+                set steps [search_outcomes $cell $plan $measured $tag $vdd]
+                lappend found [bisection "$name $corner: [describe $cell $entry $slews $loads]" 0.0 $high $steps]
+            }
+            lappend widths [dict create \
+                pin    [dict get $pulse pin] \
+                level  [dict get $pulse level] \
+                value  [format %.6g [expr {1e9 * [greatest $found]}]]]
+            incr p
+        }
+
+        set result [dict create \
             cell          $name \
             corner        $corner \
             process       [dict get $setup process] \
@@ -1004,6 +1376,77 @@ namespace eval char {
             arcs          $arcs \
             input_energy  $input_energy \
             leakage       $leakage]
+        if {[llength $constraints]} {
+            dict set result constraints $constraints
+        }
+        if {[llength $widths]} {
+            dict set result pulses $widths
+        }
+        return $result
+    }
+
+    proc greatest {values} {
+        set found [lindex $values 0]
+        foreach value $values {
+            if {$value > $found} {
+                set found $value
+            }
+        }
+        return $found
+    }
+
+    # {offset passed} of each step of the search that starts at the
+    # tag of step 0. A step passes where every output ends within the
+    # pass share of the supply of its passing level.
+    proc search_outcomes {cell plan measured tag vdd} {
+        set share [dict get $::grid::search pass]
+        set stem [lrange $tag 0 end-1]
+        set steps {}
+        for {set n 0} {$n < [search_steps] + 2} {incr n} {
+            set values [dict get $measured [concat $stem $n]]
+            set passed 1
+            dict for {output level} [dict get $plan [concat $stem $n] move pass] {
+                set volts [dict get $values final_[node $output]]
+                if {($level && $volts <= (1 - $share) * $vdd) || (!$level && $volts >= $share * $vdd)} {
+                    set passed 0
+                }
+            }
+            lappend steps [list [dict get $values offset] $passed]
+        }
+        return $steps
+    }
+
+    # The passing end of a bisection, replayed from its steps: the low
+    # end must fail, the high end pass, and every later step must have
+    # tried the middle of the bracket that the earlier steps left.
+    proc bisection {where low high steps} {
+        if {[llength $steps] < 2} {
+            error "$where: the search has [llength $steps] steps"
+        }
+        set tolerance [expr {0.1 * ($high - $low) / pow(2, [llength $steps] - 2)}]
+        set n 0
+        foreach step $steps {
+            lassign $step offset passed
+            set wanted [expr {$n == 0 ? $low : $n == 1 ? $high : ($low + $high) / 2}]
+            if {abs($offset - $wanted) > $tolerance} {
+                error "$where: ngspice tried [format %.6g [expr {1e9 * $offset}]] ns, where the bisection gives [format %.6g [expr {1e9 * $wanted}]] ns"
+            }
+            if {$n == 0 && $passed} {
+                error "$where: the low end of the bracket, [format %.6g [expr {1e9 * $low}]] ns, already passes"
+            }
+            if {$n == 1 && !$passed} {
+                error "$where: the high end of the bracket, [format %.6g [expr {1e9 * $high}]] ns, fails"
+            }
+            if {$n >= 2} {
+                if {$passed} {
+                    set high $wanted
+                } else {
+                    set low $wanted
+                }
+            }
+            incr n
+        }
+        return $high
     }
 
     # ------------------------------------------------------------------
@@ -1013,6 +1456,11 @@ namespace eval char {
         set lines {}
         foreach key {cell corner process vdd temp slews loads pins arcs input_energy leakage} {
             lappend lines [list $key [dict get $data $key]]
+        }
+        foreach key {constraints pulses} {
+            if {[dict exists $data $key]} {
+                lappend lines [list $key [dict get $data $key]]
+            }
         }
         file mkdir [file dirname $path]
         set temporary $path.[pid].tmp

@@ -49,6 +49,25 @@ namespace eval grid {
     }
 
     # ------------------------------------------------------------------
+    # setup, hold and pulse width searches
+    # ------------------------------------------------------------------
+    # Each search is a bisection of a fixed number of steps after both
+    # ends of its bracket have been tried. A setup or hold bracket spans
+    # half of both ramps plus the margin on either side of the related
+    # edge, so the widest (1.5 ns on both pins, 6.0 ns) is cut to
+    # 1.46 ps. The pulse bracket runs from no pulse to one ramp plus
+    # pulse_ns at the reference slew, 1.098 ns cut to 0.27 ps. A step
+    # passes only where every output ends within pass (a share of the
+    # supply) of the level it must capture, one settling time after the
+    # last edge, so a store still in the middle fails.
+    variable search {
+        steps       12
+        margin_ns   0.5
+        pulse_ns    1.0
+        pass        0.1
+    }
+
+    # ------------------------------------------------------------------
     # corners with Liberty
     # ------------------------------------------------------------------
     variable corners {

@@ -18,12 +18,15 @@ namespace eval liberty {
         set logic {}
         dict for {name entry} $table {
             set stated {}
-            foreach key {inputs outputs senses arcs leakage bias} {
+            foreach key {inputs outputs senses arcs leakage bias constraints pulses} {
                 dict set stated $key [expr {[dict exists $entry $key] ? [dict get $entry $key] : {}}]
             }
             if {[dict exists $entry statetable]} {
                 dict set stated statetable [dict get $entry statetable]
                 dict set stated state_function [dict get $entry state_function]
+            } elseif {[dict exists $entry latch]} {
+                dict set stated latch [dict get $entry latch]
+                dict set stated function [dict get $entry state_function]
             } elseif {[dict exists $entry function]} {
                 dict set stated function [dict get $entry function]
             }
@@ -289,6 +292,77 @@ proc liberty::read_data {path cell corner} {
             fail "$path has no arc from $related to $pin $edge when '$when', which char/cells.tcl lists for $cell"
         }
     }
+    foreach arc [dict get $data arcs] {
+        set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+        foreach listed_arc [dict get $stated arcs] {
+            if {[dict get $listed_arc related] eq [dict get $arc related] && [dict get $listed_arc edge] eq [dict get $arc edge]
+                && [dict get $listed_arc pin] eq [dict get $arc pin] && [dict get $listed_arc when] eq [dict get $arc when]} {
+                set wanted [expr {[dict exists $listed_arc type] ? [dict get $listed_arc type] : "combinational"}]
+                if {$type ne $wanted} {
+                    fail "$path gives the arc from [dict get $arc related] to [dict get $arc pin] [dict get $arc edge] the type '$type', and char/cells.tcl gives $wanted"
+                }
+            }
+        }
+    }
+
+    # setup and hold against the cell's table, over both pins' slews
+    set listed [lmap constraint [dict get $stated constraints] {
+        list [dict get $constraint pin] [dict get $constraint related] [dict get $constraint type] [dict get $constraint edge]
+    }]
+    set given [expr {[dict exists $data constraints] ? [dict get $data constraints] : {}}]
+    set seen {}
+    set index 0
+    foreach constraint $given {
+        set where "$path constraint $index"
+        if {[catch {dict size $constraint}]} {
+            fail "$where is not a dict"
+        }
+        foreach key {pin related type edge table} {
+            field $where $constraint $key
+        }
+        set key [list [dict get $constraint pin] [dict get $constraint related] [dict get $constraint type] [dict get $constraint edge]]
+        if {$key in $seen} {
+            fail "$where repeats [join $key]"
+        }
+        if {$key ni $listed} {
+            fail "$where is [join $key], which char/cells.tcl does not list for $cell"
+        }
+        lappend seen $key
+        check_table "$where ([join $key]) table" [dict get $constraint table] $slews $slews
+        incr index
+    }
+    foreach key $listed {
+        if {$key ni $seen} {
+            fail "$path has no constraint [join $key], which char/cells.tcl lists for $cell"
+        }
+    }
+
+    # pulse widths
+    set listed [lmap pulse [dict get $stated pulses] {list [dict get $pulse pin] [dict get $pulse level]}]
+    set given [expr {[dict exists $data pulses] ? [dict get $data pulses] : {}}]
+    set seen {}
+    foreach pulse $given {
+        if {[catch {dict size $pulse}]} {
+            fail "$path: pulse '$pulse' is not a dict"
+        }
+        set key [list [field "$path pulse" $pulse pin] [field "$path pulse" $pulse level]]
+        set value [number "$path pulse [join $key]" [field "$path pulse" $pulse value]]
+        if {$key in $seen} {
+            fail "$path repeats the pulse [join $key]"
+        }
+        if {$key ni $listed} {
+            fail "$path gives the pulse [join $key], which char/cells.tcl does not list for $cell"
+        }
+        if {$value <= 0} {
+            fail "$path gives the pulse [join $key] a width of $value ns, not above zero"
+        }
+        lappend seen $key
+    }
+    foreach key $listed {
+        if {$key ni $seen} {
+            fail "$path has no pulse [join $key], which char/cells.tcl lists for $cell"
+        }
+    }
 
     # input energy, where the characteriser gives it
     if {[dict exists $data input_energy]} {
@@ -437,6 +511,21 @@ proc liberty::header {corner conditions slews loads data_folder lef_folder} {
     line 2 "index_1 (\"[format_list $slews]\");"
     line 2 "index_2 (\"[format_list $loads]\");"
     line 1 "\}"
+    set constrained 0
+    dict for {cell stated} $logic {
+        if {[llength [dict get $stated constraints]]} {
+            set constrained 1
+        }
+    }
+    if {$constrained} {
+        set square [llength $slews]x[llength $slews]
+        line 1 "lu_table_template (\"constraint_template$square\") \{"
+        line 2 "variable_1 : \"constrained_pin_transition\";"
+        line 2 "variable_2 : \"related_pin_transition\";"
+        line 2 "index_1 (\"[format_list $slews]\");"
+        line 2 "index_2 (\"[format_list $slews]\");"
+        line 1 "\}"
+    }
 }
 
 # Senses are by input, or by output and then input where one input
@@ -475,6 +564,21 @@ proc liberty::arc_groups {arcs} {
     set groups {}
     foreach arc $arcs {
         dict lappend groups [list [dict get $arc pin] [dict get $arc related] [dict get $arc when]] $arc
+    }
+    dict for {key members} $groups {
+        dict set groups $key [lsort -command {apply {{a b} {
+            string compare [dict get $b edge] [dict get $a edge]
+        }}} $members]
+    }
+    return $groups
+}
+
+# Setup and hold of one pin against one related pin and type go in
+# one group, rise first.
+proc liberty::constraint_groups {constraints} {
+    set groups {}
+    foreach constraint $constraints {
+        dict lappend groups [list [dict get $constraint pin] [dict get $constraint related] [dict get $constraint type]] $constraint
     }
     dict for {key members} $groups {
         dict set groups $key [lsort -command {apply {{a b} {
@@ -538,6 +642,13 @@ proc liberty::cell {data area size} {
         line 3 "table : \"[join $rows ", \\\n$pad         "]\";"
         line 2 "\}"
     }
+    if {[dict exists $stated latch]} {
+        set latch [dict get $stated latch]
+        line 2 "latch (\"[join [dict get $latch node] "\", \""]\") \{"
+        line 3 "enable : \"[dict get $latch enable]\";"
+        line 3 "data_in : \"[dict get $latch data_in]\";"
+        line 2 "\}"
+    }
 
     # inputs
     foreach pin [dict get $stated inputs] {
@@ -549,10 +660,29 @@ proc liberty::cell {data area size} {
         }
         line 3 "related_power_pin : \"VPWR\";"
         line 3 "related_ground_pin : \"VGND\";"
+        foreach pulse [expr {[dict exists $data pulses] ? [dict get $data pulses] : {}}] {
+            if {[dict get $pulse pin] eq $pin} {
+                line 3 "min_pulse_width_[dict get $pulse level] : [format_number [dict get $pulse value]];"
+            }
+        }
         if {[dict exists $energy $pin]} {
             line 3 "internal_power () \{"
             scalar_group 4 rise_power [dict get $energy $pin rise]
             scalar_group 4 fall_power [dict get $energy $pin fall]
+            line 3 "\}"
+        }
+        dict for {key constraints} [constraint_groups [expr {[dict exists $data constraints] ? [dict get $data constraints] : {}}]] {
+            lassign $key constrained related type
+            if {$constrained ne $pin} {
+                continue
+            }
+            line 3 "timing () \{"
+            line 4 "related_pin : \"$related\";"
+            line 4 "timing_type : \"$type\";"
+            foreach constraint $constraints {
+                table_group 4 [dict get $constraint edge]_constraint constraint_template[llength $slews]x[llength $slews] \
+                    $slews $slews [dict get $constraint table]
+            }
             line 3 "\}"
         }
         line 2 "\}"
@@ -576,10 +706,14 @@ proc liberty::cell {data area size} {
             if {$output ne $pin} {
                 continue
             }
+            set types [lsort -unique [lmap arc $arcs {expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}}]]
+            if {[llength $types] != 1} {
+                fail "$name: the arcs from $related to $pin when '$when' have the types [join $types {, }], where one group takes one"
+            }
             line 3 "timing () \{"
             line 4 "related_pin : \"$related\";"
             line 4 "timing_sense : \"[sense $name $stated $pin $related]\";"
-            line 4 "timing_type : \"combinational\";"
+            line 4 "timing_type : \"[lindex $types 0]\";"
             if {$when ne ""} {
                 line 4 "when : \"$when\";"
                 line 4 "sdf_cond : \"$when\";"

@@ -4,7 +4,7 @@
 
 namespace eval libread {
     namespace export read_text numbers read_liberty groups attribute named \
-        check_units table segment interpolate
+        check_units table constraint_table segment interpolate
 }
 
 # ----------------------------------------------------------------------
@@ -252,6 +252,54 @@ proc libread::table {library group where} {
         }
     }
     return [list $slews $loads $rows]
+}
+
+# {constrained related rows} of a setup or hold table, rows by the
+# constrained pin's slew.
+proc libread::constraint_table {library group where} {
+    set name [lindex [dict get $group names] 0]
+    set template [named $library lu_table_template $name]
+    if {$template eq ""} {
+        fail "$where: no lu_table_template $name"
+    }
+    set axes {}
+    foreach at {1 2} {
+        set variable [attribute $template variable_$at]
+        set index [attribute $group index_$at]
+        if {$index eq ""} {
+            set index [attribute $template index_$at]
+        }
+        switch -- $variable {
+            constrained_pin_transition {dict set axes constrained [numbers "$where index_$at" [join $index ,]]}
+            related_pin_transition     {dict set axes related [numbers "$where index_$at" [join $index ,]]}
+            default {fail "$where: variable_$at is '$variable', not a constrained or related pin's slew"}
+        }
+    }
+    if {[dict size $axes] != 2} {
+        fail "$where: the table is not over both pins' slews"
+    }
+    set constrained [dict get $axes constrained]
+    set related [dict get $axes related]
+    set rows {}
+    foreach row [attribute $group values] {
+        lappend rows [numbers "$where values" $row]
+    }
+    if {[attribute $template variable_1] ne "constrained_pin_transition"} {
+        set turned {}
+        for {set column 0} {$column < [llength $constrained]} {incr column} {
+            lappend turned [lmap row $rows {lindex $row $column}]
+        }
+        set rows $turned
+    }
+    if {[llength $rows] != [llength $constrained]} {
+        fail "$where: [llength $rows] rows for [llength $constrained] slews of the constrained pin"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $related]} {
+            fail "$where: a row of [llength $row] entries for [llength $related] slews of the related pin"
+        }
+    }
+    return [list $constrained $related $rows]
 }
 
 # {lower index, fraction} of the value along an axis that holds it.

@@ -81,7 +81,14 @@ proc verilog::paths {library cell ports where} {
         foreach timing [groups $pin timing] {
             set related [attribute $timing related_pin]
             set when    [string trim [attribute $timing when]]
+            set type    [attribute $timing timing_type combinational]
             set place   "$where $related to $output[expr {$when eq "" ? "" : " when $when"}]"
+            if {[regexp {^(setup|hold)_(rising|falling)$} $type]} {
+                continue
+            }
+            if {$type ni {combinational rising_edge falling_edge}} {
+                fail "$place: timing_type '$type' has no path form here"
+            }
             if {[llength $related] != 1} {
                 fail "$place: related_pin '$related' is not one pin"
             }
@@ -105,7 +112,17 @@ proc verilog::paths {library cell ports where} {
                 fail "$place has neither cell_rise nor cell_fall"
             }
             set guard [expr {$when eq "" ? "" : "if ([condition $when $ports $place])"}]
-            lappend found [list $guard $related $output $edges]
+            set source $related
+            if {$type ne "combinational"} {
+                set source "[expr {$type eq "rising_edge" ? "posedge" : "negedge"} ] $related"
+                set latch [lindex [groups $cell latch] 0]
+                set data [string trim [attribute $latch data_in]]
+                if {$latch eq "" || $data ni $ports} {
+                    fail "$place: an edge path needs the latch group's data_in among the model's ports"
+                }
+                set output "$output +: $data"
+            }
+            lappend found [list $guard $source $output $edges]
         }
     }
 
@@ -152,13 +169,61 @@ proc verilog::paths {library cell ports where} {
             }
             dict set edges $edge $value
         }
-        lappend paths [list $guard "($related => $output)" \
+        set sink [expr {[string match "* +: *" $output] ? "($output)" : $output}]
+        lappend paths [list $guard "($related => $sink)" \
                            "([dict get $edges rise], [dict get $edges fall])" $single $lent]
     }
     return $paths
 }
 
-proc verilog::specify_block {paths} {
+# Each setup group with its hold group of the same pins, type and edge
+# gives one $setuphold at the reference slew of both pins.
+proc verilog::checks {library cell ports where} {
+    variable slew
+    set found {}
+    foreach pin [groups $cell pin] {
+        set constrained [lindex [dict get $pin names] 0]
+        foreach timing [groups $pin timing] {
+            set type [attribute $timing timing_type]
+            if {![regexp {^(setup|hold)_(rising|falling)$} $type -> kind related_edge]} {
+                continue
+            }
+            set related [attribute $timing related_pin]
+            set place "$where $constrained $type against $related"
+            foreach name [list $related $constrained] {
+                if {$name ni $ports} {
+                    fail "$place: $name is no port of the model"
+                }
+            }
+            foreach edge {rise fall} {
+                set group [lindex [groups $timing ${edge}_constraint] 0]
+                if {$group eq ""} {
+                    continue
+                }
+                lassign [constraint_table $library $group "$place ${edge}_constraint"] pin_slews related_slews rows
+                if {[catch {interpolate $pin_slews $related_slews $rows $slew $slew} value]} {
+                    fail "$place ${edge}_constraint: $value"
+                }
+                dict set found [list $related $related_edge $constrained $edge] $kind [format %.3f $value]
+            }
+        }
+    }
+    set lines {}
+    dict for {key limits} $found {
+        lassign $key related related_edge constrained edge
+        foreach kind {setup hold} {
+            if {![dict exists $limits $kind]} {
+                fail "$where $constrained $edge against $related: a $kind table is missing beside its [dict keys $limits] table"
+            }
+        }
+        set clock "[expr {$related_edge eq "rising" ? "posedge" : "negedge"}] $related"
+        set data "[expr {$edge eq "rise" ? "posedge" : "negedge"}] $constrained"
+        lappend lines "\$setuphold($clock, $data, [dict get $limits setup], [dict get $limits hold]);"
+    }
+    return $lines
+}
+
+proc verilog::specify_block {paths {checks {}}} {
     set width 0
     foreach path $paths {
         set width [expr {max($width, [string length [lindex $path 0]])}]
@@ -168,6 +233,9 @@ proc verilog::specify_block {paths} {
         lassign $path guard pins delays
         set head [expr {$width ? [format "%-*s " $width $guard] : ""}]
         lappend lines "        $head$pins = $delays;"
+    }
+    foreach check $checks {
+        lappend lines "        $check"
     }
     lappend lines "    endspecify"
     return [join $lines \n]
@@ -205,6 +273,7 @@ proc verilog::model {library cell_name source library_path} {
     }
     lassign [module_of $text $cell_name $source] ports finish
     set paths [paths $library $cell $ports "$cell_name:"]
+    set checks [checks $library $cell $ports "$cell_name:"]
 
     set timed   [expr {[llength $paths] > 0}]
     set outputs 0
@@ -236,13 +305,18 @@ proc verilog::model {library cell_name source library_path} {
             "// other edge, and the path with no condition takes the greater of" \
             "// its own and the conditional paths' delays for its other edge."
     }
+    if {[llength $checks]} {
+        lappend notice \
+            "// Setup and hold limits are the Liberty's constraint tables at a slew" \
+            "// of $slew ns on both pins."
+    }
     if {!$timed} {
         lappend notice "// $cell_name has no timing arc, so the model has no specify block."
         return "[join $notice \n]\n$text"
     }
     set before [string trimright [string range $text 0 $finish-1]]
     set after  [string range $text $finish end]
-    return "[join $notice \n]\n$before\n\n[specify_block $paths]\n\n$after"
+    return "[join $notice \n]\n$before\n\n[specify_block $paths $checks]\n\n$after"
 }
 
 # ----------------------------------------------------------------------
