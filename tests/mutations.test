@@ -39,6 +39,9 @@ set planted {
     mutation_template_followpins_pitch
     mutation_template_followpins_offset
     mutation_mutex_last_both
+    mutation_char_setup_rising_edge
+    mutation_char_constraint_least
+    mutation_liberty_constraint_axes
 }
 
 # ----------------------------------------------------------------------
