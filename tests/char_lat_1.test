@@ -270,14 +270,14 @@ test char-lat-4.7 {Q at 0.181 V at the high end of the hold fails} -body {
 # lat_1 at tt on the schematic netlist, and the hand-written deck
 # ----------------------------------------------------------------------
 # The grid is 2 x 2 with the reference point first. The hand-written
-# deck runs in the background, beside a copy of the same netlist.
-proc hand_figures {pipe} {
+# decks run in the background, beside a copy of the same netlist.
+proc hand_figures {pipe names} {
     set text [read $pipe]
     if {[catch {close $pipe} message]} {
         error "the hand-written deck failed: $message\n$text"
     }
     set figures {}
-    foreach name {setup_rise setup_fall} {
+    foreach name $names {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![char::real $value]} {
             error "the hand-written deck gave no $name:\n$text"
         }
@@ -294,12 +294,19 @@ set hand "no schematic netlist $netlist; make netlists writes it"
 if {[file isfile $netlist]} {
     file copy $netlist [file join $hand_folder lat_1.spice]
     set hand_pipe [open |[list sh -c "cd '$hand_folder' && exec ngspice -b '[file join $cases char_lat_1_setup.sp]'" 2>@1] r]
+    set pulse_pipe [open |[list sh -c "cd '$hand_folder' && exec ngspice -b '[file join $cases char_lat_1_pulse.sp]'" 2>@1] r]
 }
 set build [file join $scratch lat_1]
 set failed [catch {char::characterise lat_1 $corner -build $build -netlist $netlist \
                        -slews $slews -loads $loads} message]
 if {[file isfile $netlist]} {
-    set hand_failed [catch {hand_figures $hand_pipe} hand]
+    set hand_failed [catch {
+        set hand [dict merge [hand_figures $hand_pipe {setup_rise setup_fall}] \
+                      [hand_figures $pulse_pipe pulse_rise]]
+    } message_hand]
+    if {$hand_failed} {
+        set hand $message_hand
+    }
 }
 set data_path [file join $build $corner lat_1.tcl]
 set log [file join $build run $corner lat_1 lat_1.log]
@@ -350,6 +357,16 @@ test char-lat-5.3 {neither setup is the other edge's or twice the deck's} -body 
         [near [lindex [constraint setup_falling fall] 0 0] [dict get $hand setup_rise]] \
         [near [lindex [constraint setup_falling rise] 0 0] [expr {2 * [dict get $hand setup_rise]}]]
 } -result {0 0 0}
+
+# signoff does not simulate pulse widths, so this deck is the only
+# check of the figure. The deck writes Q high only, and the
+# characteriser keeps the wider of both sides.
+test char-lat-5.5 {G's high pulse is within 5% or 2 ps of the hand-written deck, and not half or twice it} -body {
+    ready
+    set width [dict get [lindex [dict get [slurp $data_path] pulses] 0] value]
+    list [near $width [dict get $hand pulse_rise]] [near $width [expr {2 * [dict get $hand pulse_rise]}]] \
+        [near $width [expr {[dict get $hand pulse_rise] / 2}]]
+} -result {1 0 0}
 
 # Setup and hold of one edge are the two sides of one capture boundary,
 # so they add up to between nothing and two search steps (0.29 ps each
