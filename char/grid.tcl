@@ -57,9 +57,10 @@ namespace eval grid {
     # edge, so the widest (1.5 ns on both pins, 6.0 ns) is cut to
     # 1.46 ps. The pulse bracket runs from no pulse to one ramp plus
     # pulse_ns at the reference slew, 1.098 ns cut to 0.27 ps. A step
-    # passes only where every output ends within pass (a share of the
-    # supply) of the level it must capture, one settling time after the
-    # last edge, so a store still in the middle fails.
+    # passes only where every output is within pass (a share of the
+    # supply) of the level it must capture, one settling time of the
+    # reference load after the latest edge that the bracket allows, so a
+    # store still in the middle fails.
     variable search {
         steps       12
         margin_ns   0.5
