@@ -41,6 +41,9 @@ set planted {
     mutation_mutex_last_both
     mutation_write_reference_unlifted
     mutation_compare_latch_edges_swapped
+    mutation_char_setup_rising_edge
+    mutation_char_constraint_least
+    mutation_liberty_constraint_axes
 }
 
 # ----------------------------------------------------------------------
