@@ -109,7 +109,7 @@ proc database {case commands} {
 # ----------------------------------------------------------------------
 test block-1.1 {the final database matches the source netlist} -body {
     compare [need_final] $netlist
-} -match regexp -result {^0\ncompare: 34 instances, 97 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
+} -match regexp -result {^0\ncompare: 35 instances, 100 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
 
 # ----------------------------------------------------------------------
 # netlist faults
@@ -182,7 +182,7 @@ foreach {case title commands pattern} $cases {
 
 test block-3.5 {an added tap is an expected extra} -body {
     compare [database 3.5 {add_instance spare_tap tap}] $netlist
-} -match regexp -result {^0\ncompare: 34 instances, 97 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
+} -match regexp -result {^0\ncompare: 35 instances, 100 connections, [1-9][0-9]* tap and fill instances\ncompare_netlist: PASS$}
 
 # ----------------------------------------------------------------------
 # missing or garbled input
