@@ -13,6 +13,11 @@ namespace eval write {
     variable step     1e-12
     variable load     5e-15
 
+    # reopen: G falls, D moves, G rises
+    variable close    1e-9
+    variable move     2e-9
+    variable reopen   3e-9
+
     # keeper inverter: output net and gate net
     variable keep     keep
     variable gate     store_n
@@ -52,12 +57,47 @@ namespace eval write {
         return {rise fall}
     }
 
+    # G for the reopen is an ideal ramp, 60 ps from 20% to 80% like the
+    # D write's driver input. Its driver belongs to the block, and an
+    # ideal edge gives both copies the same G, so the slowdown is the
+    # keeper's alone.
+    proc enable {} {
+        variable close
+        variable reopen
+        set ramp $keeper::ramp
+        return [format "pwl(0 {vdd} %g {vdd} %g 0 %g 0 %g {vdd})" \
+            $close [expr {$close + $ramp}] $reopen [expr {$reopen + $ramp}]]
+    }
+
+    # One driver into the latches of a copy, each with its load. Lifted
+    # latches bring their own keep net out.
+    proc bank {kind edge copy input gate cell ports node driver driver_ports} {
+        variable fanout
+        variable load
+        set data d_${kind}${copy}_$edge
+        set nets [dict create A $input Y $data VPWR vpwr VGND 0]
+        set text [keeper::instance xdrive_${kind}${copy}_$edge $driver_ports $nets $driver]\n
+        for {set index 1} {$index <= $fanout} {incr index} {
+            set output q_${kind}${copy}_${edge}_$index
+            set name   xlatch_${kind}${copy}_${edge}_$index
+            set nets [dict create D $data G $gate Q $output VPWR vpwr VGND 0]
+            if {$copy eq "written"} {
+                append text [keeper::instance $name $ports $nets $cell]\n
+            } else {
+                dict set nets $node keep_${kind}${edge}_$index
+                append text [keeper::instance $name [concat $ports [list $node]] $nets ${cell}_lifted]\n
+            }
+            append text [format "cload_%s%s_%s_%d %s 0 %g\n" $kind $copy $edge $index $output $load]
+        }
+        return $text
+    }
+
     proc deck {cell ports driver driver_ports node header netlist copies} {
         variable fanout
         variable start
         variable stop
         variable step
-        variable load
+        variable move
 
         set text "shared write of $cell by one $driver driving $fanout latches\n"
         append text ".include $header\n"
@@ -66,26 +106,28 @@ namespace eval write {
         append text "vsup  vpwr 0 {vdd}\n"
         append text "vgate gate 0 {vdd}\n"
 
+        # D write
         foreach edge [edges] {
             set rising [expr {$edge eq "rise"}]
             append text "\n* Q [expr {$rising ? "rises" : "falls"}]: the latches hold Q [expr {$rising ? "low" : "high"}] until the write\n"
             append text "vin_$edge in_$edge 0 [keeper::ramp $rising [expr {!$rising}] $start]\n"
             foreach copy {written reference} {
-                set data d_${copy}_$edge
-                set nets [dict create A in_$edge Y $data VPWR vpwr VGND 0]
-                append text [keeper::instance xdrive_${copy}_$edge $driver_ports $nets $driver]\n
-                for {set index 1} {$index <= $fanout} {incr index} {
-                    set output q_${copy}_${edge}_$index
-                    set nets [dict create D $data G gate Q $output VPWR vpwr VGND 0]
-                    if {$copy eq "written"} {
-                        append text [keeper::instance xlatch_${copy}_${edge}_$index $ports $nets $cell]\n
-                    } else {
-                        dict set nets $node keep_${edge}_$index
-                        append text [keeper::instance xlatch_${copy}_${edge}_$index \
-                            [concat $ports [list $node]] $nets ${cell}_lifted]\n
-                    }
-                    append text [format "cload_%s_%s_%d %s 0 %g\n" $copy $edge $index $output $load]
-                }
+                append text [bank "" $edge $copy in_$edge gate $cell $ports $node $driver $driver_ports]
+            }
+        }
+
+        # reopen
+        # The old level is written through the latch itself. G starts
+        # high with D at the old level and falls at 1 ns, and D moves to
+        # the new level at 2 ns, a nanosecond before G rises. No .ic is
+        # set, so store, store_n and keep start from an operating point.
+        append text "\nvreopen reopen 0 [enable]\n"
+        foreach edge [edges] {
+            set rising [expr {$edge eq "rise"}]
+            append text "\n* reopen, Q [expr {$rising ? "rises" : "falls"}]: the latches close on Q [expr {$rising ? "low" : "high"}] and reopen on D [expr {$rising ? "high" : "low"}]\n"
+            append text "vin_reopen_$edge in_reopen_$edge 0 [keeper::ramp $rising [expr {!$rising}] $move]\n"
+            foreach copy {written reference} {
+                append text [bank reopen_ $edge $copy in_reopen_$edge reopen $cell $ports $node $driver $driver_ports]
             }
         }
 
@@ -111,6 +153,17 @@ namespace eval write {
                 }
             }
         }
+
+        # G is high from the start, so its first rise is the reopen.
+        foreach edge [edges] {
+            foreach copy {written reference} {
+                for {set index 1} {$index <= $fanout} {incr index} {
+                    set name reopen_${copy}_${edge}_$index
+                    append text "meas tran $name trig v(reopen) val=\$vhalf rise=1 targ v(q_reopen_${copy}_${edge}_$index) val=\$vhalf $edge=1\n"
+                    append text "echo \"result $name = \$&$name\"\n"
+                }
+            }
+        }
         append text "echo $keeper::end_mark\nquit 0\n.endc\n.end\n"
         return $text
     }
@@ -126,33 +179,45 @@ namespace eval write {
                 }
             }
         }
+        foreach edge [edges] {
+            foreach copy {written reference} {
+                for {set index 1} {$index <= $fanout} {incr index} {
+                    lappend names reopen_${copy}_${edge}_$index
+                }
+            }
+        }
         return $names
     }
 
     # ------------------------------------------------------------------
     # figures
     # ------------------------------------------------------------------
-    # Each latch's slowdown is its own D-to-Q delay over that of the
-    # same latch in the lifted copy. An edge takes its slowest latch,
-    # and the figure the slower edge.
-    proc figures {values} {
+    # Each latch's slowdown is its own delay over that of the same latch
+    # in the lifted copy, D to Q for the D write and G to Q for the
+    # reopen. An edge takes its slowest latch, and the figure the
+    # slowest of the four parts.
+    proc slowest {values kind edge label} {
         variable fanout
-        set found {}
-        set worst ""
-        foreach edge [edges] {
-            set chosen ""
-            for {set index 1} {$index <= $fanout} {incr index} {
-                set written   [dict get $values delay_written_${edge}_$index]
-                set reference [dict get $values delay_reference_${edge}_$index]
-                if {$written <= 0 || $reference <= 0} {
-                    error "latch $index on the $edge has a delay that is not positive ($written s written, $reference s lifted)"
-                }
-                set slowdown [expr {$written / $reference}]
-                if {$chosen eq "" || $slowdown > [lindex $chosen 0]} {
-                    set chosen [list $slowdown $index $written $reference]
-                }
+        set chosen ""
+        for {set index 1} {$index <= $fanout} {incr index} {
+            set written   [dict get $values ${kind}_written_${edge}_$index]
+            set reference [dict get $values ${kind}_reference_${edge}_$index]
+            if {$written <= 0 || $reference <= 0} {
+                error "latch $index on $label has a delay that is not positive ($written s written, $reference s lifted)"
             }
-            lassign $chosen slowdown index written reference
+            set slowdown [expr {$written / $reference}]
+            if {$chosen eq "" || $slowdown > [lindex $chosen 0]} {
+                set chosen [list $slowdown $index $written $reference]
+            }
+        }
+        return $chosen
+    }
+
+    proc figures {values} {
+        set found {}
+        set parts {}
+        foreach edge [edges] {
+            lassign [slowest $values delay $edge "the $edge"] slowdown index written reference
             foreach copy {written reference} {
                 set drive [dict get $values drive_${copy}_$edge]
                 if {$drive <= 0} {
@@ -164,11 +229,17 @@ namespace eval write {
             dict set found ${edge}_written_ps   [expr {1e12 * $written}]
             dict set found ${edge}_reference_ps [expr {1e12 * $reference}]
             dict set found ${edge}_slowdown     $slowdown
-            if {$worst eq "" || $slowdown > $worst} {
-                set worst $slowdown
-            }
+            lappend parts $slowdown
         }
-        dict set found flip_slowdown $worst
+        foreach edge [edges] {
+            lassign [slowest $values reopen $edge "the reopen $edge"] slowdown index written reference
+            dict set found reopen_${edge}_latch        $index
+            dict set found reopen_${edge}_written_ps   [expr {1e12 * $written}]
+            dict set found reopen_${edge}_reference_ps [expr {1e12 * $reference}]
+            dict set found reopen_${edge}_slowdown     $slowdown
+            lappend parts $slowdown
+        }
+        dict set found flip_slowdown [tcl::mathfunc::max {*}$parts]
         return $found
     }
 
