@@ -40,6 +40,7 @@ set planted {
     mutation_template_followpins_offset
     mutation_mutex_last_both
     mutation_write_reference_unlifted
+    mutation_write_reopen_left_out
     mutation_compare_latch_edges_swapped
 }
 

@@ -93,9 +93,10 @@ proc launch {header netlist folder args} {
     return [open |[concat $command [list 2>@1]] r]
 }
 
-# Every result at the given delays: rise and fall each as {written
-# reference} for every latch, and 100 ps for each driver.
-proc values {rise fall} {
+# Every result at the given delays: each edge of the D write and of
+# the reopen as {written reference} for every latch, and 100 ps for
+# each driver. The reopen is 100 ps in both copies unless given.
+proc values {rise fall {reopen_rise {1e-10 1e-10}} {reopen_fall {1e-10 1e-10}}} {
     set values {}
     foreach edge {rise fall} {
         foreach copy {written reference} {
@@ -105,9 +106,20 @@ proc values {rise fall} {
             lassign [set $edge] written reference
             dict set values delay_written_${edge}_$index $written
             dict set values delay_reference_${edge}_$index $reference
+            lassign [set reopen_$edge] written reference
+            dict set values reopen_written_${edge}_$index $written
+            dict set values reopen_reference_${edge}_$index $reference
         }
     }
     return $values
+}
+
+# flip_slowdown and the four parts' slowdowns, to three places.
+proc parts {values} {
+    set found [write::figures $values]
+    lmap name {rise_slowdown fall_slowdown reopen_rise_slowdown reopen_fall_slowdown flip_slowdown} {
+        format %.3f [dict get $found $name]
+    }
 }
 
 proc log_text {values} {
@@ -126,6 +138,7 @@ set nokit_header [header [file join $scratch nokit] nokit]
 set schematic [joined [file join $scratch schematic.spice] \
     [file join $root build netlist lat_1.spice] [file join $root build netlist inv_1.spice]]
 set hand_run  [start [file join $cases hand_tt.sp]]
+set hand_reopen_run [start [file join $cases hand_reopen_tt.sp]]
 set bench_tt  [launch $tt_header $schematic [file join $scratch tt] lat_1]
 
 # ----------------------------------------------------------------------
@@ -172,7 +185,7 @@ test write-1.6 {a latch without its enable port fails} -body {
 set deck [write::deck lat_1 {D G Q VPWR VGND} inv_1 {A Y VPWR VGND} keep header.spice cells.spice copies.spice]
 
 test write-2.1 {inputs: 60 ps from 20% to 80% at 1 ns, G high from the start} -body {
-    matching $deck {^v}
+    matching $deck {^v(sup|gate|in_rise|in_fall) }
 } -result [list \
     {vsup  vpwr 0 {vdd}} \
     {vgate gate 0 {vdd}} \
@@ -180,7 +193,7 @@ test write-2.1 {inputs: 60 ps from 20% to 80% at 1 ns, G high from the start} -b
     {vin_fall in_fall 0 pwl(0 0 1e-09 0 1.1e-09 {vdd})}]
 
 test write-2.2 {one driver into eight latches for each edge and copy, 5 fF on each Q} -body {
-    list [llength [matching $deck {^xdrive_}]] [llength [matching $deck {^xlatch_written_rise_}]] \
+    list [llength [matching $deck {^xdrive_(written|reference)_}]] [llength [matching $deck {^xlatch_written_rise_}]] \
         [llength [matching $deck {^xlatch_reference_fall_}]] [lsort -unique [lmap line [matching $deck {^cload_}] {lindex $line end}]] \
         [matching $deck {^xdrive_reference_fall }]
 } -result {4 8 8 5e-15 {{xdrive_reference_fall in_fall d_reference_fall vpwr 0 inv_1}}}
@@ -196,6 +209,33 @@ test write-2.4 {measures: D to Q at half the supply on the same edge, and the dr
 } -result [list \
     {meas tran drive_written_rise trig v(in_rise) val=$vhalf fall=1 targ v(d_written_rise) val=$vhalf rise=1} \
     {meas tran delay_reference_fall_8 trig v(d_reference_fall) val=$vhalf fall=1 targ v(q_reference_fall_8) val=$vhalf fall=1}]
+
+test write-2.5 {reopen inputs: G falls at 1 ns and rises at 3 ns, D moves at 2 ns, all 60 ps from 20% to 80%} -body {
+    matching $deck {^v(reopen|in_reopen_)}
+} -result [list \
+    {vreopen reopen 0 pwl(0 {vdd} 1e-09 {vdd} 1.1e-09 0 3e-09 0 3.1e-09 {vdd})} \
+    {vin_reopen_rise in_reopen_rise 0 pwl(0 {vdd} 2e-09 {vdd} 2.1e-09 0)} \
+    {vin_reopen_fall in_reopen_fall 0 pwl(0 0 2e-09 0 2.1e-09 {vdd})}]
+
+test write-2.6 {the reopen has its own driver and eight latches for each edge and copy, all on the reopen G} -body {
+    list [llength [matching $deck {^xdrive_reopen_}]] [llength [matching $deck {^xlatch_reopen_written_fall_}]] \
+        [llength [matching $deck {^xlatch_reopen_reference_rise_}]] [llength [matching $deck {^cload_reopen_}]] \
+        [matching $deck {^xdrive_reopen_written_rise }] [matching $deck {^xlatch_reopen_[a-z]+_fall_3 }]
+} -result [list 4 8 8 32 \
+    {{xdrive_reopen_written_rise in_reopen_rise d_reopen_written_rise vpwr 0 inv_1}} \
+    [list {xlatch_reopen_written_fall_3 d_reopen_written_fall reopen q_reopen_written_fall_3 vpwr 0 lat_1} \
+        {xlatch_reopen_reference_fall_3 d_reopen_reference_fall reopen q_reopen_reference_fall_3 vpwr 0 keep_reopen_fall_3 lat_1_lifted}]]
+
+test write-2.7 {reopen measures: from the first rise of G to each Q edge at half the supply} -body {
+    matching $deck {^meas tran (reopen_written_rise_1|reopen_reference_fall_8) }
+} -result [list \
+    {meas tran reopen_written_rise_1 trig v(reopen) val=$vhalf rise=1 targ v(q_reopen_written_rise_1) val=$vhalf rise=1} \
+    {meas tran reopen_reference_fall_8 trig v(reopen) val=$vhalf rise=1 targ v(q_reopen_reference_fall_8) val=$vhalf fall=1}]
+
+test write-2.8 {the D write's latches are on the steady G, the reopen's on its ramp} -body {
+    list [llength [matching $deck {^xlatch_(written|reference)_[a-z]+_[0-9] [^ ]+ gate }]] \
+        [llength [matching $deck {^xlatch_reopen_[a-z]+_[a-z]+_[0-9] [^ ]+ reopen }]]
+} -result {32 32}
 
 # ----------------------------------------------------------------------
 # figures
@@ -247,8 +287,8 @@ test write-3.7 {a driver delay of zero fails} -body {
 
 test write-3.8 {every result is read from the log} -body {
     set values [keeper::results [log_text [values {1.1e-10 1e-10} {1.2e-10 1e-10}]] [write::result_names]]
-    list [dict size $values] [dict get $values delay_written_fall_8]
-} -result {36 1.2e-10}
+    list [dict size $values] [dict get $values delay_written_fall_8] [dict get $values reopen_reference_rise_1]
+} -result {68 1.2e-10 1e-10}
 
 test write-3.9 {a log that lacks one result fails} -body {
     set values [values {1.1e-10 1e-10} {1.2e-10 1e-10}]
@@ -271,6 +311,60 @@ test write-3.12 {a failed measure in the log fails} -body {
     set text [log_text [values {1.1e-10 1e-10} {1.2e-10 1e-10}]]
     keeper::results "Error: measure  delay_written_rise_1  targ(TARG) : out of interval\n$text" [write::result_names]
 } -returnCodes error -result "ngspice reported 'Error: measure  delay_written_rise_1  targ(TARG) : out of interval'"
+
+test write-3.13 {the largest of the four parts is taken, first, second, third or last} -body {
+    list \
+        [parts [values {1.4e-10 1e-10} {1.3e-10 1e-10} {1.2e-10 1e-10} {1.1e-10 1e-10}]] \
+        [parts [values {1.3e-10 1e-10} {1.4e-10 1e-10} {1.1e-10 1e-10} {1.2e-10 1e-10}]] \
+        [parts [values {1.2e-10 1e-10} {1.1e-10 1e-10} {1.4e-10 1e-10} {1.3e-10 1e-10}]] \
+        [parts [values {1.1e-10 1e-10} {1.2e-10 1e-10} {1.3e-10 1e-10} {1.4e-10 1e-10}]]
+} -result [list \
+    {1.400 1.300 1.200 1.100 1.400} \
+    {1.300 1.400 1.100 1.200 1.400} \
+    {1.200 1.100 1.400 1.300 1.400} \
+    {1.100 1.200 1.300 1.400 1.400}]
+
+test write-3.14 {a reopen just above the D write is taken} -body {
+    format %.4f [dict get [write::figures [values {1.3e-10 1e-10} {1e-10 1e-10} {1.3001e-10 1e-10}]] flip_slowdown]
+} -result 1.3001
+
+test write-3.15 {the reopen parts are printed under their own names, from the slowest latch} -body {
+    set values [values {1e-10 1e-10} {1e-10 1e-10} {1e-10 1e-10} {2e-10 1e-10}]
+    dict set values reopen_written_fall_6 2.5e-10
+    set found [write::figures $values]
+    list [dict get $found reopen_fall_latch] [format %.1f [dict get $found reopen_fall_written_ps]] \
+        [format %.1f [dict get $found reopen_fall_reference_ps]] [format %.3f [dict get $found reopen_fall_slowdown]] \
+        [dict get $found reopen_rise_latch] [format %.3f [dict get $found flip_slowdown]]
+} -result {6 250.0 100.0 2.500 1 2.500}
+
+test write-3.16 {a reopen delay of zero fails} -body {
+    set values [values {1e-10 1e-10} {1e-10 1e-10}]
+    dict set values reopen_written_fall_4 0
+    write::figures $values
+} -returnCodes error -result "latch 4 on the reopen fall has a delay that is not positive (0 s written, 1e-10 s lifted)"
+
+test write-3.17 {a negative lifted reopen delay fails} -body {
+    set values [values {1e-10 1e-10} {1e-10 1e-10}]
+    dict set values reopen_reference_rise_7 -1e-15
+    write::figures $values
+} -returnCodes error -result "latch 7 on the reopen rise has a delay that is not positive (1e-10 s written, -1e-15 s lifted)"
+
+test write-3.18 {a log that lacks one reopen result fails} -body {
+    set values [values {1.1e-10 1e-10} {1.2e-10 1e-10}]
+    dict unset values reopen_reference_fall_8
+    keeper::results [log_text $values] [write::result_names]
+} -returnCodes error -result "ngspice printed no reopen_reference_fall_8"
+
+test write-3.19 {a failed reopen measure in the log fails} -body {
+    set text [log_text [values {1.1e-10 1e-10} {1.2e-10 1e-10}]]
+    keeper::results "Error: measure  reopen_written_rise_3  targ(TARG) : out of interval\n$text" [write::result_names]
+} -returnCodes error -result "ngspice reported 'Error: measure  reopen_written_rise_3  targ(TARG) : out of interval'"
+
+test write-3.20 {figures without the reopen results fail} -body {
+    set values [values {1.1e-10 1e-10} {1.2e-10 1e-10}]
+    dict unset values reopen_written_rise_1
+    write::figures $values
+} -returnCodes error -result {key "reopen_written_rise_1" not known in dictionary}
 
 # ----------------------------------------------------------------------
 # command
@@ -301,6 +395,7 @@ test write-4.4 {a second cell argument fails} -body {
 # swapped edge, whose delays differ by 20%.
 set bench [finish $bench_tt]
 set hand  [finish $hand_run]
+set hand_reopen [finish $hand_reopen_run]
 
 proc near {value reference fraction} {
     set difference [expr {abs($value - $reference) / abs($reference)}]
@@ -323,9 +418,25 @@ test write-5.2 {each edge's slowdown agrees with the deck lifted by hand} -body 
     }
 } -result {ok ok}
 
-test write-5.3 {the figure is the slower edge} -body {
-    expr {[figure $bench flip_slowdown] == max([figure $bench rise_slowdown], [figure $bench fall_slowdown])}
+test write-5.3 {the figure is the slowest of the D write's and the reopen's edges} -body {
+    expr {[figure $bench flip_slowdown] == max([figure $bench rise_slowdown], [figure $bench fall_slowdown],
+        [figure $bench reopen_rise_slowdown], [figure $bench reopen_fall_slowdown])}
 } -result 1
+
+# The reopen's edges differ by about 20% in slowdown at tt, so a
+# swapped edge fails the 1% allowance too.
+test write-5.4 {each G-to-Q delay of the reopen agrees with the deck lifted by hand} -body {
+    lmap name {reopen_rise_written_ps reopen_rise_reference_ps reopen_fall_written_ps reopen_fall_reference_ps} {
+        near [figure $bench $name] [figure $hand_reopen $name] 0.01
+    }
+} -result {ok ok ok ok}
+
+test write-5.5 {each reopen slowdown agrees with the deck lifted by hand} -body {
+    lmap edge {rise fall} {
+        near [figure $bench reopen_${edge}_slowdown] \
+            [expr {[figure $hand_reopen reopen_${edge}_written_ps] / [figure $hand_reopen reopen_${edge}_reference_ps]}] 0.01
+    }
+} -result {ok ok}
 
 # ----------------------------------------------------------------------
 # cleanup
