@@ -117,10 +117,10 @@ namespace eval write {
         }
 
         # reopen
-        # The old level is written through the latch itself. G starts
-        # high with D at the old level and falls at 1 ns, and D moves to
-        # the new level at 2 ns, a nanosecond before G rises. No .ic is
-        # set, so store, store_n and keep start from an operating point.
+        # The old level is written through the latch itself rather than
+        # by .ic. The operating point has G high and D at the old level,
+        # G falls at 1 ns, and D moves to the new level at 2 ns, a
+        # nanosecond before G rises.
         append text "\nvreopen reopen 0 [enable]\n"
         foreach edge [edges] {
             set rising [expr {$edge eq "rise"}]
