@@ -69,25 +69,25 @@ namespace eval write {
             $close [expr {$close + $ramp}] $reopen [expr {$reopen + $ramp}]]
     }
 
-    # One driver into the latches of a copy, each with its load. Lifted
-    # latches bring their own keep net out.
-    proc bank {kind edge copy input gate cell ports node driver driver_ports} {
+    # One reopen driver into the latches of a copy, each with its load.
+    # Lifted latches bring their own keep net out.
+    proc reopen_bank {edge copy cell ports node driver driver_ports} {
         variable fanout
         variable load
-        set data d_${kind}${copy}_$edge
-        set nets [dict create A $input Y $data VPWR vpwr VGND 0]
-        set text [keeper::instance xdrive_${kind}${copy}_$edge $driver_ports $nets $driver]\n
+        set data d_reopen_${copy}_$edge
+        set nets [dict create A in_reopen_$edge Y $data VPWR vpwr VGND 0]
+        set text [keeper::instance xdrive_reopen_${copy}_$edge $driver_ports $nets $driver]\n
         for {set index 1} {$index <= $fanout} {incr index} {
-            set output q_${kind}${copy}_${edge}_$index
-            set name   xlatch_${kind}${copy}_${edge}_$index
-            set nets [dict create D $data G $gate Q $output VPWR vpwr VGND 0]
+            set output q_reopen_${copy}_${edge}_$index
+            set name   xlatch_reopen_${copy}_${edge}_$index
+            set nets [dict create D $data G reopen Q $output VPWR vpwr VGND 0]
             if {$copy eq "written"} {
                 append text [keeper::instance $name $ports $nets $cell]\n
             } else {
-                dict set nets $node keep_${kind}${edge}_$index
+                dict set nets $node keep_reopen_${edge}_$index
                 append text [keeper::instance $name [concat $ports [list $node]] $nets ${cell}_lifted]\n
             }
-            append text [format "cload_%s%s_%s_%d %s 0 %g\n" $kind $copy $edge $index $output $load]
+            append text [format "cload_reopen_%s_%s_%d %s 0 %g\n" $copy $edge $index $output $load]
         }
         return $text
     }
@@ -97,6 +97,7 @@ namespace eval write {
         variable start
         variable stop
         variable step
+        variable load
         variable move
 
         set text "shared write of $cell by one $driver driving $fanout latches\n"
@@ -112,7 +113,21 @@ namespace eval write {
             append text "\n* Q [expr {$rising ? "rises" : "falls"}]: the latches hold Q [expr {$rising ? "low" : "high"}] until the write\n"
             append text "vin_$edge in_$edge 0 [keeper::ramp $rising [expr {!$rising}] $start]\n"
             foreach copy {written reference} {
-                append text [bank "" $edge $copy in_$edge gate $cell $ports $node $driver $driver_ports]
+                set data d_${copy}_$edge
+                set nets [dict create A in_$edge Y $data VPWR vpwr VGND 0]
+                append text [keeper::instance xdrive_${copy}_$edge $driver_ports $nets $driver]\n
+                for {set index 1} {$index <= $fanout} {incr index} {
+                    set output q_${copy}_${edge}_$index
+                    set nets [dict create D $data G gate Q $output VPWR vpwr VGND 0]
+                    if {$copy eq "written"} {
+                        append text [keeper::instance xlatch_${copy}_${edge}_$index $ports $nets $cell]\n
+                    } else {
+                        dict set nets $node keep_${edge}_$index
+                        append text [keeper::instance xlatch_${copy}_${edge}_$index \
+                            [concat $ports [list $node]] $nets ${cell}_lifted]\n
+                    }
+                    append text [format "cload_%s_%s_%d %s 0 %g\n" $copy $edge $index $output $load]
+                }
             }
         }
 
@@ -127,7 +142,7 @@ namespace eval write {
             append text "\n* reopen, Q [expr {$rising ? "rises" : "falls"}]: the latches close on Q [expr {$rising ? "low" : "high"}] and reopen on D [expr {$rising ? "high" : "low"}]\n"
             append text "vin_reopen_$edge in_reopen_$edge 0 [keeper::ramp $rising [expr {!$rising}] $move]\n"
             foreach copy {written reference} {
-                append text [bank reopen_ $edge $copy in_reopen_$edge reopen $cell $ports $node $driver $driver_ports]
+                append text [reopen_bank $edge $copy $cell $ports $node $driver $driver_ports]
             }
         }
 
