@@ -21,7 +21,10 @@ requests and right_ack_a and right_ack_b are steady, because the
 release of a c2rn_1 against a falling input is a race that no timing
 check covers (the c2rn_1 datasheet, section 5). The output request
 forks to two readers, and a c2_1 joins their acknowledges (right_ack_a
-and right_ack_b). Its purpose is to show that the row cells abut, tap,
+and right_ack_b). A lat_1 on stage 1's enable ack_n0 latches one data
+bit (data_in to data_out), transparent while stage 1 is empty and
+closed as its controller output rises. Its purpose is to show that the
+row cells abut, tap,
 fill and route in a real block, and it is the block that signoff's
 check routed judges.
 

@@ -700,3 +700,35 @@ each shown by a run.
      - The sweep bench measures the row only in runs where both requests rise and stay high, from the start of the run to its end, and the row's text says that a release is not part of it.
      - tests/cases/review_mutex_1/handover.sp; mutex-1.7, mutex-1.8 and mutex-6.5 in tests/mutex.test for the bench.
      - none
+
+9. Review of lat_1
+==================
+
+One independent review read the plan and its change for lat_1 (plan
+change 12) while the cell was being drawn, before it was merged. It
+simulated the cell's devices at schematic level: the shared write, the
+hold at the five 125 C corners, G's edges with D steady and kickback
+onto closed latches at the ten corners, G's shortest writing pulse and
+setup and hold at three corners each. Its decks and notes are kept in
+tests/cases/review_lat_1. It found no functional fault. A closed store
+moved at most 4.3 mV under eight latches' D toggling, Q moved at most
+0.09% of VDD at G's edges, store held within 0.05% of its rail over 1 s
+while the lifted copy lost 65% to 100% (so the hold row can fail), and
+hold was negative at every corner run. It found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Pending key
+   * - RL1
+     - The shared-write row wrote through the open gate with G already high, where the sustainer is off, so the write never met the keeper. The slowdown was 0.999 at tt and sf_n40C_1v60 whatever the keeper's size, even ten times wider. The keeper fights only when a latch reopens with D at the other level (1.104 to 1.233 over the ten corners).
+     - medium
+     - The row's figure is the larger of the D write and the reopen write, eight latches on one inv_1 each, against the keeper drains lifted (plan change 12). A keeper ten times wider still gave only 1.124 at tt in the reopen, because the 0.42 um sustainer limits the fight, so a widened keeper is no fault that the row can catch, and none is planted.
+     - write-2.5 to write-5.5 in tests/write.test; mutation_write_reopen_left_out; tests/cases/review_lat_1/shared_write.sp and shared_reopen.sp.
+     - none

@@ -2,9 +2,9 @@
 ..  lat_1.rst    datasheet of the transparent latch lat_1
 ..  ====================================================================
 
-=====================================
+======================================
 lat_1 transparent-high latch datasheet
-=====================================
+======================================
 
 1. Function
 ===========
@@ -98,7 +98,34 @@ RESULTS
 5. Timing and energy
 ====================
 
-TIMING
+The figures below are read from the committed Liberty, tt_025C_1v80,
+and from the kit's sky130hs Liberty at the same corner, by
+``tclsh char/compare.tcl`` at the kit's reference point (an input slew
+of 0.059 ns and a load of 0.009 pF). lat_1's figures are grid points of
+its own tables, and the kit's are interpolated.
+
+.. include:: lat_1_timing.rst
+
+lat_1 is faster than dlxtp_1 from D to Q on both edges at tt (162.9 ps
+against 261.1 ps rising, 181.4 ps against 214.6 ps falling), and from
+G to Q, and draws about half the energy of a D cycle. Its setup and
+hold are found by a bisection of 12 steps, which narrows the widest
+bracket (6.0 ns) to 1.46 ps and the one at the reference point to
+0.29 ps. A capture fails unless Q is within 10% of VDD of its new level
+3.9 ns after the latest edge that the bracket allows. Setup and hold lie
+on one capture boundary, so for each D edge the hold is the negative of
+the setup within two search steps, and the cell shows no window between
+them where Q settles late. The kit's tables, taken by a delay criterion,
+show a window of about 111 ps.
+
+The pin capacitances at tt are 5.97 fF on D and 4.84 fF on G. D's is
+the largest over all moves, taken with G high, when D's driver also
+charges store and the forward inverter's gate. With G low it is about
+1.6 fF. G's minimum high pulse is 78.8 ps at the reference slew, which
+signoff does not simulate. tests/char_lat_1.test holds it against a
+hand-written deck at tt. The Liberty gives no minimum low pulse.
+Leakage at tt lies between 0.227 nW (D, Q high, G low) and 0.619 nW
+(G high, D and Q low), 0.452 nW on average.
 
 6. Area
 =======

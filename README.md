@@ -63,6 +63,7 @@ against the kit's sky130hs cells.
 | c2_1   | 10    | 15.98      | maj3_1, 12.79           | doc/cells/c2_1.rst   |
 | c2rn_1 | 11    | 17.58      | none with reset; maj3_1 and and2_1, 20.78 | doc/cells/c2rn_1.rst |
 | mutex_1 | 17   | 27.17      | none; two nand2_1 and two buf_1, no filter, 22.38 | doc/cells/mutex_1.rst |
+| lat_1  | 10    | 15.98      | dlxtp_1, 25.57          | doc/cells/lat_1.rst  |
 | tap    | 1     | 1.60       | tapvpwrvgnd_1, 1.60     | doc/cells/tap.rst    |
 | fill_1 to fill_8 | 1 to 8 | 1.60 to 12.79 | fill_1 to fill_8 | doc/cells/fill.rst |
 
