@@ -94,7 +94,7 @@ signed off here. The bundling of the FIFO in the block comes with the macro.
 ==========
 
 The figures are given in the table below, from the CI run of
-``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit 1457141,
+``HOME=$(mktemp -d) bash .ci/run`` on a clean clone of commit f59777c,
 on 8 cores.
 
 ============================== ==============================
@@ -104,12 +104,12 @@ die                            49.92 um by 53.28 um
 core                           40.32 um by 39.96 um, 1611 um2
 rows                           12 rows of 84 sites
 logic cells                    13 c2rn_1, 1 c2_1, 19 inv_1, 1 mutex_1,
-                               332.5 um2
+                               1 lat_1, 348.4 um2
 taps                           14, 22.4 um2
-utilisation                    22%, taps included
-wire length                    329 um (met1 166, met2 131, met3 31)
+utilisation                    23%, taps included
+wire length                    377 um (met1 171, met2 171, met3 33)
 routing DRC and antenna        0 and 0
-flow time                      10 s, by the flow's own log
+flow time                      7 s, by the flow's own log
 ============================== ==============================
 
 The die is set by the 27 um pitch of the met4 and met5 stripes, so the

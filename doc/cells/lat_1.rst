@@ -93,7 +93,50 @@ store_n and 0.544 fF on keep.
 4. Rows
 =======
 
-RESULTS
+The shared-write row drives the D pins of eight lat_1 from one inv_1
+and compares each write with the same write with the keeper drains
+lifted (MPK and MNK taken off keep). Its figure is the larger of two
+slowdowns, each the worst of the eight latches and of both Q edges. In
+the D write G is already high and the inv_1's input moves as a 60 ps
+ramp, with 5 fF on each Q. The sustainer is off by then, so this write
+never meets the keeper. In the reopen write each latch holds the other
+level with G low and D already at the new level, and G rises as a 60 ps
+ramp on all eight. The sustainer turns off only as G rises and gate_n
+falls, so the keeper fights the write for that time. The hold row
+closes the latch holding Q high and Q low, moves D to the other level,
+and reads store and Q after 1 s with a 10 ms maximum step.
+
+The rows are given in the table below, from ``signoff run
+signoff/cells.toml`` on the extracted netlist, in the CI run of commit
+f59777c. The shared-write row (at most 1.5) is the largest of its four
+slowdowns, and the hold row (at most 10% of VDD) runs at the five 125 C
+corners only.
+
+=============== ========= ========= =========== =========== ========= ===============
+corner          D write   D write   reopen      reopen      shared    hold_lat_1
+                rise      fall      rise        fall        write     (% of VDD)
+=============== ========= ========= =========== =========== ========= ===============
+tt_025C_1v80    1.000     1.007     1.250       0.995       1.250
+ss_125C_1v60    1.000     1.006     1.125       0.989       1.125     0.0013
+ff_n40C_1v95    0.999     1.008     1.332       1.050       1.332
+ss_n40C_1v60    1.002     1.007     1.232       1.073       1.232
+ff_125C_1v95    0.999     1.009     1.185       0.978       1.185     0.0501
+sf_n40C_1v60    1.001     1.008     1.336       1.069       1.336
+fs_n40C_1v60    1.001     1.008     1.179       1.040       1.179
+sf_125C_1v95    0.999     1.008     1.213       0.986       1.213     0.0028
+fs_125C_1v95    0.999     1.008     1.138       0.970       1.138     0.0437
+fs_125C_1v60    1.000     1.008     1.099       0.978       1.099     0.0423
+=============== ========= ========= =========== =========== ========= ===============
+
+The reopen rise sets the shared-write figure at every corner, and the D
+write stays within 1% of its lifted reference. The reopen fall comes out
+below 1 at some corners, where the keeper, still on through the
+sustainer, speeds the edge. A keeper ten times wider gave only 1.124
+in the reopen write at tt on the schematic (review finding RL1),
+because the 0.42 um sustainer limits the fight, so this row cannot
+catch a keeper that is too strong, and no fault is planted for it.
+The hold row can fail. With the keeper lifted, store lost 65% to 100%
+of its level over the same second (tests/cases/review_lat_1/hold.sp).
 
 5. Timing and energy
 ====================

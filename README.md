@@ -79,29 +79,30 @@ runs again (about 16 minutes with three jobs; it is not part of CI).
 
 The time of each CI stage on this machine (8 cores) is given in the
 table below, from a run of `HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit 1457141, with little else running (one short ngspice
-run during the characterisation stage).
+clone of commit f59777c, with nothing else running.
 
 | stage                                           | time (s) |
 |-------------------------------------------------|----------|
 | install                                         | 0        |
 | schematics, layouts, LEF                        | 2        |
-| extraction, characterisation, Liberty, models   | 130      |
-| kit cells against the kit's tables              | 49       |
-| OpenROAD block                                  | 59       |
-| tests                                           | 705      |
+| extraction, characterisation, Liberty, models   | 242      |
+| kit cells against the kit's tables              | 47       |
+| OpenROAD block                                  | 48       |
+| tests                                           | 1092     |
 | signoff run, kit cells                          | 7        |
-| signoff run, library, faults included           | 692      |
-| whole run                                       | 1644     |
+| signoff run, library, faults included           | 852      |
+| whole run                                       | 2290     |
 
 The tests include tests/mutations.test, which plants each deliberate
 bug of tests/faults (mutation_*.patch) in a copy of the project and
 runs the test file that must catch it, up to JOBS copies at a time.
 tests/mutex.test runs the mutex sweep on a behavioural stand-in and on
-the schematic at tt_025C_1v80. signoff's faults check plants the
-keeper, reset and mutex filter faults of the same folder and took
-488 s of the last stage, most of it the mutex sweep at ten corners on
-the faulty cell. The spec check took 203 s.
+the schematic at tt_025C_1v80, and tests/write.test the shared write on
+the schematic. signoff's faults check plants the keeper, reset and
+mutex filter faults of the same folder and took 445 s of the last
+stage, most of it the mutex sweep at ten corners on the faulty cell.
+The spec check took 405 s, most of it the shared write and the mutex
+sweep.
 
 ## 5. Characterisation time
 
@@ -113,22 +114,24 @@ in the same CI run is given in the table below. The goal is at most
 
 | cell                     | tt_025C_1v80 (s) | ss_125C_1v60 (s) | ff_n40C_1v95 (s) |
 |--------------------------|------------------|------------------|------------------|
-| inv_1                    | 12.7             | 10.7             | 13.3             |
-| c2_1                     | 38.5             | 39.4             | 42.8             |
-| c2rn_1                   | 66.8             | 69.3             | 77.6             |
-| mutex_1                  | 61.2             | 62.9             | 72.3             |
-| tap                      | 9.7              | 9.0              | 9.8              |
-| fill_1, fill_2, fill_4, fill_8 | 10.9 to 11.7 | 9.2 to 11.1    | 11.4 to 12.1     |
+| inv_1                    | 9.3              | 11.2             | 9.4              |
+| c2_1                     | 32.5             | 33.2             | 34.7             |
+| c2rn_1                   | 57.2             | 55.5             | 62.7             |
+| mutex_1                  | 56.1             | 56.8             | 62.2             |
+| lat_1                    | 152.0            | 165.8            | 173.7            |
+| tap                      | 7.9              | 8.9              | 9.2              |
+| fill_1, fill_2, fill_4, fill_8 | 7.3 to 9.2 | 8.0 to 12.0    | 8.2 to 10.1      |
 
-With 27 runs on 8 cores the whole stage took 130 s. c2_1, c2rn_1 and
-mutex_1 miss the goal at every corner. c2rn_1 runs 432 transients a
-corner and mutex_1 407, against c2_1's 214. Until commit 0d6ad6c the
-characteriser's decks did not set ngspice's thread count, so each run
-used two threads, and in the CI run of commit 35ff490 the same stage
-took 433 s, with c2_1 at 285 s to 299 s a corner. How much of that
-difference the thread count made, and how much the machine's speed,
-which varied more than twofold within earlier sessions, was not
-measured apart.
+With 30 runs on 8 cores the whole stage took 242 s, most of it lat_1.
+c2_1, c2rn_1, mutex_1 and lat_1 miss the goal at every corner. lat_1
+runs 2986 transients a corner, 2744 of them for the bisections of its
+setup and hold, c2rn_1 432, mutex_1 407 and c2_1 214. Until commit
+0d6ad6c the characteriser's decks did not set ngspice's thread count,
+so each run used two threads, and in the CI run of commit 35ff490 the
+same stage took 433 s for seven cells, with c2_1 at 285 s to 299 s a
+corner. How much of that difference the thread count made, and how much
+the machine's speed, which varied more than twofold within earlier
+sessions, was not measured apart.
 
 ## 6. Characteriser against the kit's tables
 
