@@ -3,8 +3,9 @@
 # mutex.tcl    mutex request skew sweep and resolution fit
 # ======================================================================
 
+source [file join [file dirname [file normalize [info script]]] keeper.tcl]
+
 namespace eval mutex {
-    variable ngspice  ngspice
     variable end_mark mutex_bench_end
 
     # requests and load
@@ -44,30 +45,11 @@ namespace eval mutex {
     # ------------------------------------------------------------------
     # netlist
     # ------------------------------------------------------------------
+    # The stand-in's .subckt line carries parameters, which are no ports.
     proc ports {path cell} {
-        if {![file isfile $path]} {
-            error "no netlist $path"
-        }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        set text [regsub -all {\n[ \t]*\+} $text " "]
-        set found {}
-        foreach line [split $text \n] {
-            set words [regexp -all -inline {\S+} $line]
-            if {[string tolower [lindex $words 0]] eq ".subckt"
-                    && [string equal -nocase [lindex $words 1] $cell]} {
-                if {[llength $found]} {
-                    error "$path: $cell is defined twice"
-                }
-                set found [lsearch -all -inline -not [lrange $words 2 end] *=*]
-                if {![llength $found]} {
-                    error "$path: $cell has no ports"
-                }
-            }
-        }
+        set found [lsearch -all -inline -not [dict get [keeper::read_subckt $path $cell] ports] *=*]
         if {![llength $found]} {
-            error "$path has no .subckt $cell"
+            error "$path: $cell has no ports"
         }
         return $found
     }
@@ -555,49 +537,16 @@ quit 0
     # ------------------------------------------------------------------
     # run
     # ------------------------------------------------------------------
-    proc simulate {folder deck log} {
-        variable ngspice
-        if {[auto_execok $ngspice] eq ""} {
-            error "ngspice ($ngspice) is not on PATH"
-        }
-        set ::env(OMP_NUM_THREADS) 1
-        set failed [catch {exec sh -c {cd "$1" && exec "$2" -b "$3"} sh $folder $ngspice $deck >& $log} message options]
-        if {$failed} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] eq "CHILDSTATUS"} {
-                error "ngspice exited with status [lindex $code 2] (log $log)"
-            }
-            error "ngspice did not run: $message"
-        }
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
-    proc environment {name} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "$name is not set"
-        }
-        return $::env($name)
-    }
-
-    proc write {path text} {
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-
     proc main {words} {
         if {[catch {
             if {[llength $words] != 1} {
                 error "usage: mutex.tcl CELL"
             }
             set cell    [lindex $words 0]
-            set header  [file normalize [environment SIGNOFF_HEADER]]
-            set netlist [file normalize [environment SIGNOFF_NETLIST]]
-            set folder  [file normalize [environment SIGNOFF_DIR]]
-            set vdd     [environment SIGNOFF_VDD]
+            set header  [file normalize [keeper::environment SIGNOFF_HEADER]]
+            set netlist [file normalize [keeper::environment SIGNOFF_NETLIST]]
+            set folder  [file normalize [keeper::environment SIGNOFF_DIR]]
+            set vdd     [keeper::environment SIGNOFF_VDD]
             if {![string is double -strict $vdd] || $vdd <= 0} {
                 error "SIGNOFF_VDD is '$vdd', not a positive voltage"
             }
@@ -608,9 +557,9 @@ quit 0
             }
             set ports [ports $netlist $cell]
             set deck  [file join $folder mutex_$cell.sp]
-            write $deck [deck $cell $ports $vdd $header $netlist]
+            keeper::write $deck [deck $cell $ports $vdd $header $netlist]
             set log   [file join $folder mutex_$cell.log]
-            set found [figures [results [simulate $folder $deck $log]] $vdd]
+            set found [figures [results [keeper::simulate $folder $deck $log]] $vdd]
         } message]} {
             puts stderr "mutex.tcl: $message"
             return 1

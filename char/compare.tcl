@@ -532,39 +532,7 @@ proc compare::constraint_at {library group where} {
         }
         return [lindex $values 0 0]
     }
-    set template [named $library lu_table_template $name]
-    if {$template eq ""} {
-        fail "$where: no lu_table_template $name"
-    }
-    set axes {}
-    foreach at {1 2} {
-        set index [attribute $group index_$at]
-        if {$index eq ""} {
-            set index [attribute $template index_$at]
-        }
-        set variable [attribute $template variable_$at]
-        if {$variable ni {constrained_pin_transition related_pin_transition} || [dict exists $axes $variable]} {
-            fail "$where: variable_$at is '$variable', so the table is not over both pins' slews"
-        }
-        dict set axes $variable [numbers "$where index_$at" [join $index ,]]
-    }
-    set rows $values
-    if {[attribute $template variable_1] ne "constrained_pin_transition"} {
-        set rows {}
-        for {set column 0} {$column < [llength [lindex $values 0]]} {incr column} {
-            lappend rows [lmap row $values {lindex $row $column}]
-        }
-    }
-    set constrained [dict get $axes constrained_pin_transition]
-    set related     [dict get $axes related_pin_transition]
-    if {[llength $rows] != [llength $constrained]} {
-        fail "$where: [llength $rows] rows for [llength $constrained] slews of the constrained pin"
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength $related]} {
-            fail "$where: a row of [llength $row] entries for [llength $related] slews of the related pin"
-        }
-    }
+    lassign [constraint_table $library $group $where] constrained related rows
     if {[catch {interpolate $constrained $related $rows $slew $slew} value]} {
         fail "$where: $value"
     }

@@ -300,6 +300,17 @@ namespace eval draw {
         rect locali $x1 $y1 $x2 $y2
     }
 
+    # met1 strap along y over mcons centred on each x of xs
+    proc strap {y xs} {
+        set c [expr {[r mcon] / 2.0}]
+        foreach x $xs {
+            rect mcon [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $c - 0.06}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $c + 0.06}]
+        rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    }
+
     proc poly {x1 y1 x2 y2} {
         rect poly $x1 $y1 $x2 $y2
     }

@@ -582,7 +582,7 @@ test compare-6.4 {a latch with two setup groups fails} -body {
 
 test compare-6.5 {a constraint table over one pin's slew twice fails} -body {
     latch_side [latch_copy 6.5 {variable_1 : "related_pin_transition";} {variable_1 : "constrained_pin_transition";}]
-} -returnCodes error -result {lat_1: setup of D rise against G falling rise_constraint: variable_2 is 'constrained_pin_transition', so the table is not over both pins' slews}
+} -returnCodes error -result {lat_1: setup of D rise against G falling rise_constraint: the table is not over both pins' slews}
 
 test compare-6.6 {a reference slew just under a constraint table fails} -body {
     latch_side [latch_copy 6.6 {index_1 ("0.01, 0.1");

@@ -128,27 +128,17 @@ draw::li 4.455 0.27 4.625 3.075
 # ----------------------------------------------------------------------
 # G, store_n and gate_n cross the transmission gates on met1 straps at
 # y 1.26, 1.73 and 2.16.
-proc strap {y xs} {
-    set c 0.085
-    foreach x $xs {
-        draw::rect mcon [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-    }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $c - 0.06}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $c + 0.06}]
-    draw::rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-}
-
 draw::polycontact 1.635 1.26
 draw::polycontact 3.36 2.35
 draw::li 3.275 1.175 3.445 2.56
 draw::polycontact 4.20 1.10
-strap 1.26 {1.635 3.36 4.08}
+draw::strap 1.26 {1.635 3.36 4.08}
 
 draw::polycontact 3.74 1.73
-strap 1.73 {1.235 3.74}
+draw::strap 1.73 {1.235 3.74}
 
 draw::polycontact 1.615 2.16
-strap 2.16 {1.615 4.54}
+draw::strap 2.16 {1.615 4.54}
 
 # ----------------------------------------------------------------------
 # probe label and pins

@@ -152,17 +152,8 @@ draw::twin {
 # at y 1.795 and latch2's at y 2.165, and both lie wholly over the N-well
 # so that they see the same plate below.
 set width [expr {17 * 0.48}]
-proc bar {y xs} {
-    set c 0.085
-    foreach x $xs {
-        draw::rect mcon $x [expr {$y - $c}] [expr {$x + 0.17}] [expr {$y + $c}]
-    }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.06}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.23}]
-    draw::rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-}
-bar 1.795 [list 2.67 [expr {$width - 3.685}] [expr {$width - 2.32}]]
-bar 2.165 [list 2.15 3.515 [expr {$width - 2.84}]]
+draw::strap 1.795 [list 2.755 [expr {$width - 3.60}] [expr {$width - 2.235}]]
+draw::strap 2.165 [list 2.235 3.60 [expr {$width - 2.755}]]
 
 # ----------------------------------------------------------------------
 # probe labels and pins
