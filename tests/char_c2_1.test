@@ -25,17 +25,17 @@ proc dataset {path} {
 # ----------------------------------------------------------------------
 # c2_1 at tt against a second simulation
 # ----------------------------------------------------------------------
-# The hand-written deck runs in the background while c2_1 is
+# The separate deck runs in the background while c2_1 is
 # characterised.
 proc hand_figures {pipe} {
     set text [read $pipe]
     if {[catch {close $pipe} message]} {
-        error "the hand-written deck failed: $message\n$text"
+        error "the separate deck failed: $message\n$text"
     }
     set figures {}
     foreach name {rise_delay fall_delay rise_slew fall_slew} {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![char::real $value]} {
-            error "the hand-written deck gave no $name:\n$text"
+            error "the separate deck gave no $name:\n$text"
         }
         dict set figures $name [expr {$value * 1e9}]
     }
@@ -79,7 +79,7 @@ test char-4.1 {c2_1 at tt gives full tables} -body {
     list [dict keys $data] [lsort -unique $shapes] [llength [dict get $data leakage]] [dict keys [dict get $data input_energy]]
 } -result {{cell corner process vdd temp slews loads pins arcs input_energy leakage} 7 6 {A B}}
 
-test char-4.2 {A to Y rise when B is within 2% of the hand-written deck} -body {
+test char-4.2 {A to Y rise when B is within 2% of the separate deck} -body {
     if {$hand_failed} {
         error $hand
     }
@@ -87,7 +87,7 @@ test char-4.2 {A to Y rise when B is within 2% of the hand-written deck} -body {
         [within [dict get [c2_arc A rise] transition] [dict get $hand rise_slew]]
 } -result {1 1}
 
-test char-4.3 {A to Y fall when !B is within 2% of the hand-written deck} -body {
+test char-4.3 {A to Y fall when !B is within 2% of the separate deck} -body {
     if {$hand_failed} {
         error $hand
     }

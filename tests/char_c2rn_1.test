@@ -24,21 +24,21 @@ proc slurp {path} {
 }
 
 # ----------------------------------------------------------------------
-# c2rn_1 at tt on the provisional netlist, and the hand-written deck
+# c2rn_1 at tt on the provisional netlist, and the separate deck
 # ----------------------------------------------------------------------
 # Both runs read the provisional netlist in tests/cases, c2_1's schematic
 # netlist with the reset devices added, so that the figures below stay
-# fixed when the layout changes. The hand-written deck runs in the background
+# fixed when the layout changes. The separate deck runs in the background
 # while c2rn_1 is characterised.
 proc hand_figures {pipe} {
     set text [read $pipe]
     if {[catch {close $pipe} message]} {
-        error "the hand-written deck failed: $message\n$text"
+        error "the separate deck failed: $message\n$text"
     }
     set figures {}
     foreach name {rise_delay rise_slew fall_ab fall_ab_slew fall_a fall_a_slew fall_b fall_b_slew} {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![char::real $value]} {
-            error "the hand-written deck gave no $name:\n$text"
+            error "the separate deck gave no $name:\n$text"
         }
         dict set figures $name [expr {$value * 1e9}]
     }
@@ -94,14 +94,14 @@ test char-c2rn-1.1 {c2rn_1 at tt gives full tables, ten leakage states and three
         [dict keys [dict get $data pins]]
 } -result {6 7 10 {A B RN Y}}
 
-test char-c2rn-1.2 {RN to Y rise when A&B is within 2% of the hand-written deck} -body {
+test char-c2rn-1.2 {RN to Y rise when A&B is within 2% of the separate deck} -body {
     ready
     set arc [arc RN rise]
     list [dict get $arc when] [within [at_reference [dict get $arc delay]] [dict get $hand rise_delay]] \
         [within [at_reference [dict get $arc transition]] [dict get $hand rise_slew]]
 } -result {A&B 1 1}
 
-# In the hand-written deck the three falls differ by about 10%, so the
+# In the separate deck the three falls differ by about 10%, so the
 # table is matched to the nearest of them as well as held within 2% of
 # the slowest.
 test char-c2rn-1.3 {RN to Y fall is the slowest side state's, !A&B&Y, within 2%} -body {

@@ -267,19 +267,19 @@ test char-lat-4.7 {Q at 0.181 V at the high end of the hold fails} -body {
 } -returnCodes error -result {lat_1 tt_025C_1v80: D rise hold_falling against G fall at slews 0.1317 ns (D) and 0.1317 ns (G), from D=0 G=1 Q=0, step 0: the high end of the bracket, 0.7195 ns, fails}
 
 # ----------------------------------------------------------------------
-# lat_1 at tt on the schematic netlist, and the hand-written deck
+# lat_1 at tt on the schematic netlist, and the separate deck
 # ----------------------------------------------------------------------
-# The grid is 2 x 2 with the reference point first. The hand-written
+# The grid is 2 x 2 with the reference point first. The separate
 # decks run in the background, beside a copy of the same netlist.
 proc hand_figures {pipe names} {
     set text [read $pipe]
     if {[catch {close $pipe} message]} {
-        error "the hand-written deck failed: $message\n$text"
+        error "the separate deck failed: $message\n$text"
     }
     set figures {}
     foreach name $names {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![char::real $value]} {
-            error "the hand-written deck gave no $name:\n$text"
+            error "the separate deck gave no $name:\n$text"
         }
         dict set figures $name [expr {$value * 1e9}]
     }
@@ -345,7 +345,7 @@ test char-lat-5.1 {lat_1 gives four arcs, four 2 x 2 constraints, a pulse and si
         [llength [dict get $data pulses]] [llength [dict get $data leakage]] [dict keys [dict get $data pins]]
 } -result {4 {{2 2} {2 2} {2 2} {2 2}} 1 6 {D G Q}}
 
-test char-lat-5.2 {setup of both D edges at the reference point are within 5% or 2 ps of the hand-written deck} -body {
+test char-lat-5.2 {setup of both D edges at the reference point are within 5% or 2 ps of the separate deck} -body {
     ready
     list [near [lindex [constraint setup_falling rise] 0 0] [dict get $hand setup_rise]] \
         [near [lindex [constraint setup_falling fall] 0 0] [dict get $hand setup_fall]]
@@ -361,7 +361,7 @@ test char-lat-5.3 {neither setup is the other edge's or twice the deck's} -body 
 # signoff does not simulate pulse widths, so this deck is the only
 # check of the figure. The deck writes Q high only, and the
 # characteriser keeps the wider of both sides.
-test char-lat-5.5 {G's high pulse is within 5% or 2 ps of the hand-written deck, and not half or twice it} -body {
+test char-lat-5.5 {G's high pulse is within 5% or 2 ps of the separate deck, and not half or twice it} -body {
     ready
     set width [dict get [lindex [dict get [slurp $data_path] pulses] 0] value]
     list [near $width [dict get $hand pulse_rise]] [near $width [expr {2 * [dict get $hand pulse_rise]}]] \

@@ -223,27 +223,27 @@ test char-mutex-2.8 {G2 just under 10% of 1.80 V while G1 is held passes} -body 
 } -result 5
 
 # ----------------------------------------------------------------------
-# mutex_1 at tt on the schematic netlist, and the hand-written deck
+# mutex_1 at tt on the schematic netlist, and the separate deck
 # ----------------------------------------------------------------------
 # The grid is 2 x 2 with the reference point as its first point, so the
-# tables are read there with no interpolation. The hand-written deck
+# tables are read there with no interpolation. The separate deck
 # runs in the background, beside a copy of the same netlist, while the
 # characteriser runs.
 proc hand_figures {pipe} {
     set text [read $pipe]
     if {[catch {close $pipe} message]} {
-        error "the hand-written deck failed: $message\n$text"
+        error "the separate deck failed: $message\n$text"
     }
     set figures {}
     foreach name {rise_delay rise_slew fall_delay fall_slew handover_delay handover_slew held_fall_delay} {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![char::real $value]} {
-            error "the hand-written deck gave no $name:\n$text"
+            error "the separate deck gave no $name:\n$text"
         }
         dict set figures $name [expr {$value * 1e9}]
     }
     foreach name {g2_waits g2_granted} {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![char::real $value]} {
-            error "the hand-written deck gave no $name:\n$text"
+            error "the separate deck gave no $name:\n$text"
         }
         dict set figures $name $value
     }
@@ -309,7 +309,7 @@ test char-mutex-3.1 {mutex_1 gives eight full tables, five leakage states and tw
         [dict keys [dict get $data pins]] [dict keys [dict get $data input_energy]]
 } -result {8 2 5 {R1 R2 G1 G2} {R1 R2}}
 
-test char-mutex-3.2 {R1 to G1 rise and fall with R2 low are within 2% of the hand-written deck} -body {
+test char-mutex-3.2 {R1 to G1 rise and fall with R2 low are within 2% of the separate deck} -body {
     ready
     set rise [arc R1 G1 rise !R2]
     set fall [arc R1 G1 fall !R2]
@@ -319,7 +319,7 @@ test char-mutex-3.2 {R1 to G1 rise and fall with R2 low are within 2% of the han
         [within [first $fall transition] [dict get $hand fall_slew]]
 } -result {1 1 1 1}
 
-test char-mutex-3.3 {the hand-over to G2 and G1's fall beside it are within 2% of the hand-written deck} -body {
+test char-mutex-3.3 {the hand-over to G2 and G1's fall beside it are within 2% of the separate deck} -body {
     ready
     set handover [arc R1 G2 rise R2]
     set held [arc R1 G1 fall R2]
@@ -328,7 +328,7 @@ test char-mutex-3.3 {the hand-over to G2 and G1's fall beside it are within 2% o
         [within [first $held delay] [dict get $hand held_fall_delay]]
 } -result {1 1 1}
 
-# In the hand-written deck the hand-over is about 15% slower than R1 to
+# In the separate deck the hand-over is about 15% slower than R1 to
 # G1 fall and 44% slower than R1 to G1 rise, so a swapped edge or grant
 # lies outside 2%.
 test char-mutex-3.4 {the hand-over is not G1's fall, and R1's rise is not its fall} -body {

@@ -137,8 +137,8 @@ set tt_header    [header [file join $scratch tt] tt]
 set nokit_header [header [file join $scratch nokit] nokit]
 set schematic [joined [file join $scratch schematic.spice] \
     [file join $root build netlist lat_1.spice] [file join $root build netlist inv_1.spice]]
-set hand_run  [start [file join $cases hand_tt.sp]]
-set hand_reopen_run [start [file join $cases hand_reopen_tt.sp]]
+set lifted_run  [start [file join $cases lifted_tt.sp]]
+set lifted_reopen_run [start [file join $cases lifted_reopen_tt.sp]]
 set bench_tt  [launch $tt_header $schematic [file join $scratch tt] lat_1]
 
 # ----------------------------------------------------------------------
@@ -388,14 +388,14 @@ test write-4.4 {a second cell argument fails} -body {
 } -returnCodes error -result "usage: write.tcl CELL"
 
 # ----------------------------------------------------------------------
-# bench against the deck lifted by hand, tt on the schematic
+# bench against the deck with the keeper lifted in its text, tt on the schematic
 # ----------------------------------------------------------------------
 # Both simulate the same netlist, and agree to better than 0.01% at tt.
 # The allowance is 1%, so that a factor of 2 fails, and so does a
 # swapped edge, whose delays differ by 20%.
 set bench [finish $bench_tt]
-set hand  [finish $hand_run]
-set hand_reopen [finish $hand_reopen_run]
+set lifted [finish $lifted_run]
+set lifted_reopen [finish $lifted_reopen_run]
 
 proc near {value reference fraction} {
     set difference [expr {abs($value - $reference) / abs($reference)}]
@@ -405,16 +405,16 @@ proc near {value reference fraction} {
     return [format "%g against %g, %.3f%% apart" $value $reference [expr {100 * $difference}]]
 }
 
-test write-5.1 {each D-to-Q delay agrees with the deck lifted by hand} -body {
+test write-5.1 {each D-to-Q delay agrees with the deck with the keeper lifted in its text} -body {
     lmap name {rise_written_ps rise_reference_ps fall_written_ps fall_reference_ps} {
-        near [figure $bench $name] [figure $hand $name] 0.01
+        near [figure $bench $name] [figure $lifted $name] 0.01
     }
 } -result {ok ok ok ok}
 
-test write-5.2 {each edge's slowdown agrees with the deck lifted by hand} -body {
+test write-5.2 {each edge's slowdown agrees with the deck with the keeper lifted in its text} -body {
     lmap edge {rise fall} {
         near [figure $bench ${edge}_slowdown] \
-            [expr {[figure $hand ${edge}_written_ps] / [figure $hand ${edge}_reference_ps]}] 0.01
+            [expr {[figure $lifted ${edge}_written_ps] / [figure $lifted ${edge}_reference_ps]}] 0.01
     }
 } -result {ok ok}
 
@@ -425,16 +425,16 @@ test write-5.3 {the figure is the slowest of the D write's and the reopen's edge
 
 # The reopen's edges differ by about 20% in slowdown at tt, so a
 # swapped edge fails the 1% allowance too.
-test write-5.4 {each G-to-Q delay of the reopen agrees with the deck lifted by hand} -body {
+test write-5.4 {each G-to-Q delay of the reopen agrees with the deck with the keeper lifted in its text} -body {
     lmap name {reopen_rise_written_ps reopen_rise_reference_ps reopen_fall_written_ps reopen_fall_reference_ps} {
-        near [figure $bench $name] [figure $hand_reopen $name] 0.01
+        near [figure $bench $name] [figure $lifted_reopen $name] 0.01
     }
 } -result {ok ok ok ok}
 
-test write-5.5 {each reopen slowdown agrees with the deck lifted by hand} -body {
+test write-5.5 {each reopen slowdown agrees with the deck with the keeper lifted in its text} -body {
     lmap edge {rise fall} {
         near [figure $bench reopen_${edge}_slowdown] \
-            [expr {[figure $hand_reopen reopen_${edge}_written_ps] / [figure $hand_reopen reopen_${edge}_reference_ps]}] 0.01
+            [expr {[figure $lifted_reopen reopen_${edge}_written_ps] / [figure $lifted_reopen reopen_${edge}_reference_ps]}] 0.01
     }
 } -result {ok ok}
 

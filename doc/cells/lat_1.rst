@@ -166,7 +166,7 @@ the largest over all moves, taken with G high, when D's driver also
 charges store and the forward inverter's gate. With G low it is about
 1.6 fF. G's minimum high pulse is 78.8 ps at the reference slew, which
 signoff does not simulate. tests/char_lat_1.test holds it against a
-hand-written deck at tt. The Liberty gives no minimum low pulse.
+separate deck at tt (tests/cases/char_lat_1_pulse.sp). The Liberty gives no minimum low pulse.
 Leakage at tt lies between 0.227 nW (D, Q high, G low) and 0.619 nW
 (G high, D and Q low), 0.452 nW on average.
 

@@ -1,6 +1,6 @@
-lat_1 least high pulse of G that writes, hand-written deck
+lat_1 least high pulse of G that writes, separate deck
 * ======================================================================
-* char_lat_1_pulse.sp    lat_1 pulse width of G, by hand
+* char_lat_1_pulse.sp    lat_1 pulse width of G, second calculation
 * ======================================================================
 * tt, 1.80 V, 25 C, 9 fF on Q. G first sets Q to 0 with D low, then
 * falls, and D rises with G low. The G pulse is a ramp of 0.059 / 0.6 ns

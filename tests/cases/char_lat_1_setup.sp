@@ -1,6 +1,6 @@
-lat_1 setup of D against G falling at one point, hand-written deck
+lat_1 setup of D against G falling at one point, separate deck
 * ======================================================================
-* char_lat_1_setup.sp    lat_1 setup of D, both edges, by hand
+* char_lat_1_setup.sp    lat_1 setup of D, both edges, second calculation
 * ======================================================================
 * tt, 1.80 V, 25 C. D and G ramp rail to rail in 0.059 / 0.6 ns, so
 * 0.059 ns from 20% to 80%. G falls with its 50% point at 2 ns, and D

@@ -1,6 +1,6 @@
-lat_1 reopen write at tt against a keeper lifted by hand
+lat_1 reopen write at tt against a keeper lifted in the netlist text
 * ======================================================================
-* hand_reopen_tt.sp    lat_1 reopen write with the keeper lifted by hand
+* lifted_reopen_tt.sp    lat_1 reopen write, keeper lifted in the text
 * ======================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -1,6 +1,6 @@
-lat_1 shared write at tt against a keeper lifted by hand
+lat_1 shared write at tt against a keeper lifted in the netlist text
 * ======================================================================
-* hand_tt.sp    lat_1 shared write with the keeper lifted by hand
+* lifted_tt.sp    lat_1 shared write, keeper lifted in the text
 * ======================================================================
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
