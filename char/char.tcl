@@ -656,11 +656,13 @@ namespace eval char {
             foreach side [constraint_sides $cell $states $constraint] {
                 lappend text "" "* [constraint_name $constraint], from [show $cell [dict get $side before]]"
                 lappend text {*}[constraint_lines $cell $constraint $side $c $s $slew_indices $step $vdd]
+                set pushed [pushed [constraint_push $constraint $side]]
                 foreach i $slew_indices {
                     foreach k $slew_indices {
                         for {set n 0} {$n < [search_steps] + 2} {incr n} {
                             dict set plan "constraint $c $s $i $k $n" [dict create kind constraint \
-                                constraint $c side $s i $i k $k step $n move $side names [measure_names search $cell]]
+                                constraint $c side $s i $i k $k step $n move $side pushed $pushed \
+                                names [search_names $cell $pushed $n]]
                         }
                     }
                 }
@@ -676,9 +678,11 @@ namespace eval char {
             foreach side [pulse_sides $cell $states $pulse] {
                 lappend text "" "* [pulse_name $pulse], from [show $cell [dict get $side before]]"
                 lappend text {*}[pulse_lines $cell $pulse $side $p $s $step $vdd]
+                set pushed [pushed [pulse_push $pulse $side]]
                 for {set n 0} {$n < [search_steps] + 2} {incr n} {
                     dict set plan "pulse $p $s $n" [dict create kind pulse \
-                        pulse $p side $s step $n move $side names [measure_names search $cell]]
+                        pulse $p side $s step $n move $side pushed $pushed \
+                        names [search_names $cell $pushed $n]]
                 }
                 incr s
             }
@@ -748,9 +752,11 @@ namespace eval char {
         expr {[llength $path] == 1 ? 0.0 : [llength $path] * $step}
     }
 
-    # ngspice test that every output ends at its passing level.
-    proc passing_test {cell levels vdd} {
+    # ngspice test that every output ends at its passing level, and
+    # that each output of a push-out search is past 50% at its late time.
+    proc passing_test {cell levels vdd {pushed {}}} {
         set share [dict get $::grid::search pass]
+        set half [number [expr {[dict get $::grid::thresholds output] * $vdd}]]
         set terms {}
         dict for {output level} $levels {
             if {$level} {
@@ -759,13 +765,56 @@ namespace eval char {
                 lappend terms "(final_[node $output] < [number [expr {$share * $vdd}]])"
             }
         }
+        foreach output $pushed {
+            lappend terms "(late_[node $output] [expr {[dict get $levels $output] ? ">" : "<"}] $half)"
+        }
         return [join $terms " & "]
     }
 
+    # Outputs that a passing step moves, which a push-out search times.
+    proc moved {side} {
+        set found {}
+        dict for {output level} [dict get $side pass] {
+            if {$level != [dict get $side before $output]} {
+                lappend found $output
+            }
+        }
+        return $found
+    }
+
+    # Push-out of a search: the input pin and edge that start the
+    # delay, the vector that holds that edge's 50% time, and the outputs
+    # with their passing levels. The delay of the passing end sets each
+    # output's late time for every step.
+    proc push {pin edge time side} {
+        dict create pin $pin edge $edge time $time levels [dict get $side pass] outputs [moved $side]
+    }
+
+    # A setup is timed from the constrained pin's edge, and a hold has
+    # no push-out.
+    proc constraint_push {constraint side} {
+        if {![string match setup_* [dict get $constraint type]]} {
+            return {}
+        }
+        set pin [dict get $constraint pin]
+        push $pin [expr {[dict get $side before $pin] ? "fall" : "rise"}] tpin $side
+    }
+
+    proc pulse_push {pulse side} {
+        set pin [dict get $pulse pin]
+        push $pin [expr {[dict get $side before $pin] ? "fall" : "rise"}] tref $side
+    }
+
+    proc pushed {push} {
+        expr {[dict size $push] ? [dict get $push outputs] : {}}
+    }
+
     # One search run: the offset is set, the run is tagged and the
-    # outputs' final levels measured. A step of the bisection then moves
-    # one end of the bracket.
-    proc search_run {cell tag edges bisect test} {
+    # outputs' final levels measured. The passing end of a push-out
+    # search also measures each output's delay, and every run reads the
+    # output at the edge's time plus that delay and push_out of it. A
+    # step of the bisection then moves one end of the bracket.
+    proc search_run {cell tag edges bisect test push nominal vdd} {
         set lines {}
         foreach line $edges {
             lappend lines $line
@@ -777,6 +826,24 @@ namespace eval char {
         foreach output [dict get $cell outputs] {
             lappend lines "meas tran final_[node $output] find v([node $output]) at=\$&tlast"
         }
+        if {[dict size $push]} {
+            set in_half [number [expr {[dict get $::grid::thresholds input] * $vdd}]]
+            set out_half [number [expr {[dict get $::grid::thresholds output] * $vdd}]]
+            set grown [number [expr {1 + [dict get $::grid::search push_out]}]]
+            set pin [node [dict get $push pin]]
+            foreach output [dict get $push outputs] {
+                set name [node $output]
+                if {$nominal} {
+                    set out [expr {[dict get $push levels $output] ? "rise" : "fall"}]
+                    lappend lines \
+                        "meas tran delay_$name trig v($pin) val=$in_half [dict get $push edge]=last targ v($name) val=$out_half $out=last" \
+                        "let push_$name = $grown * delay_$name"
+                }
+                lappend lines \
+                    "let tlate = [dict get $push time] + push_$name" \
+                    "meas tran late_$name find v($name) at=\$&tlate"
+            }
+        }
         if {$bisect} {
             lappend lines "if $test" "  let high = offset" "else" "  let low = offset" "end"
         }
@@ -784,17 +851,22 @@ namespace eval char {
         return $lines
     }
 
-    # Both ends, then the bisection, with the body indented under the
-    # given loops.
-    proc search_lines {cell tag edges test indent} {
+    # Both ends, the passing one first so that a push-out search has its
+    # delays, then the bisection, with the body indented under the given
+    # loops. A delay that ngspice cannot measure leaves push at 0, so
+    # that the passing end fails.
+    proc search_lines {cell tag edges test indent push vdd} {
         set pad [string repeat "  " $indent]
         set lines {}
-        foreach {offset n} {low 0 high 1} {
+        foreach output [pushed $push] {
+            lappend lines "let push_[node $output] = 0"
+        }
+        foreach {offset n} {high 1 low 0} {
             lappend lines "let offset = $offset"
-            lappend lines {*}[search_run $cell "$tag $n" $edges 0 $test]
+            lappend lines {*}[search_run $cell "$tag $n" $edges 0 $test $push [expr {$n == 1}] $vdd]
         }
         lappend lines "let n = 2" "while n < [expr {[search_steps] + 2}]" "  let offset = (low + high) / 2"
-        foreach line [search_run $cell "$tag \$&n" $edges 1 $test] {
+        foreach line [search_run $cell "$tag \$&n" $edges 1 $test $push 0 $vdd] {
             lappend lines "  $line"
         }
         lappend lines "  let n = n + 1" "end"
@@ -837,8 +909,9 @@ namespace eval char {
             "let trel1 = tref + rrel / 2" \
             "alter @v[node $pin]\[pwl\] = \[ [join [dict get $points $pin]] \$&tpin0 [expr {$pin_start * $vdd}] \$&tpin1 [expr {(1 - $pin_start) * $vdd}] \]" \
             "alter @v[node $related]\[pwl\] = \[ [join [dict get $points $related]] \$&trel0 [expr {$related_start * $vdd}] \$&trel1 [expr {(1 - $related_start) * $vdd}] \]"]
+        set push [constraint_push $constraint $side]
         lappend lines {*}[search_lines $cell "constraint $c $s \$i \$k" $edges \
-                              [passing_test $cell [dict get $side pass] $vdd] 2]
+                              [passing_test $cell [dict get $side pass] $vdd [pushed $push]] 2 $push $vdd]
         lappend lines "  end" "end"
         return $lines
     }
@@ -877,8 +950,24 @@ namespace eval char {
             "  let t2 = tref + offset - ramp / 2" \
             "  alter @v[node $pin]\[pwl\] = \[ $prefix \$&t0 $start \$&t1 $peak \$&t2 $peak \$&t3 $start \]" \
             "end"]
-        lappend lines {*}[search_lines $cell "pulse $p $s" $edges [passing_test $cell [dict get $side pass] $vdd] 0]
+        set push [pulse_push $pulse $side]
+        lappend lines {*}[search_lines $cell "pulse $p $s" $edges \
+                              [passing_test $cell [dict get $side pass] $vdd [pushed $push]] 0 $push $vdd]
         return $lines
+    }
+
+    # Step 1 is the passing end, which also gives each delay.
+    proc search_names {cell pushed n} {
+        set names [measure_names search $cell]
+        foreach output $pushed {
+            lappend names late_[node $output]
+        }
+        if {$n == 1} {
+            foreach output $pushed {
+                lappend names delay_[node $output]
+            }
+        }
+        return $names
     }
 
     proc measure_names {kind cell} {
@@ -1323,8 +1412,9 @@ namespace eval char {
                 set k [dict get $entry k]
                 set half [expr {([ramp [expr {1e-9 * [lindex $slews $i]}]] + [ramp [expr {1e-9 * [lindex $slews $k]}]]) / 2
                                 + 1e-9 * [dict get $::grid::search margin_ns]}]
-                set steps [search_outcomes $cell $plan $measured $tag $vdd]
-                set value [bisection "$name $corner: [describe $cell $entry $slews $slews]" [expr {-$half}] $half $steps]
+                set where "$name $corner: [describe $cell $entry $slews $slews]"
+                set steps [search_outcomes $cell $plan $measured $tag $vdd $where]
+                set value [bisection $where [expr {-$half}] $half $steps]
                 dict set sides [dict get $entry side] $i $k $value
             }
             set table {}
@@ -1354,8 +1444,9 @@ namespace eval char {
                     continue
                 }
                 set high [expr {[ramp [expr {1e-9 * [dict get $::grid::reference slew]}]] + 1e-9 * [dict get $::grid::search pulse_ns]}]
-                set steps [search_outcomes $cell $plan $measured $tag $vdd]
-                lappend found [bisection "$name $corner: [describe $cell $entry $slews $loads]" 0.0 $high $steps]
+                set where "$name $corner: [describe $cell $entry $slews $loads]"
+                set steps [search_outcomes $cell $plan $measured $tag $vdd $where]
+                lappend found [bisection $where 0.0 $high $steps]
             }
             lappend widths [dict create \
                 pin    [dict get $pulse pin] \
@@ -1397,18 +1488,31 @@ namespace eval char {
 
     # {offset passed} of each step of the search that starts at the
     # tag of step 0. A step passes where every output ends within the
-    # pass share of the supply of its passing level.
-    proc search_outcomes {cell plan measured tag vdd} {
+    # pass share of the supply of its passing level, and where each
+    # pushed output is past 50% at its late time.
+    proc search_outcomes {cell plan measured tag vdd where} {
         set share [dict get $::grid::search pass]
+        set half [expr {[dict get $::grid::thresholds output] * $vdd}]
         set stem [lrange $tag 0 end-1]
         set steps {}
         for {set n 0} {$n < [search_steps] + 2} {incr n} {
             set values [dict get $measured [concat $stem $n]]
+            set entry [dict get $plan [concat $stem $n]]
             set passed 1
-            dict for {output level} [dict get $plan [concat $stem $n] move pass] {
+            dict for {output level} [dict get $entry move pass] {
                 set volts [dict get $values final_[node $output]]
                 if {($level && $volts <= (1 - $share) * $vdd) || (!$level && $volts >= $share * $vdd)} {
                     set passed 0
+                }
+            }
+            foreach output [dict get $entry pushed] {
+                set volts [dict get $values late_[node $output]]
+                set level [dict get $entry move pass $output]
+                if {($level && $volts <= $half) || (!$level && $volts >= $half)} {
+                    set passed 0
+                }
+                if {$n == 1 && [dict get $values delay_[node $output]] <= 0} {
+                    error "$where: $output's delay at the passing end, [format %.6g [expr {1e9 * [dict get $values delay_[node $output]]}]] ns, is not positive"
                 }
             }
             lappend steps [list [dict get $values offset] $passed]

@@ -60,12 +60,16 @@ namespace eval grid {
     # passes only where every output is within pass (a share of the
     # supply) of the level it must capture, one settling time of the
     # reference load after the latest edge that the bracket allows, so a
-    # store still in the middle fails.
+    # store still in the middle fails. Setup and pulse steps must also
+    # bring the output to 50% within push_out (a share of the delay)
+    # over its delay at the passing end of the bracket. Hold keeps the
+    # capture test alone.
     variable search {
         steps       12
         margin_ns   0.5
         pulse_ns    1.0
         pass        0.1
+        push_out    0.1
     }
 
     # ------------------------------------------------------------------

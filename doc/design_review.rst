@@ -714,7 +714,8 @@ tests/cases/review_lat_1. It found no functional fault. A closed store
 moved at most 4.3 mV under eight latches' D toggling, Q moved at most
 0.09% of VDD at G's edges, store held within 0.05% of its rail over 1 s
 while the lifted copy lost 65% to 100% (so the hold row can fail), and
-hold was negative at every corner run. It found the case below.
+hold was negative at every corner run. It found RL1 below. Issue 24
+found the second case.
 
 .. list-table::
    :header-rows: 1
@@ -731,4 +732,10 @@ hold was negative at every corner run. It found the case below.
      - medium
      - The row's figure is the larger of the D write and the reopen write, eight latches on one inv_1 each, against the keeper drains lifted (plan change 12). A keeper ten times wider still gave only 1.124 at tt in the reopen, because the 0.42 um sustainer limits the fight, so a widened keeper is no fault that the row can catch, and none is planted.
      - write-2.5 to write-5.5 in tests/write.test; mutation_write_reopen_left_out; tests/cases/review_lat_1/shared_write.sp and shared_reopen.sp.
+     - none
+   * - Issue 24
+     - Setup and G's minimum pulse lay on the capture boundary, where Q settled up to 2.6 times late at tt.
+     - high
+     - Both searches take the 10% push-out criterion.
+     - tests/lat_1_liberty.test; char-lat-4.8 to 4.14; mutation_char_pushout_doubled.
      - none

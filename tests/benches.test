@@ -231,6 +231,18 @@ test benches-3.5 {starting ratio agrees with the linear current ratio} -body {
 } -result ok
 
 # ----------------------------------------------------------------------
+# kit dlxtp_1 extraction
+# ----------------------------------------------------------------------
+# The GDS is looked for under FLOW_HOME, here a folder without one.
+test benches-4.1 {the dlxtp_1 extraction fails without the sky130hs GDS} -body {
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set command [list env FLOW_HOME=$scratch magic -dnull -noconsole -rcfile $magicrc \
+                     [file join $root benches kit_dlxtp_1.tcl]]
+    set code [catch {exec {*}$command < /dev/null 2>@1} output]
+    list $code [regexp -line "^kit_dlxtp_1.tcl: no GDS [file join $scratch platforms sky130hs gds sky130_fd_sc_hs.gds]\$" $output]
+} -result {1 1}
+
+# ----------------------------------------------------------------------
 # cleanup
 # ----------------------------------------------------------------------
 file delete -force $scratch

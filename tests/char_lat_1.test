@@ -194,6 +194,12 @@ proc made_up {widths {adjust {}}} {
                 lassign [lindex [dict get $searches $stem] [dict get $entry step]] offset passed
                 set level [dict get $entry move [expr {$passed ? "pass" : "fail"}] Q]
                 set values [dict create offset $offset final_q [expr {1.8 * $level}]]
+                if {"Q" in [dict get $entry pushed]} {
+                    dict set values late_q [expr {1.8 * $level}]
+                }
+                if {[dict get $entry step] == 1} {
+                    dict set values delay_q 1.6e-10
+                }
             }
         }
         if {$adjust ne ""} {
@@ -265,6 +271,52 @@ test char-lat-4.6 {Q at 0.179 V at the high end of the hold passes} -body {
 test char-lat-4.7 {Q at 0.181 V at the high end of the hold fails} -body {
     made_up {40e-12 60e-12} {hold_high_end_q 0.181}
 } -returnCodes error -result {lat_1 tt_025C_1v80: D rise hold_falling against G fall at slews 0.1317 ns (D) and 0.1317 ns (G), from D=0 G=1 Q=0, step 0: the high end of the bracket, 0.7195 ns, fails}
+
+# Q at its late time, the passing end's delay and a tenth of it after
+# the edge, must be past 50% of 1.80 V: above for a rising Q, below
+# for a falling one. Hold has no late time.
+proc late_q {volts wanted tag entry} {
+    if {$tag eq $wanted} {
+        return [list late_q $volts]
+    }
+    return {}
+}
+
+test char-lat-4.8 {Q rising at 0.901 V at its late time passes the setup's high end} -body {
+    llength [dict get [made_up {40e-12 60e-12} {late_q 0.901 {constraint 0 0 0 0 1}}] constraints]
+} -result 4
+
+test char-lat-4.9 {Q rising at 0.899 V at its late time fails the setup's high end} -body {
+    made_up {40e-12 60e-12} {late_q 0.899 {constraint 0 0 0 0 1}}
+} -returnCodes error -result {lat_1 tt_025C_1v80: D rise setup_falling against G fall at slews 0.059 ns (D) and 0.059 ns (G), from D=0 G=1 Q=0, step 0: the high end of the bracket, 0.598333 ns, fails}
+
+test char-lat-4.10 {Q falling at 0.899 V at its late time passes the setup's high end} -body {
+    llength [dict get [made_up {40e-12 60e-12} {late_q 0.899 {constraint 1 0 0 0 1}}] constraints]
+} -result 4
+
+test char-lat-4.11 {Q falling at 0.901 V at its late time fails the setup's high end} -body {
+    made_up {40e-12 60e-12} {late_q 0.901 {constraint 1 0 0 0 1}}
+} -returnCodes error -result {lat_1 tt_025C_1v80: D fall setup_falling against G fall at slews 0.059 ns (D) and 0.059 ns (G), from D=1 G=1 Q=1, step 0: the high end of the bracket, 0.598333 ns, fails}
+
+test char-lat-4.12 {a late Q at the pulse's high end fails it} -body {
+    made_up {40e-12 60e-12} {late_q 0.0 {pulse 0 0 1}}
+} -returnCodes error -result {lat_1 tt_025C_1v80: the G high pulse from D=1 G=0 Q=0, step 0: the high end of the bracket, 1.09833 ns, fails}
+
+# A late time from a delay of zero or less would judge Q before D moved.
+proc delay_q {seconds wanted tag entry} {
+    if {$tag eq $wanted} {
+        return [list delay_q $seconds]
+    }
+    return {}
+}
+
+test char-lat-4.13 {a passing end whose delay is zero fails} -body {
+    made_up {40e-12 60e-12} {delay_q 0.0 {constraint 1 0 1 0 1}}
+} -returnCodes error -result {lat_1 tt_025C_1v80: D fall setup_falling against G fall at slews 0.1317 ns (D) and 0.059 ns (G), from D=1 G=1 Q=1, step 0: Q's delay at the passing end, 0 ns, is not positive}
+
+test char-lat-4.14 {a passing end whose delay is 1 fs passes} -body {
+    llength [dict get [made_up {40e-12 60e-12} {delay_q 1e-15 {constraint 1 0 1 0 1}}] constraints]
+} -result 4
 
 # ----------------------------------------------------------------------
 # lat_1 at tt on the schematic netlist, and the separate deck
@@ -368,10 +420,10 @@ test char-lat-5.5 {G's high pulse is within 5% or 2 ps of the separate deck, and
         [near $width [expr {[dict get $hand pulse_rise] / 2}]]
 } -result {1 0 0}
 
-# Setup and hold of one edge are the two sides of one capture boundary,
-# so they add up to between nothing and two search steps (0.29 ps each
-# on this grid's widest bracket).
-test char-lat-5.4 {setup and hold of each D edge add up to under two steps} -body {
+# Setup waits for Q's push-out and hold only for the capture, so for
+# each D edge the hold lies more than two search steps (0.29 ps each on
+# this grid's widest bracket) before the setup, at every point.
+test char-lat-5.4 {setup and hold of each D edge leave a window of over two steps} -body {
     ready
     lmap edge {rise fall} {
         set setup [constraint setup_falling $edge]
@@ -379,7 +431,7 @@ test char-lat-5.4 {setup and hold of each D edge add up to under two steps} -bod
         set sums {}
         foreach setup_row $setup hold_row $hold {
             foreach s $setup_row h $hold_row {
-                lappend sums [expr {$s + $h >= 0 && $s + $h < 0.0006}]
+                lappend sums [expr {$s + $h > 0.0006}]
             }
         }
         lsort -unique $sums
@@ -452,15 +504,38 @@ test char-lat-6.5 {Q's final level missing from a pulse step fails} -body {
     list $code [string match "lat_1 tt_025C_1v80: ngspice printed no .meas final_q at the G high pulse from D=0 G=0 Q=1, step 4 (log *)" $text] $left
 } -result {1 1 0}
 
-# A step whose Q went the other way, as if ngspice had judged it wrongly,
-# moves the bracket that every later step shows.
-test char-lat-6.6 {a step whose outcome disagrees with the next offset fails} -body {
+test char-lat-6.7 {a delay missing from the passing end of the setup of D rising fails} -body {
     ready
     set output [slurp $log]
-    set start [string first "@constraint 1 0 0 0 2\n" $output]
-    regexp -indices -start $start -line {^final_q\s+=\s+(\S+)} $output -> value
-    set volts [string range $output {*}$value]
-    set flipped [string replace $output {*}$value [expr {$volts > 0.9 ? "0.0" : "1.8"}]]
+    set start [string first "@constraint 0 0 1 1 1\n" $output]
+    regexp -indices -start $start -line {^delay_q\s+=\s+\S+[^\n]*\n} $output line
+    lassign [rerun no_delay [list write_log [string replace $output {*}$line ""]]] code text left
+    list $code [string match "lat_1 tt_025C_1v80: ngspice printed no .meas delay_q at D rise setup_falling against G fall at slews 0.1317 ns (D) and 0.1317 ns (G), from D=0 G=1 Q=0, step 1 (log *)" $text] $left
+} -result {1 1 0}
+
+test char-lat-6.8 {a late level that ngspice could not measure in a pulse step fails} -body {
+    ready
+    set output [slurp $log]
+    set start [string first "@pulse 0 0 3\n" $output]
+    regexp -indices -start $start -line {^late_q\s+=\s+\S+[^\n]*$} $output line
+    set unmeasured [string replace $output {*}$line " meas tran late_q find v(q) at=4e-09 failed!"]
+    lassign [rerun late_failed [list write_log $unmeasured]] code text left
+    list $code [string match "lat_1 tt_025C_1v80: .meas late_q failed at the G high pulse from D=1 G=0 Q=0, step 3 (log *)" $text] $left
+} -result {1 1 0}
+
+# A step whose Q went the other way, as if ngspice had judged it wrongly,
+# moves the bracket that every later step shows. Q's final and late
+# levels are both turned over.
+proc flip_q {text tag name} {
+    set start [string first "$tag\n" $text]
+    regexp -indices -start $start -line "^$name\\s+=\\s+(\\S+)" $text -> value
+    set volts [string range $text {*}$value]
+    string replace $text {*}$value [expr {$volts > 0.9 ? "0.0" : "1.8"}]
+}
+
+test char-lat-6.6 {a step whose outcome disagrees with the next offset fails} -body {
+    ready
+    set flipped [flip_q [flip_q [slurp $log] "@constraint 1 0 0 0 2" final_q] "@constraint 1 0 0 0 2" late_q]
     lassign [rerun flipped [list write_log $flipped]] code text left
     list $code [string match "lat_1 tt_025C_1v80: D fall setup_falling against G fall at slews 0.059 ns (D) and 0.059 ns (G), from D=1 G=1 Q=1, step 0: ngspice tried * ns, where the bisection gives * ns" $text] $left
 } -result {1 1 0}

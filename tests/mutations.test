@@ -45,6 +45,7 @@ set planted {
     mutation_char_setup_rising_edge
     mutation_char_constraint_least
     mutation_liberty_constraint_axes
+    mutation_char_pushout_doubled
 }
 
 # ----------------------------------------------------------------------

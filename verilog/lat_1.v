@@ -33,8 +33,8 @@ module lat_1 (
     specify
         if (G) (D => Q) = (0.163, 0.181);
                (posedge G => (Q +: D)) = (0.196, 0.186);
-        $setuphold(negedge G, posedge D, 0.025, -0.025);
-        $setuphold(negedge G, negedge D, 0.065, -0.064);
+        $setuphold(negedge G, posedge D, 0.046, -0.025);
+        $setuphold(negedge G, negedge D, 0.072, -0.064);
     endspecify
 
 endmodule

@@ -151,22 +151,71 @@ its own tables, and the kit's are interpolated.
 
 lat_1 is faster than dlxtp_1 from D to Q on both edges at tt (162.9 ps
 against 261.1 ps rising, 181.4 ps against 214.6 ps falling), and from
-G to Q, and draws about half the energy of a D cycle. Its setup and
-hold are found by a bisection of 12 steps, which narrows the widest
-bracket (6.0 ns) to 1.46 ps and the one at the reference point to
-0.29 ps. A capture fails unless Q is within 10% of VDD of its new level
-3.9 ns after the latest edge that the bracket allows. Setup and hold lie
-on one capture boundary, so for each D edge the hold is the negative of
-the setup within two search steps, and the cell shows no window between
-them where Q settles late. The kit's tables, taken by a delay criterion,
-show a window of about 111 ps.
+G to Q, and draws about half the energy of a D cycle.
+
+Setup is the least time by which D's edge may lead the fall of G while
+Q's delay from D grows by at most 10% over its delay with D well ahead.
+G's minimum high pulse is found in the same way, against Q's delay from
+the rise of G with a wide pulse. Both searches also require Q to end
+within 10% of VDD of its new level 3.9 ns after the latest edge. Hold is
+the least time by which D's edge must follow the fall of G while Q
+still ends within 10% of VDD of its old level. Each figure is found by
+a bisection of 12 steps, which narrows the widest bracket (6.0 ns) to
+1.46 ps and the one at the reference point to 0.29 ps.
+
+The figures at the reference point, read from the committed Liberty,
+are given in the table below for the three Liberty corners. The window
+is the setup plus the hold, the time around the fall of G over which D
+must not move.
+
+============= ======= ======= ======= ======= ======= ======= ========
+corner        setup   setup   hold    hold    window  window  G pulse
+              D rise  D fall  D rise  D fall  D rise  D fall  (ps)
+              (ps)    (ps)    (ps)    (ps)    (ps)    (ps)
+============= ======= ======= ======= ======= ======= ======= ========
+tt_025C_1v80  46.2    71.6    -25.1   -64.3   21.0    7.3     88.0
+ss_125C_1v60  73.9    89.4    -38.6   -77.1   35.4    12.3    131.1
+ff_n40C_1v95  36.8    60.8    -18.4   -55.2   18.4    5.6     63.0
+============= ======= ======= ======= ======= ======= ======= ========
+
+dlxtp_1 was run on the same criteria at tt, 0.059 ns on both pins and
+9 fF on Q. Its layout was extracted with wiring capacitance from the
+sky130hs platform's GDS by benches/kit_dlxtp_1.tcl (Magic), and
+``benches/run.sh benches/kit_dlxtp_1_window.sp`` bisected each figure
+in 16 steps. These runs are not part of CI. Their figures are given in
+the table below, beside lat_1's from the table above.
+
+============== ============ ============ ============ ============
+figure at tt   lat_1        dlxtp_1      lat_1        dlxtp_1
+               D rise (ps)  D rise (ps)  D fall (ps)  D fall (ps)
+============== ============ ============ ============ ============
+setup          46.2         125.3        71.6         29.6
+hold           -25.1        -119.0       -64.3        -25.1
+window         21.0         6.3          7.3          4.5
+============== ============ ============ ============ ============
+
+On the same criteria lat_1's window is wider than dlxtp_1's on both D
+edges. The kit's own tables give dlxtp_1 a window of 111.6 ps (D rise)
+and 111.5 ps (D fall), which follows neither criterion. At the kit's
+setup, dlxtp_1's delay from D is within 0.5% of its delay with D well
+ahead, and at the kit's hold Q moves by at most 2.2 mV. The kit's setup
+plus hold is 111.54 to 111.55 ps at every one of its 100 slew points on
+both D edges. The kit's setup and hold are therefore not comparable
+with lat_1's, and the comparison table above shows them only as the
+kit's Liberty states them.
 
 The pin capacitances at tt are 5.97 fF on D and 4.84 fF on G. D's is
 the largest over all moves, taken with G high, when D's driver also
 charges store and the forward inverter's gate. With G low it is about
-1.6 fF. G's minimum high pulse is 78.8 ps at the reference slew, which
-signoff does not simulate. tests/char_lat_1.test holds it against a
-separate deck at tt (tests/cases/char_lat_1_pulse.sp). The Liberty gives no minimum low pulse.
+1.6 fF. signoff does not simulate G's minimum pulse, so
+tests/char_lat_1.test holds it against a separate deck at tt
+(tests/cases/char_lat_1_pulse.sp). tests/lat_1_liberty.test runs the
+extracted cell at tt with D at the committed setup and with a G pulse
+of the committed width, and Q must arrive within 10% of its delay with
+a wide separation. The Liberty gives no minimum low pulse. The Verilog
+model has no $width check, because Yosys's read_verilog -specify
+rejects it.
+
 Leakage at tt lies between 0.227 nW (D, Q high, G low) and 0.619 nW
 (G high, D and Q low), 0.452 nW on average.
 
