@@ -13,25 +13,13 @@ set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set scratch   [file join $temporary throughfifo-lat-1-liberty-[pid]-[clock clicks]]
 file mkdir $scratch
 
-source [file join $root char libread.tcl]
+source [file join $root char compare.tcl]
 
-set slew 0.059
-set load 0.009
 set arcs {}
 
 # ----------------------------------------------------------------------
 # figures of the committed Liberty
 # ----------------------------------------------------------------------
-proc timing_of {pin related type} {
-    foreach timing [libread::groups $pin timing] {
-        if {[libread::attribute $timing related_pin] eq $related
-                && [libread::attribute $timing timing_type] eq $type} {
-            return $timing
-        }
-    }
-    error "lat_1 pin [lindex [dict get $pin names] 0] has no $type timing against $related"
-}
-
 # Setup of each D edge at the reference slew of both pins, and G's
 # minimum high pulse, in ns. The D and G arcs at the reference point
 # go to arcs, in ps.
@@ -41,15 +29,11 @@ proc liberty_figures {path} {
     if {$cell eq ""} {
         error "$path holds no lat_1"
     }
-    set setup [timing_of [libread::named $cell pin D] G setup_falling]
     set figures {}
-    foreach {edge kind} {rise rise_constraint fall fall_constraint} {
-        set group [lindex [libread::groups $setup $kind] 0]
-        if {$group eq ""} {
-            error "lat_1's setup against G has no $kind"
-        }
-        lassign [libread::constraint_table $library $group "lat_1 $kind"] constrained related rows
-        dict set figures setup_$edge [libread::interpolate $constrained $related $rows $::slew $::slew]
+    foreach edge {rise fall} {
+        set timing [compare::timing_of [libread::named $cell pin D] G setup_falling ${edge}_constraint "lat_1 D"]
+        set group [compare::single $timing ${edge}_constraint "lat_1 D setup_falling"]
+        dict set figures setup_$edge [compare::constraint_at $library $group "lat_1 D ${edge}_constraint"]
     }
     set pulse [libread::attribute [libread::named $cell pin G] min_pulse_width_high]
     if {![string is double -strict $pulse]} {
@@ -59,15 +43,13 @@ proc liberty_figures {path} {
 
     set q [libread::named $cell pin Q]
     foreach {name related type kind} {
-        setup_rise_wide D combinational cell_rise   setup_fall_wide D combinational cell_fall
-        pulse_rise_wide G rising_edge   cell_rise   pulse_fall_wide G rising_edge   cell_fall
+        setup_rise_wide D {}          cell_rise   setup_fall_wide D {}          cell_fall
+        pulse_rise_wide G rising_edge cell_rise   pulse_fall_wide G rising_edge cell_fall
     } {
-        set group [lindex [libread::groups [timing_of $q $related $type] $kind] 0]
-        if {$group eq ""} {
-            error "lat_1's $type arc from $related has no $kind"
-        }
-        lassign [libread::table $library $group "lat_1 $kind from $related"] slews loads rows
-        dict set ::arcs $name [expr {1e3 * [libread::interpolate $slews $loads $rows $::slew $::load]}]
+        set timing [compare::timing_of $q $related $type $kind "lat_1 Q"]
+        set group [compare::single $timing $kind "lat_1 Q from $related"]
+        dict set ::arcs $name [expr {1e3 * [compare::at_point $library $group "lat_1 $kind" \
+                                                 $compare::slew $compare::load]}]
     }
     return $figures
 }
